@@ -1,0 +1,116 @@
+Design review table
+===================
+
+Every fault found in the sr_tia plan is kept here with the test or run that covers it. The ids R1 to R10 are those of the first review of the plan. The ids C1 to C4 are the cases of the second review, each checked with the shortest simulation or calculation that shows it. A row whose test does not exist yet has a matching row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 20 7
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - R1
+     - Q3 with its collector at VDD sees 1.51 to 1.71 V of V_CE over the corners, above the 1.2 V row and the 1.4 V minimum BVCEO.
+     - high
+     - Q4 (npn13G2, base at VDD) is placed in Q3's collector. The V_CE check covers every npn13G2 of the block.
+     - ac.vce_max_v at every corner; niltra.hbt case rejecting 1.21 V
+     - no
+   * - R2
+     - Each C_u transfer steps the integrator by 159 to 238 mV, so a gate held at an f_c edge is 80 to 120 mV off its mean and R_F is off by 20 to 35 %.
+     - high
+     - A track-and-hold samples the integrator after the transfer settles and drives the gate. The gate switch opens only in hold.
+     - lock bench gate ripple; long form moving swap step 1 across the period with 1 ns of skew
+     - no
+   * - R3
+     - A test voltage reversed every cycle into a single-ended integrator gives zero net charge over two cycles for any R, so the loop never corrects.
+     - high
+     - The integrator demodulates, with choppers at its input and output.
+     - lock bench started 20 % above and below lock; niltra.pretune case with non-zero two-cycle charge
+     - no
+   * - R4
+     - At W/L 3.7 the slow corner needs 2.47 V of gate against an integrator ceiling near 2.18 V, for +57 % of lock error.
+     - high
+     - W/L is set from the worst-corner lock voltage (8 to 10 at L 1 um). The sizing point has a total W/L of 9. niltra.triode checks headroom at every corner and crossing.
+     - lock bench integrator headroom; niltra.triode case 1 mV past the limit
+     - no
+   * - R5
+     - Q1's base current puts 7 to 16 mV of V_DS on the element, 1.5 to 4 % off the tuned R, and an R_meas based on the input step hides 1.2 to 1.9 % of it.
+     - high
+     - A copy of the replica's base current is injected into IN. R_meas uses the element current.
+     - lock bench with element-current R_meas; niltra.triode prediction at V_DS = I_B R_F
+     - no
+   * - R6
+     - 43 lock runs of four swap periods need over 300 CPU minutes against a 20 minute share.
+     - high
+     - The short lock bench starts from ``.ic`` near lock and runs one pretune window per device and one swap. One run is timed before the shares are set.
+     - whole sign-off within 60 minutes on 2 cores, with the time of one lock run in the CI log
+     - no
+   * - R7
+     - Without C_F the hand models give under 0.06 dB of peaking, so the C_F fault might never fail spec:peaking.
+     - high
+     - C_F sets the dominant closed-loop time constant. The open-C_F peaking is simulated on the schematic before the fault is written, and the amplifier is never slowed to catch it.
+     - schematic ac run with C_F removed; the fault entry
+     - no
+   * - R8
+     - The per-cycle loop gain reaches 1.04 to 1.46 at the fast corner, and C_u transfers during the swap wind the integrator into its rail.
+     - medium
+     - C_int is sized for a loop gain of at most 0.5 at the fast corner with the track-and-hold delay. The loop is frozen during swap steps 2 to 6.
+     - lock bench long form from each integrator rail
+     - no
+   * - R9
+     - Ic/VT overstates Q1's gm (15.8 mS against 38.7 mS at 1 mA), so the predicted bandwidth misses by 20 %.
+     - medium
+     - niltra.hbt uses the extrinsic gm with emitter and base resistance.
+     - ``niltra compare`` on bandwidth at 4.2 kohm and 1 kohm
+     - no
+   * - R10
+     - Q1's current follows (VDD - 2 V_BE)/R_C, 1.4 to 1.67 mA instead of 1 mA, and the integrator was budgeted at 50 uA.
+     - medium
+     - Q1 is biased by a loop. The tool reports the current budget at each corner from the operating point.
+     - lock.idd_ma at every corner; the tool's budget against the bench at one point
+     - no
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 20 7
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - C1
+     - A short lock bench that starts at the predicted lock measures one device that was never pretuned, and a loop that never moves still passes both lock rows.
+     - high
+     - Both gates and the integrator start about 10 % off lock. The bench runs until each device has had its own pretune window and been swapped in, and measures it only then. The counter preset shortens the first window.
+     - lock bench (pending niltra:bench:lock)
+     - no
+   * - C2
+     - One triode device with its gate held to the IN end cannot carry 50 uA within 0.3 V (study/element_linearity, tt, 2026-12-22), far from the 1 % THD row.
+     - high
+     - The element is split into two parallel devices, one held to the IN end (W 3.26 um) and one to the OUT end (W 5.74 um), and both gates open with the test voltage at zero. The square term then nulls at tt. At the corners the study gives H2 up to 0.8 % and H3 up to 1.1 %, and R moves by -13 % at ff with 50 uA of DC photocurrent.
+     - study/element_linearity; thd bench (pending niltra:bench:thd)
+     - study only
+   * - C3
+     - A track-and-hold strobed every f_c cycle freezes the chopper's two-cycle ripple onto the gate, up to 2.9 % of R error with 60 mV of test voltage and 5 mV of offset.
+     - high
+     - The track-and-hold is strobed once per chop period (two f_c cycles), always in the same chop phase, and the 0.5 loop-gain limit applies per strobe.
+     - niltra.pretune and the lock bench over mismatch (pending niltra:tool:pretune)
+     - no
+   * - C4
+     - A and B alternate every 64 cycles, so their difference is a square wave at f_sw/2 (391 kHz). At +2 % and -2 % each sideband is 0.04/pi, or -38 dBc, while a spur figure read at f_in +- f_sw stays blind to it.
+     - medium
+     - The spur post script reports the largest tone at f_in +- f_sw/2 and at f_in +- f_sw, and the bench runs once with A and B at different resistances.
+     - spur bench (pending niltra:bench:spur)
+     - no

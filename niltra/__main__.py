@@ -1,0 +1,5 @@
+import sys
+
+from niltra.cli import main
+
+sys.exit(main())

@@ -1,0 +1,56 @@
+import argparse
+import sys
+
+from niltra import netlist, sizing
+
+
+def command_render(args):
+    point = sizing.load(args.sizing)
+    for path in netlist.write_cells(point, args.out):
+        print(f"wrote {path}")
+
+
+def command_devices(args):
+    from niltra.layout import devices, tech
+    point = sizing.load(args.sizing)
+    devices.write(point, tech.load(), args.out)
+    print(f"wrote {args.out}")
+
+
+def command_layout(args):
+    from niltra.layout import export, sr_cell, tech
+    point = sizing.load(args.sizing)
+    technology = tech.load(templates_file=args.templates)
+    design = sr_cell.build(technology, point)
+    box = export.export(design, technology, args.devices, args.out)
+    print(f"wrote {args.out} ({box.width() / 1000:.2f} x {box.height() / 1000:.2f} um)")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="niltra")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    render = commands.add_parser("render", help="render cell netlists from a sizing point")
+    render.add_argument("sizing")
+    render.add_argument("out", help="folder for the netlists")
+    render.set_defaults(run=command_render)
+
+    devices = commands.add_parser("devices", help="list the PCell devices of a sizing point")
+    devices.add_argument("sizing")
+    devices.add_argument("out", help="JSON file for layout/pcell_templates.py")
+    devices.set_defaults(run=command_devices)
+
+    layout = commands.add_parser("layout", help="generate the sr_cell layout")
+    layout.add_argument("sizing")
+    layout.add_argument("--templates", required=True, help="device templates from pcell_templates.py")
+    layout.add_argument("--devices", required=True, help="device GDS from pcell_templates.py")
+    layout.add_argument("out", help="GDS file")
+    layout.set_defaults(run=command_layout)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (sizing.SizingError, OSError, ValueError) as error:
+        print(f"niltra {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0

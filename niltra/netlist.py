@@ -1,0 +1,44 @@
+import os
+import tempfile
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+CELLS = ("sr_cell",)
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def render(point, cell):
+    return environment().get_template(f"{cell}.spice.j2").render(point=point)
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def write_cells(point, folder):
+    # render every cell first, so a template error leaves nothing behind
+    texts = {cell: render(point, cell) for cell in CELLS}
+    written = []
+    for cell, text in texts.items():
+        target = Path(folder) / f"{cell}.spice"
+        write_atomic(target, text)
+        written.append(target)
+    return written

@@ -1,0 +1,190 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+
+class SizingError(Exception):
+    def __init__(self, key, message):
+        super().__init__(f"{key}: {message}")
+        self.key = key
+
+
+# kit data: model names, PCell names and the PCells' own limits (um, pF)
+KITS = {
+    "ihp-sg13g2": {
+        "mos": {
+            "sg13_hv_nmos": {"pcell": "nmosHV", "lmin": 0.45, "wmin": 0.3},
+            "sg13_hv_pmos": {"pcell": "pmosHV", "lmin": 0.4, "wmin": 0.3},
+        },
+        "cap": {
+            "cap_cmim": {"pcell": "cmim", "cspec": 1.5e-3, "side_min": 1.14, "cmax": 8.0},
+        },
+    },
+}
+
+SR_CELL_MOS = ("triode_in", "triode_out", "transfer", "pretune", "gate_switch", "gate_dummy")
+SR_CELL_CAP = ("hold_cap",)
+GRID_UM = 0.005
+
+
+@dataclass(frozen=True)
+class Mos:
+    role: str
+    model: str
+    pcell: str
+    w: float
+    l: float
+    ng: int
+
+    @property
+    def finger(self):
+        return self.w / self.ng
+
+    def spice(self):
+        return f"w={fmt_um(self.w)} l={fmt_um(self.l)} ng={self.ng}"
+
+
+@dataclass(frozen=True)
+class Cap:
+    role: str
+    model: str
+    pcell: str
+    c: float
+    side: float
+
+    def spice(self):
+        return f"w={fmt_um(self.side)} l={fmt_um(self.side)}"
+
+
+@dataclass(frozen=True)
+class SizingPoint:
+    path: str
+    kit: str
+    sr_cell: dict
+
+    def devices(self, cell):
+        return getattr(self, cell)
+
+
+def fmt_um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _number(node, path, key):
+    if key not in node:
+        raise SizingError(f"{path}.{key}", "missing")
+    value = node[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{path}.{key}", f"not a number ({value!r})")
+    if value <= 0:
+        raise SizingError(f"{path}.{key}", f"must be positive ({value})")
+    return float(value)
+
+
+def _mapping(node, path, key):
+    full = f"{path}.{key}" if path else key
+    if key not in node:
+        raise SizingError(full, "missing")
+    value = node[key]
+    if not isinstance(value, dict):
+        raise SizingError(full, "not a mapping")
+    return value
+
+
+def _check_keys(node, path, allowed):
+    for key in node:
+        if key not in allowed:
+            raise SizingError(f"{path}.{key}" if path else str(key), "unknown key")
+
+
+def _read_mos(node, path, role, kit):
+    _check_keys(node, path, ("model", "w", "l", "ng"))
+    model = node.get("model")
+    if model is None:
+        raise SizingError(f"{path}.model", "missing")
+    if model not in kit["mos"]:
+        raise SizingError(f"{path}.model", f"{model!r} is not a MOS model of this kit")
+    limits = kit["mos"][model]
+    w = _number(node, path, "w")
+    l = _number(node, path, "l")
+    if "ng" not in node:
+        raise SizingError(f"{path}.ng", "missing")
+    ng = node["ng"]
+    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+        raise SizingError(f"{path}.ng", f"must be a whole number of at least 1 ({ng!r})")
+    if l < limits["lmin"] - 1e-9:
+        raise SizingError(f"{path}.l", f"{l} um is under the kit's {limits['lmin']} um")
+    if w / ng < limits["wmin"] - 1e-9:
+        raise SizingError(f"{path}.w", f"finger width {w / ng:.3f} um is under {limits['wmin']} um")
+    if not on_grid(w / ng, 0.01) or not on_grid(l, GRID_UM):
+        raise SizingError(f"{path}.w", "finger width must be a multiple of 10 nm and l of 5 nm")
+    return Mos(role, model, limits["pcell"], w, l, ng)
+
+
+def _read_cap(node, path, role, kit):
+    _check_keys(node, path, ("model", "c"))
+    model = node.get("model")
+    if model is None:
+        raise SizingError(f"{path}.model", "missing")
+    if model not in kit["cap"]:
+        raise SizingError(f"{path}.model", f"{model!r} is not a capacitor model of this kit")
+    limits = kit["cap"][model]
+    c = _number(node, path, "c")
+    if c > limits["cmax"]:
+        raise SizingError(f"{path}.c", f"{c} pF is over the PCell's {limits['cmax']} pF")
+    # square plate on a 10 nm grid
+    side = round(math.sqrt(c * 1e-12 / limits["cspec"]) * 1e6, 2)
+    if side < limits["side_min"]:
+        raise SizingError(f"{path}.c", f"{c} pF gives a plate under {limits['side_min']} um")
+    return Cap(role, model, limits["pcell"], c, side)
+
+
+def _read_sr_cell(node, kit):
+    _check_keys(node, "sr_cell", SR_CELL_MOS + SR_CELL_CAP)
+    devices = {}
+    for role in SR_CELL_MOS:
+        devices[role] = _read_mos(_mapping(node, "sr_cell", role), f"sr_cell.{role}", role, kit)
+    for role in SR_CELL_CAP:
+        devices[role] = _read_cap(_mapping(node, "sr_cell", role), f"sr_cell.{role}", role, kit)
+
+    # same switches at both positions, so their resistance is tuned out with the channel
+    transfer, pretune = devices["transfer"], devices["pretune"]
+    if (transfer.model, transfer.w, transfer.l, transfer.ng) != (pretune.model, pretune.w, pretune.l, pretune.ng):
+        raise SizingError("sr_cell.pretune", "must equal sr_cell.transfer")
+    switch, dummy = devices["gate_switch"], devices["gate_dummy"]
+    if dummy.model != switch.model or abs(dummy.l - switch.l) > 1e-9 or abs(2 * dummy.w - switch.w) > 1e-9:
+        raise SizingError("sr_cell.gate_dummy", "must be the gate switch's model and l at half its w")
+    low, high = devices["triode_in"], devices["triode_out"]
+    if low.model != high.model or abs(low.l - high.l) > 1e-9:
+        raise SizingError("sr_cell.triode_out", "must have the model and l of sr_cell.triode_in")
+    return devices
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(str(path), f"cannot be read ({error.strerror})") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise SizingError(str(path), f"not valid YAML ({error})") from None
+    if not isinstance(data, dict):
+        raise SizingError(str(path), "not a mapping of sizing keys")
+    _check_keys(data, "", ("kit", "sr_cell"))
+    if "kit" not in data:
+        raise SizingError("kit", "missing")
+    kit_name = data["kit"]
+    if kit_name not in KITS:
+        raise SizingError("kit", f"{kit_name!r} is not a kit on this machine (known: {', '.join(KITS)})")
+    kit = KITS[kit_name]
+    sr_cell = _read_sr_cell(_mapping(data, "", "sr_cell"), kit)
+    return SizingPoint(str(path), kit_name, sr_cell)

@@ -1,0 +1,46 @@
+# Niltra
+
+Niltra sizes and builds a wideband transimpedance amplifier on IHP SG13G2 whose feedback resistor is a switched resistor. Two sg13_hv_nmos triode elements take turns in the feedback path while the idle one is retuned by a switched-capacitor pretune loop until C_u R_FET = 1/f_c, so the transimpedance follows a capacitor and a clock instead of a sheet resistance. The repository holds the sizing tool (`niltra`, Python) and the block (`sr_tia`), from the sizing point in `design/sr_tia.yaml` to netlists, layout and sign-off.
+
+The first built cell is `sr_cell`, one switched-resistor element. The rest of the block is listed in `signoff/pending`.
+
+## Setting up and running
+
+On a fresh machine of the project's kind, from the repository root:
+
+| command | what it does |
+| --- | --- |
+| `make signoff` | installs what is missing, builds every netlist and layout from source into `build/` and runs the sign-off |
+| `make test` | installs what is missing and runs the tests |
+
+Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing.
+
+## Sign-off
+
+The project needs the `signoff` command, which is part of the machine image. `make signoff` calls `signoff run signoff/sr_tia.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which also lists every cell, bench, view and tool module not built yet.
+
+The specification is `signoff/sr_tia.limits.toml`, a copy of the locked file that `signoff` compares on every run.
+
+## Tools and packages
+
+| tool | use |
+| --- | --- |
+| ngspice 45 | simulation with the kit's models (PDK=ihp-sg13g2) |
+| KLayout | the kit's SG13_dev PCells (`klayout -zz`) and the `klayout.db` module |
+| Magic, Netgen | used by `signoff` for extraction and LVS |
+| Python packages | numpy, scipy, Jinja2, PyYAML, laygo2 0.6.9, klayout, pytest, pinned in `requirements.txt` |
+
+laygo2 imports matplotlib when it loads, so matplotlib is pinned as well.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `design/sr_tia.yaml` | sizing point (um, pF) |
+| `niltra/` | sizing reader, netlist renderer, layout technology and generators |
+| `niltra/templates/` | Jinja2 templates of the cell netlists |
+| `layout/pcell_templates.py` | KLayout script that instantiates the PCells and records their size and pins |
+| `layout/tech/` | own laygo2 technology and the generated device templates |
+| `signoff/` | sign-off configuration, specification and pending list |
+| `study/` | characterisation studies with their decks and reports |
+| `doc/` | cell descriptions and the design review table |

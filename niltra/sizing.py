@@ -123,8 +123,10 @@ def _read_mos(node, path, role, kit):
         raise SizingError(f"{path}.l", f"{l} um is under the kit's {limits['lmin']} um")
     if w / ng < limits["wmin"] - 1e-9:
         raise SizingError(f"{path}.w", f"finger width {w / ng:.3f} um is under {limits['wmin']} um")
-    if not on_grid(w / ng, 0.01) or not on_grid(l, GRID_UM):
-        raise SizingError(f"{path}.w", "finger width must be a multiple of 10 nm and l of 5 nm")
+    if not on_grid(w / ng, 0.01):
+        raise SizingError(f"{path}.w", f"finger width {w / ng:.4f} um is not a multiple of 10 nm")
+    if not on_grid(l, GRID_UM):
+        raise SizingError(f"{path}.l", f"{l} um is not a multiple of 5 nm")
     return Mos(role, model, limits["pcell"], w, l, ng)
 
 
@@ -183,7 +185,7 @@ def load(path):
     if "kit" not in data:
         raise SizingError("kit", "missing")
     kit_name = data["kit"]
-    if kit_name not in KITS:
+    if not isinstance(kit_name, str) or kit_name not in KITS:
         raise SizingError("kit", f"{kit_name!r} is not a kit on this machine (known: {', '.join(KITS)})")
     kit = KITS[kit_name]
     sr_cell = _read_sr_cell(_mapping(data, "", "sr_cell"), kit)

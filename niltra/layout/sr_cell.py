@@ -3,7 +3,7 @@ from collections import defaultdict
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Rect
+from laygo2.object.physical import Pin, Rect
 
 PITCH = 480
 ROW_GAP = 2000
@@ -119,6 +119,8 @@ class Builder:
             self.horizontal(xs + reach.get((net, y), []), y)
 
     def vertical(self, x, y0, y1, vias=()):
+        if any(value % PITCH for value in (x, y0, y1, *vias)):
+            raise ValueError(f"Metal3 at x {x} from {y0} to {y1} is off the {PITCH} nm routing grid")
         self.design.route(grid=self.m2m3, mn=[[x // PITCH, y0 // PITCH], [x // PITCH, y1 // PITCH]])
         for y in vias:
             self.design.via(grid=self.m2m3, mn=[x // PITCH, y // PITCH])
@@ -245,5 +247,4 @@ def build(tech, point):
 
 
 def _metal1_pin(net, x, y0, y1, width=500):
-    from laygo2.object.physical import Pin
     return Pin(xy=np.array([[x, y0], [x + width, y1]]), layer=["Metal1", "pin"], netname=net, name=net)

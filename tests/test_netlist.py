@@ -1,0 +1,123 @@
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import jinja2
+import pytest
+import yaml
+
+from niltra import netlist, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "sr_tia.yaml"
+PORTS = "OUT IN PTO PTI VG TR PT GS GS_N VDD VSS".split()
+
+ROLES = {
+    "XRI": "triode_in", "XRO": "triode_out",
+    "XCI": "hold_cap", "XCO": "hold_cap",
+    "XTO": "transfer", "XTI": "transfer",
+    "XPO": "pretune", "XPI": "pretune",
+    "XGI": "gate_switch", "XGO": "gate_switch",
+    "XDI": "gate_dummy", "XDO": "gate_dummy",
+}
+
+
+def device_lines(text):
+    devices = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        tokens = line.split()
+        first = next(index for index, token in enumerate(tokens) if "=" in token)
+        devices[tokens[0]] = {
+            "model": tokens[first - 1],
+            "nodes": tokens[1:first - 1],
+            "params": dict(token.split("=", 1) for token in tokens[first:]),
+        }
+    return devices
+
+
+def microns(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+def run_niltra(*args):
+    return subprocess.run([sys.executable, "-m", "niltra", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+@pytest.fixture(scope="module")
+def rendered():
+    return netlist.render(sizing.load(DESIGN), "sr_cell")
+
+
+def test_sr_cell_device_count(rendered):
+    devices = device_lines(rendered)
+
+    assert sum(line.startswith("X") for line in rendered.splitlines()) == 12
+    assert set(devices) == set(ROLES)
+    assert Counter(device["model"] for device in devices.values()) == {
+        "sg13_hv_nmos": 6, "sg13_hv_pmos": 4, "cap_cmim": 2}
+
+
+def test_sr_cell_sizes_match_design(rendered):
+    values = yaml.safe_load(DESIGN.read_text())["sr_cell"]
+    side = sizing.load(DESIGN).sr_cell["hold_cap"].side
+
+    for name, device in device_lines(rendered).items():
+        role = ROLES[name]
+        params = device["params"]
+        assert device["model"] == values[role]["model"], name
+        if role == "hold_cap":
+            assert len(device["nodes"]) == 2, name
+            assert microns(params["w"]) == pytest.approx(side), name
+            assert microns(params["l"]) == pytest.approx(side), name
+        else:
+            assert len(device["nodes"]) == 4, name
+            assert microns(params["w"]) == pytest.approx(values[role]["w"]), name
+            assert microns(params["l"]) == pytest.approx(values[role]["l"]), name
+            assert int(params["ng"]) == values[role]["ng"], name
+
+
+def test_sr_cell_ports(rendered):
+    subckt = [line.split() for line in rendered.splitlines() if line.lower().startswith(".subckt")]
+
+    assert len(subckt) == 1
+    assert subckt[0][1] == "sr_cell"
+    assert subckt[0][2:] == PORTS
+    assert rendered.rstrip().splitlines()[-1].split()[:2] == [".ends", "sr_cell"]
+
+
+def test_render_command_writes_sr_cell(tmp_path):
+    out = tmp_path / "cells"
+
+    result = run_niltra("render", DESIGN, out)
+
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in out.iterdir()] == ["sr_cell.spice"]
+    assert (out / "sr_cell.spice").read_text() == netlist.render(sizing.load(DESIGN), "sr_cell")
+
+
+def test_render_command_on_broken_sizing_writes_nothing(edit_design, tmp_path):
+    broken = edit_design(drop=["sr_cell.transfer.l"])
+    out = tmp_path / "cells"
+    out.mkdir()
+
+    result = run_niltra("render", broken, out)
+
+    assert result.returncode == 1
+    assert result.stderr.startswith("niltra render: ")
+    assert "sr_cell.transfer.l" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert list(out.iterdir()) == []
+
+
+def test_write_cells_renders_every_cell_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(netlist, "CELLS", ("sr_cell", "no_such_cell"))
+
+    with pytest.raises(jinja2.TemplateNotFound):
+        netlist.write_cells(sizing.load(DESIGN), tmp_path / "cells")
+
+    assert list(tmp_path.iterdir()) == []

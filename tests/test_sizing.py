@@ -1,0 +1,93 @@
+from pathlib import Path
+
+import pytest
+
+from niltra import sizing
+from niltra.sizing import Cap, Mos
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+
+def test_design_loads():
+    point = sizing.load(ROOT / "design" / "sr_tia.yaml")
+
+    assert point.kit == "ihp-sg13g2"
+    assert set(point.sr_cell) == set(sizing.SR_CELL_MOS + sizing.SR_CELL_CAP)
+    assert all(isinstance(point.sr_cell[role], Mos) for role in sizing.SR_CELL_MOS)
+    assert isinstance(point.sr_cell["hold_cap"], Cap)
+
+
+@pytest.mark.parametrize("changes, key, reason", [
+    pytest.param({"kit": "nokit"}, "kit", "not a kit", id="kit_nokit"),
+    pytest.param({"sr_cell.triode_in.w": "wide"}, "sr_cell.triode_in.w", "not a number", id="w_not_numeric"),
+    pytest.param({"sr_cell.transfer.ng": 0}, "sr_cell.transfer.ng", "at least 1", id="ng_zero"),
+    pytest.param({"sr_cell.transfer.l": 0.445}, "sr_cell.transfer.l", "under", id="l_under_minimum"),
+    pytest.param({"sr_cell.triode_in.w": 0.29}, "sr_cell.triode_in.w", "finger width", id="finger_under_minimum"),
+    pytest.param({"sr_cell.triode_out.w": 0.58}, "sr_cell.triode_out.w", "finger width",
+                 id="split_finger_under_minimum"),
+    pytest.param({"sr_cell.triode_in.w": 3.265}, "sr_cell.triode_in.w", "10 nm", id="finger_off_grid"),
+    pytest.param({"sr_cell.triode_in.l": 1.002}, "sr_cell.triode_in.l", "5 nm", id="l_off_grid"),
+    pytest.param({"sr_cell.pretune.w": 10.0}, "sr_cell.pretune", "sr_cell.transfer", id="pretune_not_transfer"),
+    pytest.param({"sr_cell.gate_dummy.w": 1.5}, "sr_cell.gate_dummy", "half", id="dummy_not_half"),
+    pytest.param({"sr_cell.triode_out.l": 0.5}, "sr_cell.triode_out", "sr_cell.triode_in",
+                 id="triode_pair_l_differs"),
+    pytest.param({"sr_cell.hold_cap.c": 8.01}, "sr_cell.hold_cap.c", "8.0 pF", id="cap_over_pcell"),
+    pytest.param({"sr_cell.transfer.m": 2}, "sr_cell.transfer.m", "unknown key", id="unknown_key"),
+])
+def test_edited_design_fails(edit_design, changes, key, reason):
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.load(edit_design(changes))
+
+    assert error.value.key == key
+    assert reason in str(error.value)
+
+
+def test_edited_design_without_transfer_l_fails(edit_design):
+    with pytest.raises(sizing.SizingError, match="missing") as error:
+        sizing.load(edit_design(drop=["sr_cell.transfer.l"]))
+
+    assert error.value.key == "sr_cell.transfer.l"
+
+
+@pytest.mark.parametrize("changes", [
+    pytest.param({"sr_cell.triode_in.l": 0.45, "sr_cell.triode_out.l": 0.45}, id="l_at_minimum"),
+    pytest.param({"sr_cell.triode_in.w": 0.30}, id="finger_at_minimum"),
+    pytest.param({"sr_cell.triode_out.w": 0.60}, id="split_finger_at_minimum"),
+    pytest.param({"sr_cell.hold_cap.c": 8.0}, id="cap_at_pcell_limit"),
+])
+def test_edited_design_loads(edit_design, changes):
+    point = sizing.load(edit_design(changes))
+
+    for dotted, value in changes.items():
+        _, role, name = dotted.split(".")
+        assert getattr(point.sr_cell[role], name) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("garbled.yaml", "not valid YAML"),
+    ("list.yaml", "not a mapping"),
+])
+def test_case_file_fails(name, reason):
+    path = CASES / name
+
+    with pytest.raises(sizing.SizingError, match=reason) as error:
+        sizing.load(path)
+
+    assert error.value.key == str(path)
+
+
+def test_kit_list_case_file_fails():
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.load(CASES / "kit_list.yaml")
+
+    assert error.value.key == "kit"
+
+
+def test_missing_file_fails(tmp_path):
+    path = tmp_path / "absent.yaml"
+
+    with pytest.raises(sizing.SizingError, match="cannot be read") as error:
+        sizing.load(path)
+
+    assert error.value.key == str(path)

@@ -26,6 +26,16 @@ def command_layout(args):
     print(f"wrote {args.out} ({box.width() / 1000:.2f} x {box.height() / 1000:.2f} um)")
 
 
+def command_triode(args):
+    from niltra import spice, triode
+    point = sizing.load(args.sizing)
+    text, rows = triode.report(point, spice.corners(), args.ripple, args.vsat)
+    print(text)
+    if not all(row.ok for row in rows):
+        raise triode.TriodeError("lock headroom is short at " +
+                                 ", ".join(row.corner.name for row in rows if not row.ok))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="niltra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,10 +57,19 @@ def main(argv=None):
     layout.add_argument("out", help="GDS file")
     layout.set_defaults(run=command_layout)
 
+    triode = commands.add_parser("triode", help="fit the feedback element and check lock headroom")
+    triode.add_argument("sizing")
+    triode.add_argument("--ripple", type=float, default=0.02, help="residual gate ripple, V (default 0.02)")
+    triode.add_argument("--vsat", type=float, default=0.2,
+                        help="integrator output stage saturation voltage, V (default 0.2)")
+    triode.set_defaults(run=command_triode)
+
     args = parser.parse_args(argv)
+    from niltra.spice import SpiceError
+    from niltra.triode import TriodeError
     try:
         args.run(args)
-    except (sizing.SizingError, OSError, ValueError) as error:
+    except (sizing.SizingError, SpiceError, TriodeError, OSError, ValueError) as error:
         print(f"niltra {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -59,10 +59,28 @@ class Cap:
 
 
 @dataclass(frozen=True)
+class Pretune:
+    f_c: float
+    c_u: float
+
+    @property
+    def r_target(self):
+        return 1.0 / (self.f_c * 1e6 * self.c_u * 1e-12)
+
+
+@dataclass(frozen=True)
+class InputStage:
+    ic: float
+    nx: int
+
+
+@dataclass(frozen=True)
 class SizingPoint:
     path: str
     kit: str
     sr_cell: dict
+    pretune: Pretune
+    input_stage: InputStage
 
     def devices(self, cell):
         return getattr(self, cell)
@@ -169,6 +187,20 @@ def _read_sr_cell(node, kit):
     return devices
 
 
+def _read_pretune(node):
+    _check_keys(node, "pretune", ("f_c", "c_u"))
+    return Pretune(_number(node, "pretune", "f_c"), _number(node, "pretune", "c_u"))
+
+
+def _read_input_stage(node):
+    _check_keys(node, "input_stage", ("ic", "nx"))
+    ic = _number(node, "input_stage", "ic")
+    nx = node.get("nx")
+    if isinstance(nx, bool) or not isinstance(nx, int) or nx < 1:
+        raise SizingError("input_stage.nx", f"must be a whole number of at least 1 ({nx!r})")
+    return InputStage(ic, nx)
+
+
 def load(path):
     path = Path(path)
     try:
@@ -181,7 +213,7 @@ def load(path):
         raise SizingError(str(path), f"not valid YAML ({error})") from None
     if not isinstance(data, dict):
         raise SizingError(str(path), "not a mapping of sizing keys")
-    _check_keys(data, "", ("kit", "sr_cell"))
+    _check_keys(data, "", ("kit", "pretune", "input_stage", "sr_cell"))
     if "kit" not in data:
         raise SizingError("kit", "missing")
     kit_name = data["kit"]
@@ -189,4 +221,6 @@ def load(path):
         raise SizingError("kit", f"{kit_name!r} is not a kit on this machine (known: {', '.join(KITS)})")
     kit = KITS[kit_name]
     sr_cell = _read_sr_cell(_mapping(data, "", "sr_cell"), kit)
-    return SizingPoint(str(path), kit_name, sr_cell)
+    pretune = _read_pretune(_mapping(data, "", "pretune"))
+    input_stage = _read_input_stage(_mapping(data, "", "input_stage"))
+    return SizingPoint(str(path), kit_name, sr_cell, pretune, input_stage)

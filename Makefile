@@ -12,7 +12,7 @@ GDS := build/gds/sr_cell.gds
 NETLISTS := build/cells/sr_cell.spice
 TEMPLATES := build/layout/sg13g2_templates.yaml
 
-.PHONY: signoff build test deps clean
+.PHONY: signoff build test tables deps clean
 
 signoff: build
 	signoff run signoff/sr_tia.toml
@@ -21,6 +21,10 @@ build: $(NETLISTS) $(GDS) $(TEMPLATES)
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q tests
+
+tables: $(VENV)/ready
+	$(PY) -m niltra triode $(SIZING)
+	$(PY) -m niltra hbt $(SIZING)
 
 deps:
 	bash .ci/install

@@ -36,6 +36,14 @@ def command_triode(args):
                                  ", ".join(row.corner.name for row in rows if not row.ok))
 
 
+def command_hbt(args):
+    from niltra import hbt
+    text, failures = hbt.main_table(args)
+    print(text)
+    if failures:
+        raise hbt.HbtError("; ".join(failures))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="niltra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -64,12 +72,20 @@ def main(argv=None):
                         help="integrator output stage saturation voltage, V (default 0.2)")
     triode.set_defaults(run=command_triode)
 
+    hbt = commands.add_parser("hbt", help="size the npn13G2 input stage and check V_CE")
+    hbt.add_argument("sizing", nargs="?")
+    hbt.add_argument("--gain", type=float, default=20.0, help="loop gain A (default 20)")
+    hbt.add_argument("--ic", type=float, default=None, help="collector current, mA")
+    hbt.add_argument("--cascode", type=float, default=None, help="cascode base voltage, V")
+    hbt.set_defaults(run=command_hbt)
+
     args = parser.parse_args(argv)
+    from niltra.hbt import HbtError
     from niltra.spice import SpiceError
     from niltra.triode import TriodeError
     try:
         args.run(args)
-    except (sizing.SizingError, SpiceError, TriodeError, OSError, ValueError) as error:
+    except (sizing.SizingError, SpiceError, TriodeError, HbtError, OSError, ValueError) as error:
         print(f"niltra {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

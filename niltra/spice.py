@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -65,6 +66,27 @@ def corners(path=LIMITS):
     if not found:
         raise SpiceError(f"{path}: no [[corner]] entries")
     return found
+
+
+def corner_ratios(library, prefix, parameter):
+    # a corner parameter of the kit at wcs and bcs, relative to typ
+    root, _ = kit_files()
+    path = Path(root) / KIT / "libs.tech" / "ngspice" / "models" / library
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"{path}: {error.strerror}") from None
+    values = {}
+    for section, body in re.findall(rf"^\.LIB {prefix}_(\w+)\n(.*?)^\.ENDL", text, re.M | re.S):
+        match = re.search(rf"{parameter}\s*=\s*([\d.eE+*-]+)", body)
+        if match and "_" not in section:
+            try:
+                values[section] = math.prod(float(factor) for factor in match.group(1).split("*"))
+            except ValueError:
+                raise SpiceError(f"{path}: cannot read {parameter} in {prefix}_{section}") from None
+    if set(values) != {"typ", "wcs", "bcs"}:
+        raise SpiceError(f"{path}: {parameter} not found for typ, wcs and bcs")
+    return {section: value / values["typ"] for section, value in values.items()}
 
 
 def environment():

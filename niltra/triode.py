@@ -1,7 +1,5 @@
-import re
 import time
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 
@@ -62,22 +60,8 @@ class Headroom:
         return self.margin >= 0.0
 
 
-def cap_factors(root=None):
-    # C_u at each cap corner, relative to typ, from the kit's own corner file
-    root = Path(root or spice.kit_files()[0])
-    path = root / spice.KIT / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TriodeError(f"{path}: {error.strerror}") from None
-    factors = {}
-    for section, body in re.findall(r"^\.LIB cap_(\w+)\n(.*?)^\.ENDL", text, re.M | re.S):
-        match = re.search(r"cap_carea\s*=\s*(?:([\d.]+)\*)?([\d.eE+-]+)", body)
-        if match and "_" not in section:
-            factors[section] = float(match.group(1) or 1.0)
-    if set(factors) != {"typ", "wcs", "bcs"}:
-        raise TriodeError(f"{path}: cap_carea not found for typ, wcs and bcs")
-    return factors
+def cap_factors():
+    return spice.corner_ratios("cornerCAP.lib", "cap", "cap_carea")
 
 
 def crossings(corners):

@@ -66,7 +66,7 @@ def test_worst_row_in_both_orders():
 
 
 def test_cap_factors_from_kit():
-    assert triode.cap_factors() == {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+    assert triode.cap_factors() == pytest.approx({"typ": 1.0, "wcs": 1.1, "bcs": 0.9})
 
 
 def test_crossings_skip_spec_corners():
@@ -92,6 +92,14 @@ def test_fit_against_sr_cell_operating_point(point):
                         vin=round(table.vref, 4), vgs=vgs, vds=triode.V_DS)
     measured = spice.run(deck, "sr_cell_op", ["r_op"])["r_op"]
     assert measured == pytest.approx(fitted.resistance(vgs), rel=0.02)
+
+
+def test_base_current_read_at_input_stage_density(point):
+    # hand check: the unit runs at the replica's current, so its collector current is the density
+    density = point.input_stage.ic * 1e-3 / point.input_stage.nx
+    figures = spice.run(triode.deck(point, TT, sweep=(1.0, 1.02, 0.01)), "triode_tt", ["ib_unit", "ic_unit"])
+    assert figures["ic_unit"] == pytest.approx(density, rel=0.03)
+    assert 50 < figures["ic_unit"] / figures["ib_unit"] < 2000
 
 
 def test_garbled_output_fails():

@@ -39,6 +39,8 @@ let vref_op = v(vbe)
 echo "vref = $&vref_op"
 let base_op = i(vbase)
 echo "ib_unit = $&base_op"
+let collector_op = -i(vcollector)
+echo "ic_unit = $&collector_op"
 dc vdrive {{ start }} {{ stop }} {{ step }}
 let resistance = {{ 2 * vds }} / (i(vminus) - i(vplus))
 let count = length(resistance)

@@ -1,0 +1,88 @@
+niltra
+======
+
+niltra is the sizing tool of sr_tia. It reads the sizing point ``design/sr_tia.yaml``, renders netlists and decks from Jinja2 templates and runs ngspice in batch to fit its device models. It is run from the repository root as ``.venv/bin/python -m niltra COMMAND``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - result
+   * - ``render SIZING FOLDER``
+     - cell netlists
+   * - ``devices SIZING FILE``
+     - PCell list for ``layout/pcell_templates.py``
+   * - ``layout SIZING --templates T --devices G OUT``
+     - sr_cell GDS
+   * - ``triode SIZING [--ripple V] [--vsat V]``
+     - element fit, lock headroom and the element's R at V_DS = I_B R_F
+   * - ``hbt SIZING``
+     - input stage sizing and the V_CE check
+
+A command that cannot read its sizing point, whose ngspice run fails or whose figure is missing prints the reason and exits 1.
+
+ngspice runs
+------------
+
+``niltra.spice`` renders a deck from ``niltra/templates/decks/`` and runs ``ngspice -b`` in a new temporary folder outside the repository, with the kit's ``.spiceinit`` copied beside the deck, PDK=ihp-sg13g2 and one thread. Several runs go side by side, one for each core. Decks print their figures as ``name = value``. A non-zero exit, an ngspice error, a failed measure, a missing figure and a value that is not a number each stop the run with the deck's name. The corners are read from ``signoff/sr_tia.limits.toml``, so the tool and the sign-off simulate the same ones.
+
+Element model
+-------------
+
+``niltra.triode`` builds a DC table of the element as it sits in the TIA: transfer switch, the two triode devices with their gates held to their own ends, transfer switch. The IN end sits at V_REF, the V_BE of a diode-connected npn13G2 run at the input stage's current density, and OUT is moved by plus and minus 1 mV, so R is the incremental resistance at V_DS = 0. V_GS is swept from 0.8 to 1.8 V in 10 mV steps. R_F1 and V_T of
+
+    R = R_F1 / (V_GS - V_T)
+
+are fitted to the conductance over the points within a factor 1.5 of the target R. The switches make R depart from this form, and the fit's largest deviation inside that window is printed.
+
+The target is 1/(f_c C_u), with C_u scaled by the kit's cap corner factor (0.9 at bcs, 1.1 at wcs). Lock headroom is the supply less the lock gate voltage V_REF + V_GS, the residual gate ripple and the integrator output stage's saturation voltage. It is checked at the three corners of the specification and at 16 crossings of process (ss, ff), temperature (-40, 85 C), supply (2.375, 2.625 V) and cap corner (wcs, bcs). The W/L that would just meet the ceiling at the worst row is printed with the present W/L, counting the channels only.
+
+The input stage's base current flows through the feedback element and sets V_DS = I_B R_F. It is read from an npn13G2 unit at the replica's V_BE and multiplied by the input stage's Nx, and the element's R is simulated again at that V_DS.
+
+The fit was compared with an operating point of the rendered sr_cell netlist at the tt lock voltage (``tests/test_triode.py``), and they agree within 2 %.
+
+Results at the present sizing point
+-----------------------------------
+
+``python -m niltra triode design/sr_tia.yaml`` on 2026-12-22 (ripple 20 mV, output stage 200 mV) gave a lock gate voltage of 1.72 to 2.02 V and a headroom of at least 133 mV. The worst row is ss, -40 C, 2.375 V with cap wcs, where V_REF is highest and C_u largest. At that row a W/L of 5.4 would just meet the ceiling, against 9.0 in the sizing point.
+
+The base current shifts the split element's R by -0.07 % to +0.26 % at the three corners (I_B 0.4 to 3.2 uA, V_DS 1.7 to 12.4 mV). The first review of the plan estimated 1.5 to 4 % for a single device held to one end, whose square term does not cancel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_REF (V)
+     - V_T (V)
+     - R_F1 (ohm V)
+     - target (ohm)
+     - V_G at lock (V)
+     - headroom (mV)
+   * - tt
+     - 0.819
+     - 0.830
+     - 931
+     - 4202
+     - 1.871
+     - 409
+   * - slow
+     - 0.777
+     - 0.810
+     - 1342
+     - 3820
+     - 1.938
+     - 217
+   * - fast
+     - 0.870
+     - 0.826
+     - 682
+     - 4669
+     - 1.842
+     - 563
+   * - ss, -40 C, 2.375 V, cap wcs
+     - 0.885
+     - 0.934
+     - 775
+     - 3820
+     - 2.022
+     - 133

@@ -20,8 +20,8 @@ First review
      - Q3 with its collector at VDD sees 1.51 to 1.71 V of V_CE over the corners, above the 1.2 V row and the 1.4 V minimum BVCEO.
      - high
      - Q4 (npn13G2, base at VDD) is placed in Q3's collector. The V_CE check covers every npn13G2 of the block.
-     - ac.vce_max_v at every corner; niltra.hbt case rejecting 1.21 V
-     - no
+     - ac.vce_max_v at every corner; niltra.hbt case rejecting 1.21 V (tests/test_hbt.py)
+     - tool case only
    * - R2
      - Each C_u transfer steps the integrator by 159 to 238 mV, so a gate held at an f_c edge is 80 to 120 mV off its mean and R_F is off by 20 to 35 %.
      - high
@@ -38,14 +38,14 @@ First review
      - At W/L 3.7 the slow corner needs 2.47 V of gate against an integrator ceiling near 2.18 V, for +57 % of lock error.
      - high
      - W/L is set from the worst-corner lock voltage (8 to 10 at L 1 um). The sizing point has a total W/L of 9. niltra.triode checks headroom at every corner and crossing.
-     - lock bench integrator headroom; niltra.triode case 1 mV past the limit
-     - no
+     - lock bench integrator headroom; niltra.triode case 1 mV past the limit (tests/test_triode.py) and ``niltra triode`` at 19 corners and crossings
+     - tool only
    * - R5
      - Q1's base current puts 7 to 16 mV of V_DS on the element, 1.5 to 4 % off the tuned R, and an R_meas based on the input step hides 1.2 to 1.9 % of it.
      - high
      - A copy of the replica's base current is injected into IN. R_meas uses the element current.
-     - lock bench with element-current R_meas; niltra.triode prediction at V_DS = I_B R_F
-     - no
+     - lock bench with element-current R_meas; niltra.triode prediction at V_DS = I_B R_F, which gives -0.07 to +0.26 % for the split element
+     - tool only
    * - R6
      - 43 lock runs of four swap periods need over 300 CPU minutes against a 20 minute share.
      - high
@@ -68,8 +68,8 @@ First review
      - Ic/VT overstates Q1's gm (15.8 mS against 38.7 mS at 1 mA), so the predicted bandwidth misses by 20 %.
      - medium
      - niltra.hbt uses the extrinsic gm with emitter and base resistance.
-     - ``niltra compare`` on bandwidth at 4.2 kohm and 1 kohm
-     - no
+     - ``niltra compare`` on bandwidth at 4.2 kohm and 1 kohm; the extrinsic gm against an .ac run (tests/test_hbt.py)
+     - gm only
    * - R10
      - Q1's current follows (VDD - 2 V_BE)/R_C, 1.4 to 1.67 mA instead of 1 mA, and the integrator was budgeted at 50 uA.
      - medium

@@ -86,3 +86,57 @@ The base current shifts the split element's R by -0.07 % to +0.26 % at the three
      - 3820
      - 2.022
      - 133
+
+Input stage
+-----------
+
+``niltra.hbt`` runs npn13G2 at 0.7 to 1.4 times the collector current with V_CE at 0.8 V and takes gm_ext and beta from small steps of the base drive. r_E and r_B of
+
+    1/gm_ext = V_T/I_C + r_E + r_B/beta
+
+are fitted with both held at or above zero, where V_T is taken at the self-heated junction temperature. R_C is A/gm_ext at tt for a loop gain A of 20. Every size is then checked at the three corners and at six crossings of the HBT corner, temperature and supply, with rppd at bcs. The V_CE of Q1 to Q4 is estimated from the plan's bias (IN and OUT one V_BE up, the cascode base two V_BE up, Q4's base at VDD) and must stay at or under 1.2 V, 0.2 V under the kit's minimum BVCEO. A size is also refused when R_C's own current, (VDD - 2 V_BE)/R_C, exceeds I_C, because the bias loop would then have to sink the difference.
+
+The fitted gm was compared with an .ac run of the same device at 1 MHz (``tests/test_hbt.py``), with the device held at its self-heated temperature. They agree within 2 %. A separate run on 2026-12-22, not kept as a test, gave 14.2 mS from ngspice's .ac of the self-heating device at 1 MHz, against 17.9 mS from DC steps and from a 100 kHz transient of the same device. The .ac result of a self-heating npn13G2 is therefore not used below its thermal corner (about 33 MHz for Nx 1).
+
+``python -m niltra hbt design/sr_tia.yaml`` on 2026-12-22 gave the following at 1 mA and tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nx
+     - r_E (ohm)
+     - gm_ext (mS)
+     - R_C (ohm)
+     - lowest A
+     - highest I_RC (mA)
+     - highest V_CE (V)
+   * - 1
+     - 36.5
+     - 15.85
+     - 1262
+     - 15.1
+     - 0.87
+     - 0.991
+   * - 2
+     - 19.2
+     - 22.00
+     - 909
+     - 15.0
+     - 1.29
+     - 1.058
+   * - 4
+     - 10.1
+     - 27.63
+     - 724
+     - 15.0
+     - 1.71
+     - 1.113
+   * - 8
+     - 5.4
+     - 31.84
+     - 628
+     - 15.0
+     - 2.06
+     - 1.163
+
+r_B comes out at its bound of zero for every size. Over this range of current, beta changes too little to separate r_B from r_E, so r_E carries the whole excess over V_T/I_C. The tool picks Nx 1, the only size whose R_C current stays under I_C, while the sizing point has Nx 4. With R_C sized at tt the loop gain falls to 15 at hot crossings with rppd at bcs, under the plan's 20. Both results are inputs to the TIA core's sizing and are kept in the pending list under niltra:cell:tia_core.

@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from the repository root:
 | `make signoff` | installs what is missing, builds every netlist and layout from source into `build/` and runs the sign-off |
 | `make test` | installs what is missing and runs the tests |
 
-`make tables` prints the tool's element and input stage tables (`niltra triode`, `niltra hbt`), which are described in `doc/niltra.rst`. Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing.
+Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's element and input stage tables (`niltra triode`, `niltra hbt`, described in `doc/niltra.rst`).
 
 ## Sign-off
 

@@ -191,8 +191,7 @@ def build(tech, point):
     nwell = [b.instances["XGO"].bbox[0][0], row_b - 620, b.instances["XGI"].bbox[1][0],
              row_b + height("gate_switch") + 620]
     b.box("NWell", *nwell)
-    ntap_x = middle - 500
-    b.put("ntap", ntap_x, row_b)
+    ntap = b.put("ntap", middle - 500, row_b)
 
     # substrate ties under the nmos row, both ends and the middle
     tap_y = row_a - 2000
@@ -200,31 +199,32 @@ def build(tech, point):
     left_end = int(b.active("XTO")[0][0])
     right_end = int(b.active("XTI")[1][0]) - tap_width
     taps = [b.put("ptap", x - x % 5, tap_y) for x in (left_end, middle - tap_width // 2, right_end)]
-    b.box("Metal1", int(taps[0].xy[0]) + 140, tap_y + 170, int(taps[-1].xy[0]) + 3860, tap_y + 610)
+    first, last = (np.asarray(tap.pins["TAP"].xy) for tap in (taps[0], taps[-1]))
+    b.box("Metal1", int(first[0][0]), int(first[0][1]), int(last[1][0]), int(last[1][1]))
 
-    # edges: left ports reach x = 0, right ports the far edge
-    right = cap_right + side + 600
-    for net, y in (("OUT", row_a + PITCH), ("PTO", row_a + 3 * PITCH), ("TR", tr_y), ("PT", pt_y),
-                   ("VG", row_b + 2 * PITCH), ("GS", gs_y), ("GS_N", gsn_y)):
-        reach[(net, y)].append(0)
-    for net, y in (("IN", row_a + 2 * PITCH), ("PTI", row_a + 3 * PITCH)):
-        reach[(net, y)].append(down(right))
+    # ports on Metal2 at the cell edges
+    right = down(cap_right + side + 600)
+    ports = {"OUT": (0, row_a + PITCH), "PTO": (0, row_a + 3 * PITCH), "TR": (0, tr_y), "PT": (0, pt_y),
+             "VG": (0, row_b + 2 * PITCH), "GS": (0, gs_y), "GS_N": (0, gsn_y),
+             "IN": (right, row_a + 2 * PITCH), "PTI": (right, row_a + 3 * PITCH)}
+    for net, (x, y) in ports.items():
+        reach[(net, y)].append(x)
     b.route_spans(reach)
 
     # verticals from the nmos row to the pmos row and the capacitors
     cap_y = up(pmos_gate["XGO"] + 4000)
-    go_track = row_b + PMOS_TRACKS["GO"] * PITCH
+    hold_track = row_b + PMOS_TRACKS["GO"] * PITCH
     gate_stack = cap_y - 3 * PITCH
     node_stack = cap_y - 4 * PITCH
-    b.vertical(go_x, gate_y["XRO"], gate_stack, vias=(gate_y["XRO"], go_track))
-    b.vertical(gi_x, gate_y["XRI"], gate_stack, vias=(gate_y["XRI"], go_track))
+    b.vertical(go_x, gate_y["XRO"], gate_stack, vias=(gate_y["XRO"], hold_track))
+    b.vertical(gi_x, gate_y["XRI"], gate_stack, vias=(gate_y["XRI"], hold_track))
     b.vertical(d_x, row_a + 2 * PITCH, node_stack, vias=(row_a + 2 * PITCH,))
     b.vertical(s_x, row_a + PITCH, node_stack, vias=(row_a + PITCH,))
 
     # capacitors: bottom plate tab down to the node, top plate strap to the held gate
     b.put("hold_cap", cap_left, cap_y + 600, "XCO")
     b.put("hold_cap", cap_right, cap_y + 600, "XCI")
-    for plate_x, gate_x, node_x in ((cap_left, go_x, d_x), (cap_right, gi_x, s_x)):
+    for gate_x, node_x in ((go_x, d_x), (gi_x, s_x)):
         b.box("Metal5", node_x - 300, node_stack - 300, node_x + 300, cap_y + 10)
         for via in ("via34", "via45"):
             b.put(via, node_x, node_stack)
@@ -232,19 +232,10 @@ def build(tech, point):
             b.put(via, gate_x, gate_stack)
         b.box("TopMetal1", gate_x - 820, gate_stack - 820, gate_x + 820, cap_y + 2000)
 
-    # ports
-    pins = {
-        "OUT": (0, row_a + PITCH), "PTO": (0, row_a + 3 * PITCH), "TR": (0, tr_y), "PT": (0, pt_y),
-        "VG": (0, row_b + 2 * PITCH), "GS": (0, gs_y), "GS_N": (0, gsn_y),
-        "IN": (down(right) - PITCH, row_a + 2 * PITCH), "PTI": (down(right) - PITCH, row_a + 3 * PITCH),
-    }
-    for net, (x, y) in pins.items():
-        b.design.pin(name=net, grid=b.m2m3, mn=[[x // PITCH, y // PITCH], [x // PITCH + 1, y // PITCH]],
-                     netname=net)
-    b.design.append(_metal1_pin("VSS", int(taps[0].xy[0]) + 140, tap_y + 170, tap_y + 610))
-    b.design.append(_metal1_pin("VDD", ntap_x + 80, row_b + 20, row_b + 1980, width=840))
+    # port labels, one pitch long at the edge; supplies on the taps' Metal1
+    for net, (x, y) in ports.items():
+        column = x // PITCH - (1 if x else 0)
+        b.design.pin(name=net, grid=b.m2m3, mn=[[column, y // PITCH], [column + 1, y // PITCH]], netname=net)
+    for net, tap in (("VSS", taps[0]), ("VDD", ntap)):
+        b.design.append(Pin(xy=np.asarray(tap.pins["TAP"].xy), layer=["Metal1", "pin"], netname=net, name=net))
     return b.design
-
-
-def _metal1_pin(net, x, y0, y1, width=500):
-    return Pin(xy=np.array([[x, y0], [x + width, y1]]), layer=["Metal1", "pin"], netname=net, name=net)

@@ -25,6 +25,8 @@ test: $(VENV)/ready
 tables: $(VENV)/ready
 	$(PY) -m niltra triode $(SIZING)
 	$(PY) -m niltra hbt $(SIZING)
+	$(PY) -m niltra pretune $(SIZING)
+	$(PY) -m niltra hold $(SIZING)
 
 deps:
 	bash .ci/install

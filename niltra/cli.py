@@ -44,6 +44,18 @@ def command_hbt(args):
         raise hbt.HbtError("; ".join(failures))
 
 
+def command_pretune(args):
+    from niltra import pretune
+    sizes = [float(size) * 1e-12 for size in args.sizes.split(",")] if args.sizes else None
+    print(pretune.main_text(sizing.load(args.sizing), v_test=args.vt, share=args.share,
+                            offset=args.offset, sizes=sizes))
+
+
+def command_hold(args):
+    from niltra import hold
+    print(hold.main_text(sizing.load(args.sizing), share=args.share, source=args.source))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="niltra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -79,13 +91,30 @@ def main(argv=None):
     hbt.add_argument("--cascode", type=float, default=None, help="cascode base voltage, V")
     hbt.set_defaults(run=command_hbt)
 
+    pretune = commands.add_parser("pretune", help="size the integrator and check the pretune loop")
+    pretune.add_argument("sizing")
+    pretune.add_argument("--vt", type=float, default=0.1, help="test voltage amplitude, V (default 0.1)")
+    pretune.add_argument("--share", type=float, default=0.5, help="share of the lock error for ripple")
+    pretune.add_argument("--offset", type=float, default=0.005, help="integrator offset, V (default 0.005)")
+    pretune.add_argument("--sizes", default=None, help="C_int sizes to choose from, pF, comma separated")
+    pretune.set_defaults(run=command_pretune)
+
+    hold = commands.add_parser("hold", help="check the hold capacitor for droop and feedthrough")
+    hold.add_argument("sizing")
+    hold.add_argument("--share", type=float, default=0.2, help="share of the lock error (default 0.2)")
+    hold.add_argument("--source", type=float, default=2.0, help="gate switch source voltage, V")
+    hold.set_defaults(run=command_hold)
+
     args = parser.parse_args(argv)
     from niltra.hbt import HbtError
+    from niltra.hold import HoldError
+    from niltra.pretune import PretuneError
     from niltra.spice import SpiceError
     from niltra.triode import TriodeError
     try:
         args.run(args)
-    except (sizing.SizingError, SpiceError, TriodeError, HbtError, OSError, ValueError) as error:
+    except (sizing.SizingError, SpiceError, TriodeError, HbtError, PretuneError, HoldError, OSError,
+            ValueError) as error:
         print(f"niltra {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

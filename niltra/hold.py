@@ -1,0 +1,172 @@
+import math
+from dataclasses import dataclass
+
+from niltra import spice, triode
+
+LOCK_ERROR = 0.02
+SWAP_CYCLES = 64
+SOURCE = 2.0
+EDGE = 100e-12
+STEP_TOLERANCE = 1.4
+FIGURES = ("i_leak", "switch_vgt", "switch_cox", "switch_cov", "dummy_vgt", "dummy_cox", "dummy_cov")
+STEPS = ("step_both", "step_switch", "step_alone")
+
+
+class HoldError(Exception):
+    pass
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise HoldError(f"{name}: must be a positive number ({value!r})")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class Node:
+    corner: spice.Corner
+    held: float
+    overdrive: float
+    c_h: float
+    leak: float
+    switch_vgt: float
+    switch_cox: float
+    switch_cov: float
+    dummy_vgt: float
+    dummy_cox: float
+    dummy_cov: float
+
+    @property
+    def switch_charge(self):
+        # half of the channel plus the overlap on the held side, gate rising by VDD
+        return self.switch_cox * self.switch_vgt / 2 + self.switch_cov * self.corner.vdd
+
+    @property
+    def dummy_charge(self):
+        # whole channel and both overlaps, gate falling by VDD
+        return -(self.dummy_cox * self.dummy_vgt + 2 * self.dummy_cov * self.corner.vdd)
+
+    @property
+    def charge(self):
+        return self.switch_charge + self.dummy_charge
+
+
+def droop(leak, hold_time, c_h):
+    return leak * hold_time / _positive("C_H", c_h)
+
+
+def errors(node, hold_time, c_h=None):
+    # droop and feedthrough as fractions of R, for C_H at this corner
+    c_h = node.c_h if c_h is None else c_h
+    droop_error = abs(droop(node.leak, hold_time, c_h)) / node.overdrive
+    feedthrough_error = abs(node.charge / c_h) / node.overdrive
+    return droop_error, feedthrough_error
+
+
+def limit(share, lock_error=LOCK_ERROR):
+    share = _positive("share", share)
+    if share > 1:
+        raise HoldError(f"share: must be at most 1 ({share})")
+    return share * lock_error
+
+
+def smallest(node, hold_time, share, lock_error=LOCK_ERROR):
+    # both terms fall as 1/C_H
+    total = sum(errors(node, hold_time))
+    return node.c_h * total / limit(share, lock_error)
+
+
+def ok(node, hold_time, share, lock_error=LOCK_ERROR):
+    return sum(errors(node, hold_time)) <= limit(share, lock_error) * (1 + 1e-9)
+
+
+def worst(nodes, hold_time):
+    if not nodes:
+        raise HoldError("no corners")
+    return max(nodes, key=lambda node: sum(errors(node, hold_time)))
+
+
+def hold_time(point):
+    return SWAP_CYCLES / (point.pretune.f_c * 1e6)
+
+
+def read(corner, figures, held, overdrive, c_h):
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise HoldError(f"{corner.name}: {', '.join(missing)} not read")
+    for name in FIGURES[1:]:
+        if not math.isfinite(figures[name]) or figures[name] <= 0:
+            raise HoldError(f"{corner.name}: {name} = {figures[name]} is not plausible")
+    if not math.isfinite(figures["i_leak"]) or abs(figures["i_leak"]) > 1e-6:
+        raise HoldError(f"{corner.name}: leakage {figures['i_leak']} A is not plausible")
+    return Node(corner, held, _positive("overdrive", overdrive), _positive("C_H", c_h),
+                *(figures[name] for name in FIGURES))
+
+
+def deck(point, corner, held, source=SOURCE):
+    return spice.render("hold_leak.sp.j2", corner=corner, d=point.sr_cell, held=f"{held:.4f}", source=source)
+
+
+def nodes(point, corners, source=SOURCE):
+    factors = triode.cap_factors()
+    lock = []
+    for table in triode.tables(point, corners):
+        target = point.pretune.r_target / factors[table.corner.cap]
+        fitted = triode.fit(table.vgs, table.resistance, target)
+        lock.append((table.vref + fitted.vgs_for(target), fitted.r_f1 / target))
+    jobs = [(deck(point, corner, held, source), f"hold_{corner.name}", list(FIGURES))
+            for corner, (held, _) in zip(corners, lock)]
+    c_h = point.sr_cell["hold_cap"].c * 1e-12
+    return [read(corner, figures, held, overdrive, c_h * factors[corner.cap])
+            for corner, figures, (held, overdrive) in zip(corners, spice.run_many(jobs), lock)]
+
+
+def step(point, node, edge=EDGE):
+    text = spice.render("hold_step.sp.j2", corner=node.corner, d=point.sr_cell, held=f"{node.held:.4f}",
+                        c_h=f"{node.c_h:.6g}", edge=f"{edge:.3g}")
+    figures = spice.run(text, f"hold_step_{node.corner.name}", list(STEPS))
+    return {"both": figures["step_both"], "switch": figures["step_switch"], "dummy": figures["step_alone"]}
+
+
+def within(measured, predicted, tolerance=STEP_TOLERANCE):
+    if predicted == 0 or measured / predicted <= 0:
+        return False
+    ratio = measured / predicted
+    return 1 / tolerance <= ratio <= tolerance
+
+
+def report(point, corners, share=0.2, source=SOURCE):
+    found = nodes(point, corners, source)
+    held_for = hold_time(point)
+    c_h = point.sr_cell["hold_cap"].c
+    lines = [f"hold node: C_H {c_h:g} pF, hold {held_for * 1e6:.2f} us ({SWAP_CYCLES} cycles), switch source "
+             f"{source:g} V in hold, share {share:g} of the +-{LOCK_ERROR * 100:g} % lock error",
+             f"{'corner':<8} {'V_G':>6} {'V_ov':>6} {'C_H':>6} {'I_leak':>8} {'droop':>8} {'switch':>8} "
+             f"{'dummy':>8} {'net':>8} {'dR/R':>7} {'no dummy':>8} {'C_H min':>8}  ok"]
+    failures = []
+    for node in found:
+        droop_error, feedthrough_error = errors(node, held_for)
+        passed = ok(node, held_for, share)
+        if not passed:
+            failures.append(node.corner.name)
+        lines.append(f"{node.corner.name:<8} {node.held:6.3f} {node.overdrive:6.3f} {node.c_h * 1e12:5.2f}p "
+                     f"{node.leak * 1e15:6.1f}fA {droop(node.leak, held_for, node.c_h) * 1e6:6.2f}uV "
+                     f"{node.switch_charge / node.c_h * 1e3:6.3f}mV {node.dummy_charge / node.c_h * 1e3:6.3f}mV "
+                     f"{node.charge / node.c_h * 1e6:6.1f}uV {(droop_error + feedthrough_error) * 100:6.3f}% "
+                     f"{abs(node.switch_charge / node.c_h) / node.overdrive * 100:7.2f}% "
+                     f"{smallest(node, held_for, share) * c_h / node.c_h:7.3f}p  {'yes' if passed else 'NO'}")
+    needed = {node.corner.name: smallest(node, held_for, share) * c_h * 1e-12 / node.c_h for node in found}
+    governing = max(found, key=lambda node: needed[node.corner.name])
+    drawn = needed[governing.corner.name]
+    bare = max(abs(node.switch_charge) / node.overdrive / limit(share) * c_h * 1e-12 / node.c_h for node in found)
+    lines.append(f"smallest C_H {drawn * 1e12:.3f} pF drawn, set by {governing.corner.name}, "
+                 f"or {bare * 1e12:.2f} pF if the dummy cancelled nothing")
+    return "\n".join(lines), failures, found
+
+
+def main_text(point, corners=None, **options):
+    corners = corners or spice.corners()
+    text, failures, _ = report(point, corners, **options)
+    if failures:
+        raise HoldError("hold node fails at " + ", ".join(failures) + "\n" + text)
+    return text

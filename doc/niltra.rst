@@ -140,3 +140,46 @@ The fitted gm was compared with an .ac run of the same device at 1 MHz (``tests/
      - 1.163
 
 r_B comes out at its bound of zero for every size. Over this range of current, beta changes too little to separate r_B from r_E, so r_E carries the whole excess over V_T/I_C. The tool picks Nx 1, the only size whose R_C current stays under I_C, while the sizing point has Nx 4. With R_C sized at tt the loop gain falls to 15 at hot crossings with rppd at bcs, under the plan's 20. Both results are inputs to the TIA core's sizing and are kept in the pending list under niltra:cell:tia_core.
+
+Pretune loop and hold capacitor
+-------------------------------
+
+``niltra.pretune`` holds equations (1) to (4) of the switched-resistor paper and the switched-capacitor lock condition R = 1/(f_c C_u). For the chopped loop it gives the net charge over two cycles, 2 V_t (C_u - T/R) with demodulation, which vanishes only at lock. The loop gain per strobe is C_u V_t |dR/dV_G| / (R C_int) for each of the two cycles of a chop period, with |dR/dV_G| = R^2/R_F1 from the element fit at each corner. With the track-and-hold's one strobe of delay the error follows x[k+1] = x[k] - g x[k-1], whose poles are real up to g = 0.25 and leave the unit circle at g = 1. The check uses the limit of 0.5. An offset and the even-order part leave g/(2+g) of their unbalanced error on R when the track-and-hold is strobed every cycle, and nothing when it is strobed once per chop period in a fixed phase.
+
+``niltra.hold`` takes the leakage of the off gate switch and its dummy from an ngspice operating point at each corner and the feedthrough from the model's own gate capacitance, with the dummy's charge taken off. A transient of the gate switch and dummy opening onto 2 pF at tt gave switch and dummy edges within a factor 1.4 of the hand values (``tests/test_hold.py``).
+
+``python -m niltra pretune design/sr_tia.yaml`` and ``python -m niltra hold design/sr_tia.yaml`` on 2026-12-22 (V_t 100 mV, offset 5 mV) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - smallest C_int (pF)
+     - g per strobe at 13.02 pF
+     - overshoot
+     - R error strobed every cycle
+     - C_H feedthrough dR/R
+     - without dummy
+   * - tt
+     - 8.60
+     - 0.33
+     - 3.5 %
+     - 1.42 %
+     - 0.010 %
+     - 0.61 %
+   * - slow
+     - 5.42
+     - 0.21
+     - 0 %
+     - 0.94 %
+     - 0.005 %
+     - 0.36 %
+   * - fast
+     - 13.02
+     - 0.50
+     - 25 %
+     - 2.00 %
+     - 0.018 %
+     - 1.07 %
+
+C_int must be at least 13.0 pF, set by the fast corner (7.8 pF at a test voltage of 60 mV). At the 0.5 limit the loop still overshoots by 25 % at fast, so the monotonic settling that the lock bench's long form expects needs g at or under 0.25, about 26 pF. The 2 pF hold capacitor keeps droop and feedthrough under 0.4 % of R at every corner only because the dummy cancels most of the switch's charge. Without the dummy it would need 5.3 pF. Dummy mismatch is not modelled.

@@ -27,6 +27,7 @@ tables: $(VENV)/ready
 	$(PY) -m niltra hbt $(SIZING)
 	$(PY) -m niltra pretune $(SIZING)
 	$(PY) -m niltra hold $(SIZING)
+	$(PY) -m niltra paper
 
 deps:
 	bash .ci/install

@@ -183,3 +183,10 @@ Pretune loop and hold capacitor
      - 1.07 %
 
 C_int must be at least 13.0 pF, set by the fast corner (7.8 pF at a test voltage of 60 mV). At the 0.5 limit the loop still overshoots by 25 % at fast, so the monotonic settling that the lock bench's long form expects needs g at or under 0.25, about 26 pF. The 2 pF hold capacitor keeps droop and feedthrough under 0.4 % of R at every corner only because the dummy cancels most of the switch's charge. Without the dummy it would need 5.3 pF. Dummy mismatch is not modelled.
+
+Sidelobes and the reference figures
+-----------------------------------
+
+``niltra.sidelobes`` gives the Fourier coefficients of the element's time-varying conductance (equations (16) and (17) of the switched-resistor paper, in closed form and by numerical integration), the sidelobe ratios of equations (21) and (22) and the time-domain error bound of equation (23). A point past the gate time at which the device turns off is refused. ``niltra sidelobes FILE`` reads a point from a YAML file (``tests/cases/sidelobes_design_point.yaml`` is the paper's design point).
+
+``niltra paper`` recomputes the worked figures of both reference papers and prints each with the paper's value, the recomputed value and the difference. A figure passes within half a unit of its last printed digit. It runs in CI, where on 2026-12-22 it gave 13 misses of 37 figures. They fall into three groups. Four Table I entries and the section V error claim of the switched-resistor paper disagree with the table's other columns, and one Table III pretune frequency reads as 0.76 Hz where the scaling of its neighbours gives about 725 Hz. The self-tuned filter paper's Q step count (38.6) and both Q step errors leave out the 3/4 ratio of nominal to total array resistance that its W_o count uses. Its four voltage figures follow from sines of angles already rounded to 0.01 degree. The Table III theoretical column cannot be recomputed because the paper does not print the measured phase and capacitance behind it, so its consistency with the experimental column and the stated error is checked instead.

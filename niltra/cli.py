@@ -56,6 +56,16 @@ def command_hold(args):
     print(hold.main_text(sizing.load(args.sizing), share=args.share, source=args.source))
 
 
+def command_sidelobes(args):
+    from niltra import sidelobes
+    print(sidelobes.main_text(sidelobes.load(args.point), args.harmonics))
+
+
+def command_paper(args):
+    from niltra import paper
+    print(paper.main_text())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="niltra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -104,6 +114,14 @@ def main(argv=None):
     hold.add_argument("--share", type=float, default=0.2, help="share of the lock error (default 0.2)")
     hold.add_argument("--source", type=float, default=2.0, help="gate switch source voltage, V")
     hold.set_defaults(run=command_hold)
+
+    side = commands.add_parser("sidelobes", help="switching sidelobes and error bound of an SR element")
+    side.add_argument("point", help="YAML with point: period, gate_tau, filter_tau (s), theta")
+    side.add_argument("--harmonics", type=int, default=5)
+    side.set_defaults(run=command_sidelobes)
+
+    paper = commands.add_parser("paper", help="recompute the worked figures of the two reference papers")
+    paper.set_defaults(run=command_paper)
 
     args = parser.parse_args(argv)
     from niltra.hbt import HbtError

@@ -1,4 +1,4 @@
-# Band-pass example of the self-tuned filter paper, worked by hand.
+# Band-pass example of the self-tuned filter paper, derived from its formulas as below.
 #
 # Sensitivities, with h = R_2/R_4 = 49 and Q = 10:
 #   W_o goes as (R_2 R_4)^(-1/2), so S(W_o, R_2) = -1/2

@@ -26,14 +26,14 @@ First review
      - Each C_u transfer steps the integrator by 159 to 238 mV, so a gate held at an f_c edge is 80 to 120 mV off its mean and R_F is off by 20 to 35 %.
      - high
      - A track-and-hold samples the integrator after the transfer settles and drives the gate. The gate switch opens only in hold.
-     - lock bench gate ripple; long form moving swap step 1 across the period with 1 ns of skew
-     - no
+     - lock bench gate ripple; long form moving swap step 1 across the period with 1 ns of skew; ``niltra pretune`` sawtooth and ripple (tests/test_pretune.py)
+     - tool only
    * - R3
      - A test voltage reversed every cycle into a single-ended integrator gives zero net charge over two cycles for any R, so the loop never corrects.
      - high
      - The integrator demodulates, with choppers at its input and output.
-     - lock bench started 20 % above and below lock; niltra.pretune case with non-zero two-cycle charge
-     - no
+     - lock bench started 20 % above and below lock; niltra.pretune case with non-zero two-cycle charge (tests/test_pretune.py)
+     - tool case only
    * - R4
      - At W/L 3.7 the slow corner needs 2.47 V of gate against an integrator ceiling near 2.18 V, for +57 % of lock error.
      - high
@@ -62,8 +62,8 @@ First review
      - The per-cycle loop gain reaches 1.04 to 1.46 at the fast corner, and C_u transfers during the swap wind the integrator into its rail.
      - medium
      - C_int is sized for a loop gain of at most 0.5 at the fast corner with the track-and-hold delay. The loop is frozen during swap steps 2 to 6.
-     - lock bench long form from each integrator rail
-     - no
+     - lock bench long form from each integrator rail; ``niltra pretune`` gives C_int of at least 13 pF, where the 0.5 limit still overshoots 25 % at fast
+     - tool only
    * - R9
      - Ic/VT overstates Q1's gm (15.8 mS against 38.7 mS at 1 mA), so the predicted bandwidth misses by 20 %.
      - medium
@@ -106,8 +106,8 @@ Second review
      - A track-and-hold strobed every f_c cycle freezes the chopper's two-cycle ripple onto the gate, up to 2.9 % of R error with 60 mV of test voltage and 5 mV of offset.
      - high
      - The track-and-hold is strobed once per chop period (two f_c cycles), always in the same chop phase, and the 0.5 loop-gain limit applies per strobe.
-     - niltra.pretune and the lock bench over mismatch (pending niltra:tool:pretune)
-     - no
+     - niltra.pretune (2.00 % at fast when strobed every cycle, 0 % once per chop period) and the lock bench over mismatch (pending niltra:cell:pretune)
+     - tool only
    * - C4
      - A and B alternate every 64 cycles, so their difference is a square wave at f_sw/2 (391 kHz). At +2 % and -2 % each sideband is 0.04/pi, or -38 dBc, while a spur figure read at f_in +- f_sw stays blind to it.
      - medium

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from niltra import spice, triode
+from niltra.sizing import check_number
 
 LOCK_ERROR = 0.02
 SWAP_CYCLES = 64
@@ -17,9 +18,7 @@ class HoldError(Exception):
 
 
 def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise HoldError(f"{name}: must be a positive number ({value!r})")
-    return float(value)
+    return check_number(name, value, HoldError)
 
 
 @dataclass(frozen=True)

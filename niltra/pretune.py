@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from niltra import spice, triode
+from niltra.sizing import check_number
 
 LOCK_ERROR = 0.02
 GAIN_LIMIT = 0.5
@@ -17,11 +18,7 @@ class PretuneError(Exception):
 
 
 def _number(name, value, positive=True):
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
-        raise PretuneError(f"{name}: not a number ({value!r})")
-    if positive and value <= 0:
-        raise PretuneError(f"{name}: must be positive ({value!r})")
-    return float(value)
+    return check_number(name, value, PretuneError, positive)
 
 
 def _tangent(name, degrees):

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import yaml
 
 
@@ -93,6 +94,14 @@ def fmt_um(value):
 def on_grid(value, grid):
     steps = value / grid
     return abs(steps - round(steps)) < 1e-6
+
+
+def check_number(name, value, error, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+        raise error(f"{name}: not a number ({value!r})")
+    if positive and value <= 0:
+        raise error(f"{name}: must be positive ({value!r})")
+    return float(value)
 
 
 def _number(node, path, key):

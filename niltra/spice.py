@@ -143,7 +143,7 @@ def run(deck_text, name, expected, keep=None, ngspice="ngspice"):
         except subprocess.TimeoutExpired:
             raise SpiceError(f"{name}: ngspice did not finish in {RUN_LIMIT} s") from None
         errors = [line for line in result.stderr.splitlines()
-                  if line.startswith("Error") or "error" in line.lower() and "warning" not in line.lower()]
+                  if "error" in line.lower() and not line.lower().startswith("warning")]
         if result.returncode != 0 or errors:
             detail = errors[0] if errors else f"exit {result.returncode}"
             raise SpiceError(f"{name}: ngspice failed: {detail}")

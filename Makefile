@@ -9,7 +9,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 NILTRA := $(wildcard niltra/*.py niltra/layout/*.py niltra/templates/*.j2)
 GDS := build/gds/sr_cell.gds
-NETLISTS := build/cells/sr_cell.spice
+NETLISTS := build/cells/sr_cell.spice build/cells/tia_core.spice build/cells/cap_array.spice
 TEMPLATES := build/layout/sg13g2_templates.yaml
 
 .PHONY: signoff build test tables deps clean
@@ -37,7 +37,7 @@ $(VENV)/ready: requirements.txt | deps
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-$(NETLISTS): $(SIZING) $(NILTRA) | $(VENV)/ready
+$(NETLISTS) &: $(SIZING) $(NILTRA) | $(VENV)/ready
 	$(PY) -m niltra render $(SIZING) build/cells
 
 build/layout/devices.json: $(SIZING) layout/tech/sg13g2.yaml $(NILTRA) | $(VENV)/ready

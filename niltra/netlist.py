@@ -5,7 +5,9 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("sr_cell",)
+CELLS = ("sr_cell", "tia_core", "cap_array")
+# sections that an older sizing point may lack
+OPTIONAL = ("tia_core", "cap_array")
 
 
 def environment():
@@ -33,9 +35,13 @@ def write_atomic(path, text):
         raise
 
 
+def present(point):
+    return [cell for cell in CELLS if cell not in OPTIONAL or getattr(point, cell) is not None]
+
+
 def write_cells(point, folder):
     # render every cell first, so a template error leaves nothing behind
-    texts = {cell: render(point, cell) for cell in CELLS}
+    texts = {cell: render(point, cell) for cell in present(point)}
     written = []
     for cell, text in texts.items():
         target = Path(folder) / f"{cell}.spice"

@@ -20,13 +20,31 @@ KITS = {
             "sg13_hv_pmos": {"pcell": "pmosHV", "lmin": 0.4, "wmin": 0.3},
         },
         "cap": {
-            "cap_cmim": {"pcell": "cmim", "cspec": 1.5e-3, "side_min": 1.14, "cmax": 8.0},
+            "cap_cmim": {"pcell": "cmim", "cspec": 1.5e-3, "cperimeter": 4.0e-5, "side_min": 1.14, "cmax": 8.0},
+        },
+        # sheet ohm/sq, end contact ohm um, width offset um
+        "res": {
+            "rppd": {"pcell": "rppd", "rsh": 260.0, "contact": 35.0, "dw": 0.006, "wmin": 0.5, "lmin": 0.5},
+            "rhigh": {"pcell": "rhigh", "rsh": 1360.0, "contact": 80.0, "dw": -0.04, "wmin": 0.5, "lmin": 0.5},
+        },
+        "hbt": {
+            "npn13G2": {"pcell": "npn13G2", "nx_max": 10},
         },
     },
 }
 
 SR_CELL_MOS = ("triode_in", "triode_out", "transfer", "pretune", "gate_switch", "gate_dummy")
 SR_CELL_CAP = ("hold_cap",)
+TIA_CORE_MOS = ("bias_diode", "bias_sink", "bias_pdiode", "follower_sink", "replica_source", "load_source",
+                "cascode_source", "cascode_diode", "copy_source", "copy_sink", "servo_tail", "servo_pair",
+                "servo_load")
+TIA_CORE_CAP = ("cascode_cap", "filter_cap", "servo_cap")
+TIA_CORE_RES = ("r_c", "r_filter")
+TIA_CORE_HBT = ("follower_nx", "replica_nx")
+# the mirror pairs whose finger widths must agree, so that their ratio is a finger count
+TIA_CORE_MIRRORS = (("bias_diode", "bias_sink"), ("bias_diode", "follower_sink"),
+                    ("bias_pdiode", "replica_source"), ("bias_pdiode", "cascode_source"),
+                    ("cascode_source", "copy_source"), ("cascode_diode", "copy_sink"))
 GRID_UM = 0.005
 
 
@@ -60,6 +78,65 @@ class Cap:
 
 
 @dataclass(frozen=True)
+class Res:
+    role: str
+    model: str
+    pcell: str
+    w: float
+    l: float
+    rsh: float
+    contact: float
+    dw: float
+
+    @property
+    def resistance(self):
+        return self.rsh * self.l / (self.w + self.dw) + 2 * self.contact / self.w
+
+    def spice(self):
+        return f"w={fmt_um(self.w)} l={fmt_um(self.l)}"
+
+
+@dataclass(frozen=True)
+class TiaCore:
+    devices: dict
+    follower_nx: int
+    replica_nx: int
+
+    def __getitem__(self, role):
+        return self.devices[role]
+
+    def ratio(self, reference, output):
+        # mirror ratio by finger count; the reader checks that finger widths and lengths agree
+        return self.devices[output].ng / self.devices[reference].ng
+
+
+@dataclass(frozen=True)
+class CapArray:
+    model: str
+    c_u_units: int
+    c_f_units: int
+    unit: Cap
+
+    @property
+    def columns(self):
+        return math.ceil(math.sqrt(self.c_u_units + self.c_f_units))
+
+    @property
+    def rows(self):
+        return math.ceil((self.c_u_units + self.c_f_units) / self.columns)
+
+    @property
+    def dummies(self):
+        # spare places of the active block, then a ring of one unit around it
+        inner = self.columns * self.rows - self.c_u_units - self.c_f_units
+        return inner + 2 * (self.columns + self.rows) + 4
+
+    @property
+    def c_f(self):
+        return self.c_f_units * self.unit.c
+
+
+@dataclass(frozen=True)
 class Pretune:
     f_c: float
     c_u: float
@@ -82,6 +159,8 @@ class SizingPoint:
     sr_cell: dict
     pretune: Pretune
     input_stage: InputStage
+    tia_core: TiaCore = None
+    cap_array: CapArray = None
 
     def devices(self, cell):
         return getattr(self, cell)
@@ -157,6 +236,36 @@ def _read_mos(node, path, role, kit):
     return Mos(role, model, limits["pcell"], w, l, ng)
 
 
+def _whole(node, path, key, low=1, high=None):
+    if key not in node:
+        raise SizingError(f"{path}.{key}", "missing")
+    value = node[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < low or (high is not None and value > high):
+        span = f"from {low} to {high}" if high is not None else f"of at least {low}"
+        raise SizingError(f"{path}.{key}", f"must be a whole number {span} ({value!r})")
+    return value
+
+
+def _read_res(node, path, role, kit):
+    _check_keys(node, path, ("model", "w", "l"))
+    model = node.get("model")
+    if model is None:
+        raise SizingError(f"{path}.model", "missing")
+    if model not in kit["res"]:
+        raise SizingError(f"{path}.model", f"{model!r} is not a resistor model of this kit")
+    limits = kit["res"][model]
+    w = _number(node, path, "w")
+    l = _number(node, path, "l")
+    if w < limits["wmin"] - 1e-9:
+        raise SizingError(f"{path}.w", f"{w} um is under the kit's {limits['wmin']} um")
+    if l < limits["lmin"] - 1e-9:
+        raise SizingError(f"{path}.l", f"{l} um is under the kit's {limits['lmin']} um")
+    for key, value in (("w", w), ("l", l)):
+        if not on_grid(value, GRID_UM):
+            raise SizingError(f"{path}.{key}", f"{value} um is not a multiple of 5 nm")
+    return Res(role, model, limits["pcell"], w, l, limits["rsh"], limits["contact"], limits["dw"])
+
+
 def _read_cap(node, path, role, kit):
     _check_keys(node, path, ("model", "c"))
     model = node.get("model")
@@ -196,6 +305,47 @@ def _read_sr_cell(node, kit):
     return devices
 
 
+def _read_tia_core(node, kit):
+    _check_keys(node, "tia_core", TIA_CORE_MOS + TIA_CORE_CAP + TIA_CORE_RES + TIA_CORE_HBT)
+    devices = {}
+    for role in TIA_CORE_MOS:
+        devices[role] = _read_mos(_mapping(node, "tia_core", role), f"tia_core.{role}", role, kit)
+    for role in TIA_CORE_CAP:
+        devices[role] = _read_cap(_mapping(node, "tia_core", role), f"tia_core.{role}", role, kit)
+    for role in TIA_CORE_RES:
+        devices[role] = _read_res(_mapping(node, "tia_core", role), f"tia_core.{role}", role, kit)
+    high = kit["hbt"]["npn13G2"]["nx_max"]
+    follower = _whole(node, "tia_core", "follower_nx", 1, high)
+    replica = _whole(node, "tia_core", "replica_nx", 1, high)
+    for reference, output in TIA_CORE_MIRRORS:
+        first, second = devices[reference], devices[output]
+        if (first.model, round(first.finger, 6), first.l) != (second.model, round(second.finger, 6), second.l):
+            raise SizingError(f"tia_core.{output}", f"must have the model, finger width and l of tia_core.{reference}")
+    return TiaCore(devices, follower, replica)
+
+
+def _read_cap_array(node, kit, pretune):
+    _check_keys(node, "cap_array", ("model", "c_u_units", "c_f_units"))
+    model = node.get("model")
+    if model is None:
+        raise SizingError("cap_array.model", "missing")
+    if model not in kit["cap"]:
+        raise SizingError("cap_array.model", f"{model!r} is not a capacitor model of this kit")
+    c_u_units = _whole(node, "cap_array", "c_u_units", 1)
+    c_f_units = _whole(node, "cap_array", "c_f_units", 4)
+    # the unit follows C_u, so that C_F/C_u is a count of equal units
+    limits = kit["cap"][model]
+    c = pretune.c_u / c_u_units
+    # square plate whose area and edge capacitance together give C_u/c_u_units, since the array is counted
+    # in units and the edge term is a few percent of a small unit
+    area, edge = limits["cspec"], 4 * limits["cperimeter"]
+    side = round((-edge + math.sqrt(edge * edge + 4 * area * c)) / (2 * area), 2)
+    if side < limits["side_min"]:
+        raise SizingError("cap_array.c_u_units", f"a unit of {c * 1e3:.2f} fF gives a plate under "
+                                                 f"{limits['side_min']} um")
+    return CapArray(model, c_u_units, c_f_units, Cap("unit", model, limits["pcell"], c, side))
+
+
 def _read_pretune(node):
     _check_keys(node, "pretune", ("f_c", "c_u"))
     return Pretune(_number(node, "pretune", "f_c"), _number(node, "pretune", "c_u"))
@@ -222,7 +372,7 @@ def load(path):
         raise SizingError(str(path), f"not valid YAML ({error})") from None
     if not isinstance(data, dict):
         raise SizingError(str(path), "not a mapping of sizing keys")
-    _check_keys(data, "", ("kit", "pretune", "input_stage", "sr_cell"))
+    _check_keys(data, "", ("kit", "pretune", "input_stage", "sr_cell", "tia_core", "cap_array"))
     if "kit" not in data:
         raise SizingError("kit", "missing")
     kit_name = data["kit"]
@@ -232,4 +382,8 @@ def load(path):
     sr_cell = _read_sr_cell(_mapping(data, "", "sr_cell"), kit)
     pretune = _read_pretune(_mapping(data, "", "pretune"))
     input_stage = _read_input_stage(_mapping(data, "", "input_stage"))
-    return SizingPoint(str(path), kit_name, sr_cell, pretune, input_stage)
+    if input_stage.nx > kit["hbt"]["npn13G2"]["nx_max"]:
+        raise SizingError("input_stage.nx", f"must be at most {kit['hbt']['npn13G2']['nx_max']} ({input_stage.nx})")
+    tia_core = _read_tia_core(_mapping(data, "", "tia_core"), kit) if "tia_core" in data else None
+    cap_array = _read_cap_array(_mapping(data, "", "cap_array"), kit, pretune) if "cap_array" in data else None
+    return SizingPoint(str(path), kit_name, sr_cell, pretune, input_stage, tia_core, cap_array)

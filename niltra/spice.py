@@ -109,7 +109,8 @@ def kit_files():
     return root, spiceinit
 
 
-def parse(text, deck, expected):
+def parse(text, deck, expected, series=False):
+    # series keeps every value printed under a name, in order, for benches that print a figure per case
     figures = {}
     for line in text.splitlines():
         if "failed" in line.lower():
@@ -121,14 +122,17 @@ def parse(text, deck, expected):
         if name in expected:
             if not NUMBER.match(value):
                 raise SpiceError(f"{deck}: figure {name} has no number ({value!r})")
-            figures[name] = float(value)
+            if series:
+                figures.setdefault(name, []).append(float(value))
+            else:
+                figures[name] = float(value)
     missing = [name for name in expected if name not in figures]
     if missing:
         raise SpiceError(f"{deck}: figure{'s' if len(missing) > 1 else ''} {', '.join(missing)} not printed")
     return figures
 
 
-def run(deck_text, name, expected, keep=None, ngspice="ngspice"):
+def run(deck_text, name, expected, keep=None, ngspice="ngspice", series=False):
     root, spiceinit = kit_files()
     if shutil.which(ngspice) is None:
         raise SpiceError(f"{name}: {ngspice} is not on PATH")
@@ -150,7 +154,7 @@ def run(deck_text, name, expected, keep=None, ngspice="ngspice"):
         if keep is not None:
             Path(keep).mkdir(parents=True, exist_ok=True)
             shutil.copy(folder / f"{name}.sp", Path(keep) / f"{name}.sp")
-        return parse(result.stdout, name, expected)
+        return parse(result.stdout, name, expected, series)
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 

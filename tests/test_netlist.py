@@ -90,14 +90,15 @@ def test_sr_cell_ports(rendered):
     assert rendered.rstrip().splitlines()[-1].split()[:2] == [".ends", "sr_cell"]
 
 
-def test_render_command_writes_sr_cell(tmp_path):
+def test_render_command_writes_every_cell(tmp_path):
     out = tmp_path / "cells"
 
     result = run_niltra("render", DESIGN, out)
 
     assert result.returncode == 0, result.stderr
-    assert [path.name for path in out.iterdir()] == ["sr_cell.spice"]
-    assert (out / "sr_cell.spice").read_text() == netlist.render(sizing.load(DESIGN), "sr_cell")
+    assert sorted(path.name for path in out.iterdir()) == ["cap_array.spice", "sr_cell.spice", "tia_core.spice"]
+    for cell in ("sr_cell", "tia_core", "cap_array"):
+        assert (out / f"{cell}.spice").read_text() == netlist.render(sizing.load(DESIGN), cell)
 
 
 def test_render_command_on_broken_sizing_writes_nothing(edit_design, tmp_path):
@@ -121,3 +122,61 @@ def test_write_cells_renders_every_cell_first(tmp_path, monkeypatch):
         netlist.write_cells(sizing.load(DESIGN), tmp_path / "cells")
 
     assert list(tmp_path.iterdir()) == []
+
+
+# tia_core and cap_array
+
+CORE_PORTS = "IN OUT IBIAS VDD VSS".split()
+ARRAY_PORTS = "CU_T CU_B CF_T CF_B VSS".split()
+
+
+def subckt_ports(text, name):
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert len(heads) == 1 and heads[0][1] == name
+    return heads[0][2:]
+
+
+def test_tia_core_ports_and_devices():
+    point = sizing.load(DESIGN)
+    rendered = netlist.render(point, "tia_core")
+    devices = device_lines(rendered)
+
+    assert subckt_ports(rendered, "tia_core") == CORE_PORTS
+    hbts = {name: entry for name, entry in devices.items() if entry["model"] == "npn13G2"}
+    assert sorted(hbts) == ["XQ1", "XQ2", "XQ3", "XQ4", "XQR", "XQS"]
+    assert hbts["XQ1"]["nodes"] == ["C1", "IN", "VSS", "VSS"]
+    assert hbts["XQ2"]["nodes"] == ["X", "VCAS", "C1", "VSS"]
+    assert hbts["XQ4"]["nodes"] == ["VDD", "VDD", "E3", "VSS"]
+    assert hbts["XQ1"]["params"]["Nx"] == str(point.input_stage.nx)
+    assert hbts["XQ3"]["params"]["Nx"] == str(point.tia_core.follower_nx)
+    assert devices["XRC"]["nodes"] == ["VDD", "X", "VSS"]
+    assert not any("m" in entry["params"] for entry in devices.values())
+
+
+def test_tia_core_mirror_ratios():
+    core = sizing.load(DESIGN).tia_core
+
+    # 50 uA reference: 1 mA follower sink, 250 uA replica, 12.5 uA cascode stack
+    assert core.ratio("bias_diode", "follower_sink") == 20
+    assert core.ratio("bias_pdiode", "replica_source") == 5
+    assert core["cascode_source"].w / core["bias_pdiode"].w == pytest.approx(0.25)
+    assert core.ratio("cascode_source", "copy_source") == 1
+    assert core.ratio("cascode_diode", "copy_sink") == 1
+
+
+def test_cap_array_units():
+    point = sizing.load(DESIGN)
+    array = point.cap_array
+    rendered = netlist.render(point, "cap_array")
+    devices = device_lines(rendered)
+    nodes = Counter(tuple(entry["nodes"]) for entry in devices.values())
+    sizes = {(entry["params"]["w"], entry["params"]["l"]) for entry in devices.values()}
+
+    assert subckt_ports(rendered, "cap_array") == ARRAY_PORTS
+    assert nodes[("CU_T", "CU_B")] == array.c_u_units
+    assert nodes[("CF_T", "CF_B")] == array.c_f_units
+    assert nodes[("VSS", "VSS")] == array.dummies
+    assert len(sizes) == 1
+    # 16 x 16 places hold 244 units and 12 spares, the ring adds 68
+    assert (array.columns, array.rows, array.dummies) == (16, 16, 80)
+    assert array.c_f / point.pretune.c_u == pytest.approx(4 / 240)

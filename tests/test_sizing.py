@@ -34,6 +34,18 @@ def test_design_loads():
                  id="triode_pair_l_differs"),
     pytest.param({"sr_cell.hold_cap.c": 8.01}, "sr_cell.hold_cap.c", "8.0 pF", id="cap_over_pcell"),
     pytest.param({"sr_cell.transfer.m": 2}, "sr_cell.transfer.m", "unknown key", id="unknown_key"),
+    pytest.param({"tia_core.r_c.model": "rsheet"}, "tia_core.r_c.model", "not a resistor", id="resistor_unknown"),
+    pytest.param({"tia_core.r_c.w": 0.495}, "tia_core.r_c.w", "under", id="resistor_under_minimum"),
+    pytest.param({"tia_core.r_c.l": 4.762}, "tia_core.r_c.l", "5 nm", id="resistor_off_grid"),
+    pytest.param({"tia_core.follower_nx": 11}, "tia_core.follower_nx", "from 1 to 10", id="nx_over_kit"),
+    pytest.param({"tia_core.replica_nx": 0}, "tia_core.replica_nx", "from 1 to 10", id="nx_zero"),
+    pytest.param({"tia_core.follower_sink.w": 84.0}, "tia_core.follower_sink", "finger width",
+                 id="mirror_finger_differs"),
+    pytest.param({"tia_core.copy_sink.l": 2.5}, "tia_core.copy_sink", "finger width", id="mirror_l_differs"),
+    pytest.param({"cap_array.c_f_units": 3}, "cap_array.c_f_units", "at least 4", id="c_f_under_four_units"),
+    pytest.param({"cap_array.c_u_units": 5000}, "cap_array.c_u_units", "plate under", id="unit_too_small"),
+    pytest.param({"cap_array.c_u_units": 240.0}, "cap_array.c_u_units", "whole number", id="units_not_whole"),
+    pytest.param({"input_stage.nx": 11}, "input_stage.nx", "at most 10", id="input_nx_over_kit"),
 ])
 def test_edited_design_fails(edit_design, changes, key, reason):
     with pytest.raises(sizing.SizingError) as error:
@@ -64,6 +76,17 @@ def test_edited_design_loads(edit_design, changes):
         assert getattr(point.sr_cell[role], name) == pytest.approx(value)
 
 
+@pytest.mark.parametrize("changes, read", [
+    pytest.param({"tia_core.r_c.w": 0.5}, lambda point: point.tia_core["r_c"].w, id="resistor_at_minimum"),
+    pytest.param({"tia_core.follower_nx": 10}, lambda point: point.tia_core.follower_nx, id="nx_at_kit_limit"),
+    pytest.param({"cap_array.c_f_units": 4}, lambda point: point.cap_array.c_f_units, id="c_f_at_four_units"),
+])
+def test_edited_core_loads(edit_design, changes, read):
+    point = sizing.load(edit_design(changes))
+
+    assert read(point) == pytest.approx(next(iter(changes.values())))
+
+
 @pytest.mark.parametrize("name, reason", [
     ("garbled.yaml", "not valid YAML"),
     ("list.yaml", "not a mapping"),
@@ -91,3 +114,24 @@ def test_missing_file_fails(tmp_path):
         sizing.load(path)
 
     assert error.value.key == str(path)
+
+
+def test_sizing_point_without_core_sections_loads(edit_design):
+    point = sizing.load(edit_design(drop=["tia_core", "cap_array"]))
+
+    assert point.tia_core is None and point.cap_array is None
+
+
+def test_resistor_value_from_sheet_and_contacts():
+    core = sizing.load(ROOT / "design" / "sr_tia.yaml").tia_core
+
+    # rppd: 260 ohm/sq over (w + 6 nm), 35 ohm um at each end
+    assert core["r_c"].resistance == pytest.approx(260 * 4.76 / 1.006 + 2 * 35 / 1.0)
+
+
+def test_cap_array_unit_includes_edge():
+    array = sizing.load(ROOT / "design" / "sr_tia.yaml").cap_array
+    side = array.unit.side
+
+    # 1.5 fF/um2 over the plate and 40 aF/um along its edge, within one 10 nm grid step of C_u/240
+    assert 1.5e-3 * side ** 2 + 4e-5 * 4 * side == pytest.approx(4.76 / 240, rel=0.006)

@@ -89,7 +89,7 @@ foreach current 0 $photo
   echo "idd_ma = $&idd"
   echo "element_mv = $&element"
 
-  ac dec 20 1e5 1e10
+  ac dec 100 1e5 1e10
   let z = db(v(out))
   meas ac at_1m find z at=1e6
   let edge = at_1m - 3

@@ -45,3 +45,16 @@ def test_missing_figure_fails():
 
     with pytest.raises(KeyError):
         study.misses(figures)
+
+
+def test_limits_come_from_the_specification():
+    assert study.limits()["zt_dbohm"] == (70.5, 73.5)
+    assert study.limits()["vce_max_v"] == (None, 1.2)
+
+
+def test_limits_file_without_a_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "noise"\nfigure = "ac.inoise_pa"\nmax = 4.0\n')
+
+    with pytest.raises(KeyError, match="zt_dbohm"):
+        study.limits(path)

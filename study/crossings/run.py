@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from niltra import bench, sizing, spice  # noqa: E402
 
-LIMITS = {"zt_dbohm": (70.5, 73.5), "bw_mhz": (200.0, None), "peaking_db": (None, 1.0),
-          "inoise_pa": (None, 4.0), "vce_max_v": (None, 1.2), "idd_ma": (None, 4.0)}
 TRANSISTORS = {"slow": ("ss", "wcs"), "fast": ("ff", "bcs")}
 PASSIVES = {"slow": "wcs", "fast": "bcs"}
 
@@ -25,9 +24,22 @@ def crossings():
     return found
 
 
-def misses(figures):
+def limits(path=spice.LIMITS):
+    # the block's binding rows, by the figure name that the core bench prints too
+    found = {}
+    for row in tomllib.loads(Path(path).read_text())["spec"]:
+        name = row["figure"].split(".")[-1]
+        if name in bench.CASES and not row.get("stretch") and "samples" not in row:
+            found[name] = (row.get("min"), row.get("max"))
+    missing = set(bench.CASES) - set(found)
+    if missing:
+        raise KeyError(f"{path}: no binding row for {', '.join(sorted(missing))}")
+    return found
+
+
+def misses(figures, bounds=None):
     found = []
-    for name, (low, high) in LIMITS.items():
+    for name, (low, high) in (bounds or limits()).items():
         value = figures[name]
         if (low is not None and value < low) or (high is not None and value > high):
             found.append(name)

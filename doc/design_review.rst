@@ -20,8 +20,8 @@ First review
      - Q3 with its collector at VDD sees 1.51 to 1.71 V of V_CE over the corners, above the 1.2 V row and the 1.4 V minimum BVCEO.
      - high
      - Q4 (npn13G2, base at VDD) is placed in Q3's collector. The V_CE check covers every npn13G2 of the block.
-     - ac.vce_max_v at every corner; niltra.hbt case rejecting 1.21 V (tests/test_hbt.py)
-     - tool case only
+     - core_ac.vce_max_v over Q1 to Q4, the replica and the cascode stack at tt, slow and fast, without and with 50 uA of photocurrent: at most 1.113 V (signoff run, 2026-12-22); study/crossings at 16 crossings, where Q3 reaches 1.27 to 1.35 V at 85 C and 2.625 V with photocurrent (listed); niltra.hbt case rejecting 1.21 V; ac.vce_max_v of sr_tia later
+     - core bench and crossings; Q3 crossing listed
    * - R2
      - Each C_u transfer steps the integrator by 159 to 238 mV, so a gate held at an f_c edge is 80 to 120 mV off its mean and R_F is off by 20 to 35 %.
      - high
@@ -44,8 +44,8 @@ First review
      - Q1's base current puts 7 to 16 mV of V_DS on the element, 1.5 to 4 % off the tuned R, and an R_meas based on the input step hides 1.2 to 1.9 % of it.
      - high
      - A copy of the replica's base current is injected into IN. R_meas uses the element current.
-     - lock bench with element-current R_meas; niltra.triode prediction at V_DS = I_B R_F, which gives -0.07 to +0.26 % for the split element
-     - tool only
+     - tia_core injects a copy of Q2's base current into IN; the core bench reads 0.07 to 0.24 mV across the element at DC (tt, slow, fast); niltra.triode prediction at V_DS = I_B R_F, which gives -0.07 to +0.26 % for the split element; lock bench with element-current R_meas later
+     - copy and tool; lock bench not yet
    * - R6
      - 43 lock runs of four swap periods need over 300 CPU minutes against a 20 minute share.
      - high
@@ -56,8 +56,8 @@ First review
      - Without C_F the hand models give under 0.06 dB of peaking, so the C_F fault might never fail spec:peaking.
      - high
      - C_F sets the dominant closed-loop time constant. The open-C_F peaking is simulated on the schematic before the fault is written, and the amplifier is never slowed to catch it.
-     - schematic ac run with C_F removed; the fault entry
-     - no
+     - core bench on a copy without C_F (study/open_cf, 2026-12-22): 2.2 to 7 GHz of bandwidth, peaking at most 0.36 dB without photocurrent and 1.70 dB at slow with 50 uA, so only the photocurrent case can fail the peaking row; the cf_open fault entry needs the cap_array layout
+     - schematic run; fault not yet
    * - R8
      - The per-cycle loop gain reaches 1.04 to 1.46 at the fast corner, and C_u transfers during the swap wind the integrator into its rail.
      - medium
@@ -74,8 +74,8 @@ First review
      - Q1's current follows (VDD - 2 V_BE)/R_C, 1.4 to 1.67 mA instead of 1 mA, and the integrator was budgeted at 50 uA.
      - medium
      - Q1 is biased by a loop. The tool reports the current budget at each corner from the operating point.
-     - lock.idd_ma at every corner; the tool's budget against the bench at one point
-     - no
+     - tia_core's bias loop holds V(IN) at a replica's V_BE through a pMOS source beside R_C; core_ac.idd_ma 2.22 to 2.35 mA at tt, slow and fast; ``niltra compare`` sets niltra.tia's current budget beside it; lock.idd_ma of sr_tia later
+     - core bench and tool
 
 Second review
 -------------

@@ -2,7 +2,7 @@
 
 Niltra sizes and builds a wideband transimpedance amplifier on IHP SG13G2 whose feedback resistor is a switched resistor. Two sg13_hv_nmos triode elements take turns in the feedback path while the idle one is retuned by a switched-capacitor pretune loop until C_u R_FET = 1/f_c, so the transimpedance follows a capacitor and a clock instead of a sheet resistance. The repository holds the sizing tool (`niltra`, Python) and the block (`sr_tia`), from the sizing point in `design/sr_tia.yaml` to netlists, layout and sign-off.
 
-The first built cell is `sr_cell`, one switched-resistor element. The rest of the block is listed in `signoff/pending`.
+`sr_cell`, one switched-resistor element, is built to layout and signed off as a cell. `tia_core`, the amplifier around it, and `cap_array`, C_u and C_F as equal units, are built as schematics and held by the core bench (`benches/core_ac.sp`) at the specification's corners. The rest of the block is listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from the repository root:
 | `make signoff` | installs what is missing, builds every netlist and layout from source into `build/` and runs the sign-off |
 | `make test` | installs what is missing and runs the tests |
 
-Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's element and input stage tables (`niltra triode`, `niltra hbt`, described in `doc/niltra.rst`).
+Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune`, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst`). At the end CI prints the time of every bench run and its own time with the core count.
 
 ## Sign-off
 
@@ -36,11 +36,13 @@ laygo2 imports matplotlib when it loads, so matplotlib is pinned as well.
 
 | path | contents |
 | --- | --- |
-| `design/sr_tia.yaml` | sizing point (um, pF) |
+| `design/sr_tia.yaml` | sizing point (um, pF), laid out |
+| `design/sr_tia_1k.yaml` | second sizing point at R_F = 1 kohm, simulated only |
 | `niltra/` | sizing reader, netlist renderer, layout technology and generators |
 | `niltra/templates/` | Jinja2 templates of the cell netlists |
 | `layout/pcell_templates.py` | KLayout script that instantiates the PCells and records their size and pins |
 | `layout/tech/` | own laygo2 technology and the generated device templates |
+| `benches/` | ngspice testbenches that `signoff` runs |
 | `signoff/` | sign-off configuration, specification and pending list |
 | `study/` | characterisation studies with their decks and reports |
 | `doc/` | cell descriptions and the design review table |

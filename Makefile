@@ -28,6 +28,8 @@ tables: $(VENV)/ready
 	$(PY) -m niltra pretune $(SIZING)
 	$(PY) -m niltra hold $(SIZING)
 	$(PY) -m niltra paper
+	$(PY) -m niltra compare $(SIZING)
+	$(PY) -m niltra compare design/sr_tia_1k.yaml
 
 deps:
 	bash .ci/install

@@ -41,6 +41,7 @@ EDNO xdown.go 0 vol='v(xdown.d)+v(sweep)'
 
 .control
 set noaskquit
+set num_threads=1
 * C_u of the array at this corner
 op
 alter @iin[acmag] = 0

@@ -68,8 +68,8 @@ First review
      - Ic/VT overstates Q1's gm (15.8 mS against 38.7 mS at 1 mA), so the predicted bandwidth misses by 20 %.
      - medium
      - niltra.hbt uses the extrinsic gm with emitter and base resistance.
-     - ``niltra compare`` on bandwidth at 4.2 kohm and 1 kohm; the extrinsic gm against an .ac run (tests/test_hbt.py)
-     - gm only
+     - ``niltra compare`` against the core bench at tt, slow and fast (2026-12-22): bandwidth within -0.1 to +0.9 % at 4.2 kohm and -0.3 to +0.1 % at 1 kohm, noise within -1.8 to -0.5 %; the extrinsic gm against an .ac run (tests/test_hbt.py)
+     - yes
    * - R10
      - Q1's current follows (VDD - 2 V_BE)/R_C, 1.4 to 1.67 mA instead of 1 mA, and the integrator was budgeted at 50 uA.
      - medium

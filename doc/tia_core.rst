@@ -60,7 +60,7 @@ The netlist ``build/cells/tia_core.spice`` is rendered from ``niltra/templates/t
      - 250 uA, 12.5 uA
    * - XRC
      - rppd
-     - W 1 um, L 4.76 um (1300 ohm)
+     - W 1 um, L 4.795 um (1309 ohm)
      - tia_core.r_c
      - (VDD - 2 V_BE)/R_C
    * - XMX

@@ -44,6 +44,28 @@ def command_hbt(args):
         raise hbt.HbtError("; ".join(failures))
 
 
+def command_predict(args):
+    from niltra import spice, tia
+    point = sizing.load(args.sizing)
+    text, rows, failures = tia.report(point, spice.corners())
+    print(text)
+    if failures:
+        raise tia.TiaError("; ".join(failures))
+
+
+def command_size(args):
+    from niltra import spice, tia
+    text, rows = tia.size_report(args.sizing, args.out, spice.corners())
+    print(text)
+
+
+def command_compare(args):
+    from niltra import compare
+    point = sizing.load(args.sizing)
+    rows, results = compare.compare(point)
+    print(compare.text(point, rows, results))
+
+
 def command_pretune(args):
     from niltra import pretune
     sizes = [float(size) * 1e-12 for size in args.sizes.split(",")] if args.sizes else None
@@ -101,6 +123,19 @@ def main(argv=None):
     hbt.add_argument("--cascode", type=float, default=None, help="cascode base voltage, V")
     hbt.set_defaults(run=command_hbt)
 
+    predict = commands.add_parser("predict", help="hand model of the TIA at every corner, with its checks")
+    predict.add_argument("sizing")
+    predict.set_defaults(run=command_predict)
+
+    size = commands.add_parser("size", help="size R_C and C_F and write tia_core and cap_array")
+    size.add_argument("sizing")
+    size.add_argument("--out", default=None, help="file to write (default: the sizing point itself)")
+    size.set_defaults(run=command_size)
+
+    compare = commands.add_parser("compare", help="core bench in ngspice against the hand model, every corner")
+    compare.add_argument("sizing")
+    compare.set_defaults(run=command_compare)
+
     pretune = commands.add_parser("pretune", help="size the integrator and check the pretune loop")
     pretune.add_argument("sizing")
     pretune.add_argument("--vt", type=float, default=0.1, help="test voltage amplitude, V (default 0.1)")
@@ -124,15 +159,18 @@ def main(argv=None):
     paper.set_defaults(run=command_paper)
 
     args = parser.parse_args(argv)
+    from niltra.bench import BenchError
+    from niltra.compare import CompareError
     from niltra.hbt import HbtError
     from niltra.hold import HoldError
     from niltra.pretune import PretuneError
     from niltra.spice import SpiceError
+    from niltra.tia import TiaError
     from niltra.triode import TriodeError
     try:
         args.run(args)
-    except (sizing.SizingError, SpiceError, TriodeError, HbtError, PretuneError, HoldError, OSError,
-            ValueError) as error:
+    except (sizing.SizingError, SpiceError, TriodeError, HbtError, PretuneError, HoldError, TiaError, BenchError,
+            CompareError, OSError, ValueError) as error:
         print(f"niltra {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

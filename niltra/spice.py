@@ -138,7 +138,8 @@ def run(deck_text, name, expected, keep=None, ngspice="ngspice", series=False):
         raise SpiceError(f"{name}: {ngspice} is not on PATH")
     folder = Path(tempfile.mkdtemp(prefix=f"niltra-{name}-"))
     try:
-        shutil.copy(spiceinit, folder / ".spiceinit")
+        # ngspice evaluates OSDI models on several threads unless told otherwise
+        (folder / ".spiceinit").write_text(Path(spiceinit).read_text() + "\nset num_threads=1\n")
         (folder / f"{name}.sp").write_text(deck_text)
         env = dict(os.environ, PDK_ROOT=root, PDK=KIT, OMP_NUM_THREADS="1")
         try:

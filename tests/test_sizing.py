@@ -126,7 +126,8 @@ def test_resistor_value_from_sheet_and_contacts():
     core = sizing.load(ROOT / "design" / "sr_tia.yaml").tia_core
 
     # rppd: 260 ohm/sq over (w + 6 nm), 35 ohm um at each end
-    assert core["r_c"].resistance == pytest.approx(260 * 4.76 / 1.006 + 2 * 35 / 1.0)
+    assert core["r_c"].resistance == pytest.approx(260 * core["r_c"].l / 1.006 + 2 * 35 / 1.0)
+    assert core["r_c"].resistance == pytest.approx(1309, abs=1)
 
 
 def test_cap_array_unit_includes_edge():

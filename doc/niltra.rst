@@ -18,13 +18,21 @@ niltra is the sizing tool of sr_tia. It reads the sizing point ``design/sr_tia.y
      - element fit, lock headroom and the element's R at V_DS = I_B R_F
    * - ``hbt SIZING``
      - input stage sizing and the V_CE check
+   * - ``pretune SIZING``, ``hold SIZING``, ``paper``
+     - pretune loop, hold capacitor and the papers' worked figures
+   * - ``size SIZING [--out FILE]``
+     - R_C and C_F, written with the rest of the ``tia_core`` and ``cap_array`` sections
+   * - ``predict SIZING``
+     - the hand model of the TIA at every corner, with its checks
+   * - ``compare SIZING``
+     - the core bench in ngspice against ``predict``, figure by figure
 
 A command that cannot read its sizing point, whose ngspice run fails or whose figure is missing prints the reason and exits 1.
 
 ngspice runs
 ------------
 
-``niltra.spice`` renders a deck from ``niltra/templates/decks/`` and runs ``ngspice -b`` in a new temporary folder outside the repository, with the kit's ``.spiceinit`` copied beside the deck, PDK=ihp-sg13g2 and one thread. Several runs go side by side, one for each core. Decks print their figures as ``name = value``. A non-zero exit, an ngspice error, a failed measure, a missing figure and a value that is not a number each stop the run with the deck's name. The corners are read from ``signoff/sr_tia.limits.toml``, so the tool and the sign-off simulate the same ones.
+``niltra.spice`` renders a deck from ``niltra/templates/decks/`` and runs ``ngspice -b`` in a new temporary folder outside the repository, with the kit's ``.spiceinit`` copied beside the deck, PDK=ihp-sg13g2 and one thread. Several runs go side by side, one for each core. Decks print their figures as ``name = value``. The copied ``.spiceinit`` also sets ``num_threads=1``, because ngspice otherwise evaluates the OSDI models on more than one thread. A non-zero exit, an ngspice error, a failed measure, a missing figure and a value that is not a number each stop the run with the deck's name. The corners are read from ``signoff/sr_tia.limits.toml``, so the tool and the sign-off simulate the same ones.
 
 Element model
 -------------
@@ -190,3 +198,62 @@ Sidelobes and the reference figures
 ``niltra.sidelobes`` gives the Fourier coefficients of the element's time-varying conductance (equations (16) and (17) of the switched-resistor paper, in closed form and by numerical integration), the sidelobe ratios of equations (21) and (22) and the time-domain error bound of equation (23). A point past the gate time at which the device turns off is refused. ``niltra sidelobes FILE`` reads a point from a YAML file (``tests/cases/sidelobes_design_point.yaml`` is the paper's design point).
 
 ``niltra paper`` recomputes the worked figures of both reference papers and prints each with the paper's value, the recomputed value and the difference. A figure passes within half a unit of its last printed digit. It runs in CI, where on 2026-12-22 it gave 13 misses of 37 figures. They fall into three groups. Four Table I entries and the section V error claim of the switched-resistor paper disagree with the table's other columns, and one Table III pretune frequency reads as 0.76 Hz where the scaling of its neighbours gives about 725 Hz. The self-tuned filter paper's Q step count (38.6) and both Q step errors leave out the 3/4 ratio of nominal to total array resistance that its W_o count uses. Its four voltage figures follow from sines of angles already rounded to 0.01 degree. The Table III theoretical column cannot be recomputed because the paper does not print the measured phase and capacitance behind it, so its consistency with the experimental column and the stated error is checked instead.
+
+TIA model
+---------
+
+``niltra.tia`` is a hand model of tia_core with one sr_cell and C_F around it. ngspice gives only device figures: Q1's extrinsic gm and beta from the ``niltra.hbt`` tables, the capacitances of Q1 to Q3 held at their own heated temperatures, the conductance and capacitance of R_C, the load source and the follower sink, the noise of the base-current copy with its filters, and the locked element's OUT-IN and shunt capacitances (``tia_devices.sp.j2``, ``tia_element.sp.j2``). R_F is 1/(f_c C_u) with C_u of the drawn array at the corner. The loop gain A is gm_ext times the resistance at X times the follower's gain, Z_T is R_F A/(1 + A) at 1 MHz, and the bandwidth and peaking come from a nodal solve of IN, X and OUT over frequency. The input noise at 10 MHz sums R_F, Q1's base shot noise, the copy devices, Q1's collector shot noise and R_C through the input admittance, and r_B. V_CE of every npn13G2 is taken from the bias levels, also with 50 uA of photocurrent, and the supply current from the mirror ratios.
+
+``niltra size`` takes R_C (rppd, W 1 um) as the smallest value that keeps A at or above 20 at the corners and at the crossings of ``niltra.hbt``, and keeps R_C's own current at or under 0.95 I_C with 50 uA of photocurrent at the three corners and without photocurrent at the crossings, so that the load source never runs dry. C_F is the number of units (at least 4) that puts the tt bandwidth nearest 400 MHz. Everything else in ``tia_core`` comes from a fixed table of designer choices. The command rewrites only the part of the sizing point below its marker line.
+
+``niltra compare`` runs ``benches/core_ac.sp`` on cells rendered from the sizing point (``niltra.bench``, which sets ``.param f_c`` from the point) and prints every figure beside the prediction. The bar is 15 % on bandwidth and noise. A second sizing point, ``design/sr_tia_1k.yaml``, has R_F = 1 kohm with f_c kept at 50 MHz, so C_u is 20 pF. Its triode widths are 4.2 times larger at the same L, and ``niltra size`` gave it R_C of 1303 ohm and 5 units of C_F. It is simulated and never laid out.
+
+``niltra compare`` on 2026-12-22 gave the following errors of the prediction against the bench, without photocurrent. Both points meet the bar at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - corner
+     - bandwidth bench / error
+     - noise bench / error
+     - Z_T bench / error
+     - idd error
+   * - 4.2 kohm
+     - tt
+     - 396 MHz / +0.9 %
+     - 2.66 pA/rtHz / -0.6 %
+     - 72.20 dBohm / +0.4 %
+     - +1.5 %
+   * - 4.2 kohm
+     - slow
+     - 411 MHz / -0.1 %
+     - 2.97 / -0.7 %
+     - 71.30 / +0.2 %
+     - +5.0 %
+   * - 4.2 kohm
+     - fast
+     - 385 MHz / +0.4 %
+     - 2.36 / -0.5 %
+     - 73.15 / +0.2 %
+     - -0.9 %
+   * - 1 kohm
+     - tt
+     - 366 MHz / +0.1 %
+     - 4.58 / -1.2 %
+     - 59.72 / +0.3 %
+     - +1.5 %
+   * - 1 kohm
+     - slow
+     - 385 MHz / -0.3 %
+     - 5.26 / -1.8 %
+     - 58.83 / -0.1 %
+     - +4.9 %
+   * - 1 kohm
+     - fast
+     - 349 MHz / +0.1 %
+     - 3.88 / -0.8 %
+     - 60.68 / +0.2 %
+     - -0.9 %
+
+The model leaves out channel-length modulation in the mirrors, which accounts for the 5 % of supply current at slow, and it does not model the element's change of resistance under photocurrent, so the 1.8 dB loss of transimpedance at fast with 50 uA is not predicted. At 1 kohm the noise exceeds 4 pA/rtHz, because R_F alone gives 4.1 pA/rtHz. The lock error is not predicted yet.

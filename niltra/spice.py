@@ -162,6 +162,6 @@ def run(deck_text, name, expected, keep=None, ngspice="ngspice", series=False):
 
 def run_many(jobs, workers=None):
     # jobs: (deck_text, name, expected); one ngspice thread per job
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: run(*job), jobs))

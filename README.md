@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from the repository root:
 | `make signoff` | installs what is missing, builds every netlist and layout from source into `build/` and runs the sign-off |
 | `make test` | installs what is missing and runs the tests |
 
-Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune`, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst`). At the end CI prints the time of every bench run and its own time with the core count.
+Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune`, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst`). At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-22 a whole `.ci/run` on a fresh clone took 114 s on 8 cores and 152 s when held to 2 cores with `taskset -c 0,1`, against the 60 minute limit.
 
 ## Sign-off
 

@@ -171,7 +171,7 @@ The rows core_transimpedance, core_bandwidth, core_peaking, core_noise, core_hbt
 Results
 -------
 
-``signoff run signoff/sr_tia.toml`` on 2026-12-22 (schematic tia_core and cap_array, extracted sr_cell) gave the following. Each cell gives the value without and with 50 uA of photocurrent.
+The sign-off run inside ``.ci/run`` on a fresh clone on 2026-12-22, with R_C of 1309 ohm (schematic tia_core and cap_array, extracted sr_cell), gave the following. Each cell gives the value without and with 50 uA of photocurrent.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ Results
      - V_CE max (V)
      - idd (mA)
    * - tt
-     - 72.20, 72.07
+     - 72.20, 72.08
      - 393, 418
      - 0, 0
      - 2.66, 2.82
@@ -198,12 +198,12 @@ Results
      - 0.828, 1.022
      - 2.22, 2.19
    * - fast
-     - 73.15, 71.31
-     - 378, 505
+     - 73.15, 71.32
+     - 378, 506
      - 0, 0
      - 2.36, 2.62
      - 0.984, 1.113
-     - 2.35, 2.34
+     - 2.35, 2.33
    * - limit
      - 70.5 to 73.5
      - at least 200

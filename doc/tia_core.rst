@@ -166,7 +166,7 @@ Core bench
    * - vgs_lock, c_u_pf
      - lock V_GS and C_u of the drawn array, printed once
 
-The rows core_transimpedance, core_bandwidth, core_peaking, core_noise, core_hbt_vce and core_supply_current hold these figures for cell tia_core with the specification's limits. They are judged on the schematic until tia_core and cap_array are laid out, and stand in ``signoff/pending`` until then. ``tests/test_core_bench.py`` runs the bench on ideal stand-in cells whose figures are derived by hand.
+The rows core_transimpedance, core_bandwidth, core_peaking, core_noise, core_hbt_vce and core_supply_current hold these figures for cell tia_core with the specification's limits. They are judged on the schematic until tia_core and cap_array are laid out, and stand in ``signoff/pending`` until then. ``tests/test_core_bench.py`` runs the bench on ideal stand-in cells whose figures follow from their own formulas.
 
 Results
 -------

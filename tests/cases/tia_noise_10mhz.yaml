@@ -1,4 +1,4 @@
-# Input-referred noise at 10 MHz, worked by hand from the model's formulas (A^2/Hz).
+# Input-referred noise at 10 MHz, derived from the model's formulas (A^2/Hz).
 #   4kT at 300.15 K = 1.6576e-20 J
 #   R_F   4kT/R_F = 1.6576e-20 / 4200                                  = 3.9467e-24
 #   I_B   2 q I_B = 2 x 1.6022e-19 x 1.3e-6                            = 4.1657e-25

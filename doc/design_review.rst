@@ -56,7 +56,7 @@ First review
      - Without C_F the hand models give under 0.06 dB of peaking, so the C_F fault might never fail spec:peaking.
      - high
      - C_F sets the dominant closed-loop time constant. The open-C_F peaking is simulated on the schematic before the fault is written, and the amplifier is never slowed to catch it.
-     - core bench on a copy without C_F (study/open_cf, 2026-12-22): 2.2 to 7 GHz of bandwidth, peaking at most 0.36 dB without photocurrent and 1.70 dB at slow with 50 uA, so only the photocurrent case can fail the peaking row; the cf_open fault entry needs the cap_array layout
+     - core bench on a copy without C_F (study/open_cf, 2026-12-22): 2.3 to 7.1 GHz of bandwidth, peaking at most 0.39 dB without photocurrent and 1.78 dB at slow with 50 uA, so only the photocurrent case can fail the peaking row; the cf_open fault entry needs the cap_array layout
      - schematic run; fault not yet
    * - R8
      - The per-cycle loop gain reaches 1.04 to 1.46 at the fast corner, and C_u transfers during the swap wind the integrator into its rail.

@@ -214,6 +214,6 @@ The sign-off run inside ``.ci/run`` on a fresh clone on 2026-12-22, with R_C of 
 
 The lock V_GS found by the bench was 1.052 V (tt), 1.158 V (slow) and 0.973 V (fast), against 1.052, 1.162 and 0.972 V from ``niltra triode``. At fast the photocurrent lowers the transimpedance by 1.8 dB, because the element's resistance falls with 0.2 V across it (study/element_linearity). At the fast corner the transimpedance without photocurrent is 0.35 dB under the upper limit, where R_F is 4663 ohm and the loop gain is high.
 
-Without C_F (``study/open_cf``, a patch applied to a copy) the bandwidth is 2.2 to 7 GHz. The peaking is at most 0.36 dB without photocurrent and reaches 1.70 dB only at slow with 50 uA, so only that case of a C_F-open fault can fail the peaking row.
+Without C_F (``study/open_cf``, a patch applied to a copy) the bandwidth is 2.3 to 7.1 GHz. The peaking is at most 0.39 dB without photocurrent and reaches 1.78 dB only at slow with 50 uA, so only that case of a C_F-open fault can fail the peaking row.
 
-At the 16 crossings of ``study/crossings`` every figure meets its limit except Q3's V_CE at 85 C and 2.625 V with 50 uA of photocurrent (1.27 to 1.35 V). That study gives the analysis and the clamp that was tried.
+At the 16 crossings of ``study/crossings`` every figure meets its limit except Q3's V_CE at 85 C and 2.625 V with 50 uA of photocurrent (1.272 to 1.349 V). That study gives the analysis and the clamp that was tried.

@@ -210,14 +210,21 @@ def _check_keys(node, path, allowed):
             raise SizingError(f"{path}.{key}" if path else str(key), "unknown key")
 
 
-def _read_mos(node, path, role, kit):
-    _check_keys(node, path, ("model", "w", "l", "ng"))
+KINDS = {"mos": "a MOS", "res": "a resistor", "cap": "a capacitor"}
+
+
+def _model(node, path, kit, kind):
     model = node.get("model")
     if model is None:
         raise SizingError(f"{path}.model", "missing")
-    if model not in kit["mos"]:
-        raise SizingError(f"{path}.model", f"{model!r} is not a MOS model of this kit")
-    limits = kit["mos"][model]
+    if model not in kit[kind]:
+        raise SizingError(f"{path}.model", f"{model!r} is not {KINDS[kind]} model of this kit")
+    return model, kit[kind][model]
+
+
+def _read_mos(node, path, role, kit):
+    _check_keys(node, path, ("model", "w", "l", "ng"))
+    model, limits = _model(node, path, kit, "mos")
     w = _number(node, path, "w")
     l = _number(node, path, "l")
     if "ng" not in node:
@@ -248,12 +255,7 @@ def _whole(node, path, key, low=1, high=None):
 
 def _read_res(node, path, role, kit):
     _check_keys(node, path, ("model", "w", "l"))
-    model = node.get("model")
-    if model is None:
-        raise SizingError(f"{path}.model", "missing")
-    if model not in kit["res"]:
-        raise SizingError(f"{path}.model", f"{model!r} is not a resistor model of this kit")
-    limits = kit["res"][model]
+    model, limits = _model(node, path, kit, "res")
     w = _number(node, path, "w")
     l = _number(node, path, "l")
     if w < limits["wmin"] - 1e-9:
@@ -268,12 +270,7 @@ def _read_res(node, path, role, kit):
 
 def _read_cap(node, path, role, kit):
     _check_keys(node, path, ("model", "c"))
-    model = node.get("model")
-    if model is None:
-        raise SizingError(f"{path}.model", "missing")
-    if model not in kit["cap"]:
-        raise SizingError(f"{path}.model", f"{model!r} is not a capacitor model of this kit")
-    limits = kit["cap"][model]
+    model, limits = _model(node, path, kit, "cap")
     c = _number(node, path, "c")
     if c > limits["cmax"]:
         raise SizingError(f"{path}.c", f"{c} pF is over the PCell's {limits['cmax']} pF")
@@ -326,15 +323,10 @@ def _read_tia_core(node, kit):
 
 def _read_cap_array(node, kit, pretune):
     _check_keys(node, "cap_array", ("model", "c_u_units", "c_f_units"))
-    model = node.get("model")
-    if model is None:
-        raise SizingError("cap_array.model", "missing")
-    if model not in kit["cap"]:
-        raise SizingError("cap_array.model", f"{model!r} is not a capacitor model of this kit")
+    model, limits = _model(node, "cap_array", kit, "cap")
     c_u_units = _whole(node, "cap_array", "c_u_units", 1)
     c_f_units = _whole(node, "cap_array", "c_f_units", 4)
     # the unit follows C_u, so that C_F/C_u is a count of equal units
-    limits = kit["cap"][model]
     c = pretune.c_u / c_u_units
     # square plate whose area and edge capacitance together give C_u/c_u_units, since the array is counted
     # in units and the edge term is a few percent of a small unit

@@ -2,15 +2,17 @@ import math
 from dataclasses import dataclass
 
 from niltra import spice, triode
-from niltra.sizing import check_number
+from niltra.sizing import KITS, check_number
 
 LOCK_ERROR = 0.02
 SWAP_CYCLES = 64
 SOURCE = 2.0
 EDGE = 100e-12
 STEP_TOLERANCE = 1.4
-FIGURES = ("i_leak", "switch_vgt", "switch_cox", "switch_cov", "dummy_vgt", "dummy_cox", "dummy_cov")
+CAP_TOLERANCE = 0.02
+FIGURES = ("i_leak", "c_h", "switch_vgt", "switch_cox", "switch_cov", "dummy_vgt", "dummy_cox", "dummy_cov")
 STEPS = ("step_both", "step_switch", "step_alone")
+MISMATCH = {"cornerMOShv.lib", "cornerCAP.lib"}
 
 
 class HoldError(Exception):
@@ -89,7 +91,17 @@ def hold_time(point):
     return SWAP_CYCLES / (point.pretune.f_c * 1e6)
 
 
-def read(corner, figures, held, overdrive, c_h):
+def expected_cap(kit, cap, factor):
+    # area term at the corner's factor, edge term not cornered (F)
+    try:
+        entry = KITS[kit]["cap"][cap.model]
+    except KeyError:
+        raise HoldError(f"{cap.model} is not a capacitor of kit {kit!r}") from None
+    factor = _positive("cap factor", factor)
+    return (entry["cspec"] * cap.side ** 2 * factor + entry["cperimeter"] * 4 * cap.side) * 1e-12
+
+
+def read(corner, figures, held, overdrive, expected):
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise HoldError(f"{corner.name}: {', '.join(missing)} not read")
@@ -98,8 +110,20 @@ def read(corner, figures, held, overdrive, c_h):
             raise HoldError(f"{corner.name}: {name} = {figures[name]} is not plausible")
     if not math.isfinite(figures["i_leak"]) or abs(figures["i_leak"]) > 1e-6:
         raise HoldError(f"{corner.name}: leakage {figures['i_leak']} A is not plausible")
-    return Node(corner, held, _positive("overdrive", overdrive), _positive("C_H", c_h),
-                *(figures[name] for name in FIGURES))
+    expected = _positive("expected C_H", expected)
+    if abs(figures["c_h"] / expected - 1) > CAP_TOLERANCE:
+        raise HoldError(f"{corner.name}: C_H {figures['c_h'] * 1e12:.4f} pF is not within "
+                        f"{CAP_TOLERANCE * 100:g} % of the plate's {expected * 1e12:.4f} pF")
+    return Node(corner, held, _positive("overdrive", overdrive), figures["c_h"], figures["i_leak"],
+                *(figures[name] for name in FIGURES[2:]))
+
+
+def libraries(corner, mismatch=False):
+    # the kit's mismatch sections are the corner sections with agauss on every device instance
+    lines = corner.libraries().splitlines()
+    if not mismatch:
+        return "\n".join(lines)
+    return "\n".join(f"{line}_mismatch" if line.split()[1] in MISMATCH else line for line in lines)
 
 
 def deck(point, corner, held, source=SOURCE):
@@ -115,16 +139,22 @@ def nodes(point, corners, source=SOURCE):
         lock.append((table.vref + fitted.vgs_for(target), fitted.r_f1 / target))
     jobs = [(deck(point, corner, held, source), f"hold_{corner.name}", list(FIGURES))
             for corner, (held, _) in zip(corners, lock)]
-    c_h = point.sr_cell["hold_cap"].c * 1e-12
-    return [read(corner, figures, held, overdrive, c_h * factors[corner.cap])
+    cap = point.sr_cell["hold_cap"]
+    return [read(corner, figures, held, overdrive, expected_cap(point.kit, cap, factors[corner.cap]))
             for corner, figures, (held, overdrive) in zip(corners, spice.run_many(jobs), lock)]
 
 
-def step(point, node, edge=EDGE):
-    text = spice.render("hold_step.sp.j2", corner=node.corner, d=point.sr_cell, held=f"{node.held:.4f}",
-                        c_h=f"{node.c_h:.6g}", edge=f"{edge:.3g}")
-    figures = spice.run(text, f"hold_step_{node.corner.name}", list(STEPS))
+def step_deck(point, node, edge=EDGE, seed=None):
+    return spice.render("hold_step.sp.j2", corner=node.corner, libraries=libraries(node.corner, seed is not None),
+                        seed=seed, d=point.sr_cell, held=f"{node.held:.4f}", edge=f"{edge:.3g}")
+
+
+def steps(figures):
     return {"both": figures["step_both"], "switch": figures["step_switch"], "dummy": figures["step_alone"]}
+
+
+def step(point, node, edge=EDGE):
+    return steps(spice.run(step_deck(point, node, edge), f"hold_step_{node.corner.name}", list(STEPS)))
 
 
 def within(measured, predicted, tolerance=STEP_TOLERANCE):
@@ -137,29 +167,31 @@ def within(measured, predicted, tolerance=STEP_TOLERANCE):
 def report(point, corners, share=0.2, source=SOURCE):
     found = nodes(point, corners, source)
     held_for = hold_time(point)
-    c_h = point.sr_cell["hold_cap"].c
-    lines = [f"hold node: C_H {c_h:g} pF, hold {held_for * 1e6:.2f} us ({SWAP_CYCLES} cycles), switch source "
-             f"{source:g} V in hold, share {share:g} of the +-{LOCK_ERROR * 100:g} % lock error",
-             f"{'corner':<8} {'V_G':>6} {'V_ov':>6} {'C_H':>6} {'I_leak':>8} {'droop':>8} {'switch':>8} "
-             f"{'dummy':>8} {'net':>8} {'dR/R':>7} {'no dummy':>8} {'C_H min':>8}  ok"]
+    cap = point.sr_cell["hold_cap"]
+    bound = limit(share)
+    lines = [f"hold node: {cap.model} {cap.side:g} x {cap.side:g} um ({cap.c:g} pF drawn), hold "
+             f"{held_for * 1e6:.2f} us ({SWAP_CYCLES} cycles), switch source {source:g} V in hold, "
+             f"share {share:g} of the +-{LOCK_ERROR * 100:g} % lock error",
+             f"{'corner':<8} {'V_G':>6} {'V_ov':>6} {'C_H':>7} {'I_leak':>8} {'droop':>8} {'switch':>8} "
+             f"{'dummy':>8} {'net':>8} {'dR/R':>7} {'margin':>7} {'no dummy':>8} {'C_H min':>8}  ok"]
     failures = []
     for node in found:
-        droop_error, feedthrough_error = errors(node, held_for)
+        total = sum(errors(node, held_for))
         passed = ok(node, held_for, share)
         if not passed:
             failures.append(node.corner.name)
-        lines.append(f"{node.corner.name:<8} {node.held:6.3f} {node.overdrive:6.3f} {node.c_h * 1e12:5.2f}p "
+        margin = f"{bound / total:6.1f}x" if total > 0 else f"{'-':>7}"
+        lines.append(f"{node.corner.name:<8} {node.held:6.3f} {node.overdrive:6.3f} {node.c_h * 1e12:6.3f}p "
                      f"{node.leak * 1e15:6.1f}fA {droop(node.leak, held_for, node.c_h) * 1e6:6.2f}uV "
                      f"{node.switch_charge / node.c_h * 1e3:6.3f}mV {node.dummy_charge / node.c_h * 1e3:6.3f}mV "
-                     f"{node.charge / node.c_h * 1e6:6.1f}uV {(droop_error + feedthrough_error) * 100:6.3f}% "
+                     f"{node.charge / node.c_h * 1e6:6.1f}uV {total * 100:6.3f}% {margin} "
                      f"{abs(node.switch_charge / node.c_h) / node.overdrive * 100:7.2f}% "
-                     f"{smallest(node, held_for, share) * c_h / node.c_h:7.3f}p  {'yes' if passed else 'NO'}")
-    needed = {node.corner.name: smallest(node, held_for, share) * c_h * 1e-12 / node.c_h for node in found}
-    governing = max(found, key=lambda node: needed[node.corner.name])
-    drawn = needed[governing.corner.name]
-    bare = max(abs(node.switch_charge) / node.overdrive / limit(share) * c_h * 1e-12 / node.c_h for node in found)
-    lines.append(f"smallest C_H {drawn * 1e12:.3f} pF drawn, set by {governing.corner.name}, "
-                 f"or {bare * 1e12:.2f} pF if the dummy cancelled nothing")
+                     f"{total / bound * cap.c:7.3f}p  {'yes' if passed else 'NO'}")
+    governing = worst(found, held_for)
+    drawn = sum(errors(governing, held_for)) / bound * cap.c
+    bare = max(abs(node.switch_charge / node.c_h) / node.overdrive for node in found) / bound * cap.c
+    lines.append(f"smallest C_H {drawn:.3f} pF drawn, set by {governing.corner.name}, "
+                 f"or {bare:.2f} pF if the dummy cancelled nothing")
     return "\n".join(lines), failures, found
 
 

@@ -2,18 +2,21 @@ from pathlib import Path
 
 import pytest
 
-from niltra import hold, sizing, spice
+from niltra import hold, sizing, spice, triode
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 TT = spice.Corner(name="tt")
 HOLD_TIME = 64 / 50e6
-READINGS = {"i_leak": 1e-15, "switch_vgt": 1.0, "switch_cox": 3.6e-15, "switch_cov": 3.5e-16,
+PLATE = sizing.Cap("hold_cap", "cap_cmim", "cmim", 2.0, 36.51)
+# 1.5 fF/um2 x 36.51 um x 36.51 um + 40 aF/um x 146.04 um
+PLATE_TYP = 2.0053117e-12
+READINGS = {"i_leak": 1e-15, "c_h": 2.0053e-12, "switch_vgt": 1.0, "switch_cox": 3.6e-15, "switch_cov": 3.5e-16,
             "dummy_vgt": 1.0, "dummy_cox": 1.8e-15, "dummy_cov": 1.75e-16}
 
 
-def node(name="tt", leak=1e-13, overdrive=0.2, dummy_cox=1.8e-15):
-    return hold.Node(spice.Corner(name=name), 1.9, overdrive, 2e-12, leak,
+def node(name="tt", leak=1e-13, overdrive=0.2, dummy_cox=1.8e-15, c_h=2e-12):
+    return hold.Node(spice.Corner(name=name), 1.9, overdrive, c_h, leak,
                      1.0, 3.6e-15, 3.5e-16, 1.0, dummy_cox, 1.75e-16)
 
 
@@ -59,6 +62,52 @@ def test_worst_corner_in_both_orders():
         hold.worst([], HOLD_TIME)
 
 
+def test_worst_corner_by_cap_in_both_orders():
+    # same charge and leakage, so the corner with the smaller C_H must govern
+    large = node("wcs", dummy_cox=1.0e-15, c_h=2.2e-12)
+    small = node("bcs", dummy_cox=1.0e-15, c_h=1.8e-12)
+    assert hold.worst([large, small], HOLD_TIME).corner.name == "bcs"
+    assert hold.worst([small, large], HOLD_TIME).corner.name == "bcs"
+
+
+def test_plate_hand_value():
+    assert hold.expected_cap("ihp-sg13g2", PLATE, 1.0) == pytest.approx(PLATE_TYP, rel=1e-6)
+    assert hold.expected_cap("ihp-sg13g2", PLATE, 1.1) == pytest.approx(PLATE_TYP + 0.1 * 1.9994700e-12, rel=1e-6)
+    with pytest.raises(hold.HoldError, match="nokit"):
+        hold.expected_cap("nokit", PLATE, 1.0)
+    with pytest.raises(hold.HoldError, match="rppd"):
+        hold.expected_cap("ihp-sg13g2", sizing.Cap("hold_cap", "rppd", "rppd", 2.0, 36.51), 1.0)
+    with pytest.raises(hold.HoldError, match="cap factor"):
+        hold.expected_cap("ihp-sg13g2", PLATE, float("nan"))
+
+
+def test_cap_just_past_bound_fails():
+    edge = 1 + hold.CAP_TOLERANCE
+    for factor in (edge * 0.999, 1 / edge * 1.001, 2 - edge * 0.999):
+        found = hold.read(TT, dict(READINGS, c_h=PLATE_TYP * factor), 1.9, 0.2, PLATE_TYP)
+        assert found.c_h == pytest.approx(PLATE_TYP * factor)
+    for factor in (edge * 1.001, 2 - edge * 1.001, 1e-12, 1e12):
+        with pytest.raises(hold.HoldError, match="C_H .* is not within"):
+            hold.read(TT, dict(READINGS, c_h=PLATE_TYP * factor), 1.9, 0.2, PLATE_TYP)
+
+
+def test_missing_or_garbled_cap_fails():
+    readings = dict(READINGS)
+    del readings["c_h"]
+    with pytest.raises(hold.HoldError, match="c_h not read"):
+        hold.read(TT, readings, 1.9, 0.2, PLATE_TYP)
+    for value in (float("nan"), float("inf"), 0.0, -PLATE_TYP):
+        with pytest.raises(hold.HoldError, match="c_h"):
+            hold.read(TT, dict(READINGS, c_h=value), 1.9, 0.2, PLATE_TYP)
+    with pytest.raises(hold.HoldError, match="expected C_H"):
+        hold.read(TT, READINGS, 1.9, 0.2, float("nan"))
+    text = (CASES / "hold_cap_garbled.out").read_text()
+    with pytest.raises(spice.SpiceError, match="c_h has no number"):
+        spice.parse(text, "hold_tt", list(hold.FIGURES))
+    with pytest.raises(spice.SpiceError, match="c_h not printed"):
+        spice.parse(text.replace("c_h = 2.00531E-12F\n", ""), "hold_tt", list(hold.FIGURES))
+
+
 def test_garbled_output_fails():
     text = (CASES / "hold_garbled.out").read_text()
     with pytest.raises(spice.SpiceError, match="switch_cox"):
@@ -71,11 +120,9 @@ def test_missing_or_implausible_reading_fails():
     readings = dict(READINGS)
     del readings["dummy_cov"]
     with pytest.raises(hold.HoldError, match="dummy_cov not read"):
-        hold.read(TT, readings, 1.9, 0.2, 2e-12)
+        hold.read(TT, readings, 1.9, 0.2, PLATE_TYP)
     with pytest.raises(hold.HoldError, match="switch_vgt"):
-        hold.read(TT, dict(READINGS, switch_vgt=-0.3), 1.9, 0.2, 2e-12)
-    with pytest.raises(hold.HoldError, match="C_H"):
-        hold.read(TT, READINGS, 1.9, 0.2, -2e-12)
+        hold.read(TT, dict(READINGS, switch_vgt=-0.3), 1.9, 0.2, PLATE_TYP)
     with pytest.raises(hold.HoldError, match="share"):
         hold.limit("0.2")
 
@@ -93,7 +140,7 @@ def test_tolerance_catches_factor_two():
 
 
 def test_step_against_transient(point, typical):
-    # second simulation: switch and dummy opening onto the present C_H at tt
+    # second simulation: switch and dummy opening onto the drawn cap_cmim at tt
     steps = hold.step(point, typical)
     assert hold.within(steps["switch"], typical.switch_charge / typical.c_h)
     assert hold.within(steps["dummy"], typical.dummy_charge / typical.c_h)
@@ -101,8 +148,27 @@ def test_step_against_transient(point, typical):
     assert abs(steps["both"]) <= hold.STEP_TOLERANCE * abs(typical.charge / typical.c_h)
 
 
+def test_mismatch_deck_is_seeded(point, typical):
+    text = hold.step_deck(point, typical, seed=7)
+    assert ".lib cornerMOShv.lib mos_tt_mismatch" in text and ".lib cornerCAP.lib cap_typ_mismatch" in text
+    assert ".lib cornerHBT.lib hbt_typ\n" in text and ".option seed=7" in text
+    assert "_mismatch" not in hold.step_deck(point, typical) and "seed" not in hold.step_deck(point, typical)
+    first, again, other = (hold.steps(figures) for figures in spice.run_many(
+        [(hold.step_deck(point, typical, seed=seed), f"hold_seed_{index}", list(hold.STEPS))
+         for index, seed in enumerate((7, 7, 8))]))
+    assert first == again
+    assert first["both"] != other["both"]
+
+
 def test_design_point_table(point):
-    text = hold.main_text(point)
-    assert "smallest C_H" in text
+    corners = spice.corners()
+    text, failures, found = hold.report(point, corners)
+    assert "smallest C_H" in text and not failures
+    # C_H as simulated at each corner's cap section against the plate's hand value
+    factors = triode.cap_factors()
+    plate = point.sr_cell["hold_cap"]
+    for corner, reading in zip(corners, found):
+        assert reading.c_h == pytest.approx(hold.expected_cap(point.kit, plate, factors[corner.cap]), rel=1e-3)
+    assert max(reading.c_h for reading in found) / min(reading.c_h for reading in found) > 1.2
     with pytest.raises(hold.HoldError, match="fails at"):
         hold.main_text(point, share=0.001)

@@ -1,18 +1,27 @@
 * hold step {{ corner.name }}: gate switch and dummy opening onto C_H
-{{ corner.libraries() }}
+{{ libraries }}
 .temp {{ corner.temp }}
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
+{%- if seed is not none %}
+.option seed={{ seed }}
+{%- endif %}
 
 * both edges, switch edge alone, dummy edge alone
 XSW1 both gate source vdd {{ d.gate_switch.model }} {{ d.gate_switch.spice() }}
 XDM1 both dummy both vdd {{ d.gate_dummy.model }} {{ d.gate_dummy.spice() }}
-CH1 both 0 {{ c_h }}
+XCH1 both 0 {{ d.hold_cap.model }} {{ d.hold_cap.spice() }}
 XSW2 switch gate source vdd {{ d.gate_switch.model }} {{ d.gate_switch.spice() }}
 XDM2 switch vdd switch vdd {{ d.gate_dummy.model }} {{ d.gate_dummy.spice() }}
-CH2 switch 0 {{ c_h }}
+XCH2 switch 0 {{ d.hold_cap.model }} {{ d.hold_cap.spice() }}
 XSW3 alone vdd source vdd {{ d.gate_switch.model }} {{ d.gate_switch.spice() }}
 XDM3 alone dummy alone vdd {{ d.gate_dummy.model }} {{ d.gate_dummy.spice() }}
-CH3 alone 0 {{ c_h }}
+XCH3 alone 0 {{ d.hold_cap.model }} {{ d.hold_cap.spice() }}
+
+* steps read against the held voltage, because meas keeps six digits
+VREF ref 0 {{ held }}
+EBOTH d_both 0 both ref 1
+ESWITCH d_switch 0 switch ref 1
+EALONE d_alone 0 alone ref 1
 
 VDD vdd 0 {{ corner.vdd }}
 VSOURCE source 0 {{ held }}
@@ -23,8 +32,8 @@ VDUMMY dummy 0 pulse({{ corner.vdd }} 0 1n {{ edge }} {{ edge }} 10n 20n)
 .control
 tran 5p 4n
 foreach node both switch alone
-  meas tran before find v($node) at=0.9n
-  meas tran after find v($node) at=3.5n
+  meas tran before find v(d_$node) at=0.9n
+  meas tran after find v(d_$node) at=3.5n
   let step = after - before
   echo "step_$node = $&step"
 end

@@ -9,7 +9,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 NILTRA := $(wildcard niltra/*.py niltra/layout/*.py niltra/templates/*.j2)
 GDS := build/gds/sr_cell.gds
-NETLISTS := build/cells/sr_cell.spice build/cells/tia_core.spice build/cells/cap_array.spice
+NETLISTS := build/cells/sr_cell.spice build/cells/tia_core.spice build/cells/cap_array.spice build/cells/clockgen.spice
 TEMPLATES := build/layout/sg13g2_templates.yaml
 
 .PHONY: signoff build test tables deps clean

@@ -5,9 +5,9 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("sr_cell", "tia_core", "cap_array")
+CELLS = ("sr_cell", "tia_core", "cap_array", "clockgen", "pretune")
 # sections that an older sizing point may lack
-OPTIONAL = ("tia_core", "cap_array")
+OPTIONAL = ("tia_core", "cap_array", "clockgen", "pretune")
 
 
 def environment():
@@ -35,8 +35,14 @@ def write_atomic(path, text):
         raise
 
 
+def drawn(point, cell):
+    section = getattr(point, cell)
+    # the pretune section always holds f_c and C_u, and the cell only once its devices are sized
+    return section is not None and (cell != "pretune" or section.devices is not None)
+
+
 def present(point):
-    return [cell for cell in CELLS if cell not in OPTIONAL or getattr(point, cell) is not None]
+    return [cell for cell in CELLS if cell not in OPTIONAL or drawn(point, cell)]
 
 
 def write_cells(point, folder):

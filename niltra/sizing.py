@@ -46,6 +46,19 @@ TIA_CORE_MIRRORS = (("bias_diode", "bias_sink"), ("bias_diode", "follower_sink")
                     ("bias_pdiode", "replica_source"), ("bias_pdiode", "cascode_source"),
                     ("cascode_source", "copy_source"), ("cascode_diode", "copy_sink"))
 GRID_UM = 0.005
+# clockgen device classes and the only model each may use
+PRETUNE_MOS = ("bias_diode", "bias_feed", "bias_pdiode", "replica_source", "rail_source", "rail_sink", "rail_switch",
+               "drive_switch", "zero_switch", "cu_switch", "amp_tail", "amp_pair", "amp_load", "amp_gain",
+               "amp_source", "track_switch", "buffer_tail", "buffer_pair", "buffer_load", "mos_cap")
+PRETUNE_CAP = ("int_cap", "comp_cap", "hold_cap", "gate_cap", "ref_cap")
+PRETUNE_RES = ("rail_res", "zero_res")
+PRETUNE_COUNTS = ("high_caps", "low_caps", "sum_caps")
+PRETUNE_MIRRORS = (("bias_diode", "bias_feed"), ("bias_diode", "rail_sink"), ("bias_diode", "buffer_tail"),
+                   ("bias_pdiode", "replica_source"), ("bias_pdiode", "rail_source"), ("bias_pdiode", "amp_tail"),
+                   ("bias_pdiode", "amp_source"))
+CLOCKGEN_MOS = {"logic_n": "sg13_hv_nmos", "logic_p": "sg13_hv_pmos", "delay_n": "sg13_hv_nmos",
+                "delay_p": "sg13_hv_pmos", "driver_n": "sg13_hv_nmos", "driver_p": "sg13_hv_pmos"}
+CLOCKGEN_STAGES = ("phase_stages", "break_stages", "gate_stages")
 
 
 @dataclass(frozen=True)
@@ -140,6 +153,20 @@ class CapArray:
 class Pretune:
     f_c: float
     c_u: float
+    devices: dict = None
+    counts: dict = None
+    replica_nx: int = 1
+
+    def __getitem__(self, role):
+        return self.devices[role]
+
+    def ratio(self, reference, output):
+        return self.devices[output].ng / self.devices[reference].ng
+
+    @property
+    def v_test(self):
+        # rail current times the rail resistor, 50 uA into the bias diode
+        return 50e-6 * self.ratio("bias_pdiode", "rail_source") * self.devices["rail_res"].resistance
 
     @property
     def r_target(self):
@@ -153,6 +180,22 @@ class InputStage:
 
 
 @dataclass(frozen=True)
+class Clockgen:
+    divide: int
+    phase_stages: int
+    break_stages: int
+    gate_stages: int
+    devices: dict
+
+    @property
+    def bits(self):
+        return self.divide.bit_length() - 1
+
+    def __getitem__(self, role):
+        return self.devices[role]
+
+
+@dataclass(frozen=True)
 class SizingPoint:
     path: str
     kit: str
@@ -161,6 +204,7 @@ class SizingPoint:
     input_stage: InputStage
     tia_core: TiaCore = None
     cap_array: CapArray = None
+    clockgen: Clockgen = None
 
     def devices(self, cell):
         return getattr(self, cell)
@@ -338,9 +382,31 @@ def _read_cap_array(node, kit, pretune):
     return CapArray(model, c_u_units, c_f_units, Cap("unit", model, limits["pcell"], c, side))
 
 
-def _read_pretune(node):
-    _check_keys(node, "pretune", ("f_c", "c_u"))
-    return Pretune(_number(node, "pretune", "f_c"), _number(node, "pretune", "c_u"))
+def _read_pretune(node, kit):
+    _check_keys(node, "pretune", ("f_c", "c_u", "replica_nx") + PRETUNE_MOS + PRETUNE_CAP + PRETUNE_RES
+                + PRETUNE_COUNTS)
+    f_c, c_u = _number(node, "pretune", "f_c"), _number(node, "pretune", "c_u")
+    cell = [key for key in node if key not in ("f_c", "c_u")]
+    if not cell:
+        return Pretune(f_c, c_u)
+    missing = [key for key in PRETUNE_MOS + PRETUNE_CAP + PRETUNE_RES + PRETUNE_COUNTS + ("replica_nx",)
+               if key not in node]
+    if missing:
+        raise SizingError(f"pretune.{missing[0]}", "missing")
+    devices = {}
+    for role in PRETUNE_MOS:
+        devices[role] = _read_mos(_mapping(node, "pretune", role), f"pretune.{role}", role, kit)
+    for role in PRETUNE_CAP:
+        devices[role] = _read_cap(_mapping(node, "pretune", role), f"pretune.{role}", role, kit)
+    for role in PRETUNE_RES:
+        devices[role] = _read_res(_mapping(node, "pretune", role), f"pretune.{role}", role, kit)
+    counts = {key: _whole(node, "pretune", key, 1) for key in PRETUNE_COUNTS}
+    replica = _whole(node, "pretune", "replica_nx", 1, kit["hbt"]["npn13G2"]["nx_max"])
+    for reference, output in PRETUNE_MIRRORS:
+        first, second = devices[reference], devices[output]
+        if (first.model, round(first.finger, 6), first.l) != (second.model, round(second.finger, 6), second.l):
+            raise SizingError(f"pretune.{output}", f"must have the model, finger width and l of pretune.{reference}")
+    return Pretune(f_c, c_u, devices, counts, replica)
 
 
 def _read_input_stage(node):
@@ -350,6 +416,27 @@ def _read_input_stage(node):
     if isinstance(nx, bool) or not isinstance(nx, int) or nx < 1:
         raise SizingError("input_stage.nx", f"must be a whole number of at least 1 ({nx!r})")
     return InputStage(ic, nx)
+
+
+def _read_clockgen(node, kit):
+    _check_keys(node, "clockgen", ("divide",) + CLOCKGEN_STAGES + tuple(CLOCKGEN_MOS))
+    if "divide" not in node:
+        raise SizingError("clockgen.divide", "missing")
+    divide = node["divide"]
+    if isinstance(divide, bool) or not isinstance(divide, int) or divide < 16 or divide & (divide - 1):
+        raise SizingError("clockgen.divide", f"must be a power of two of at least 16 ({divide!r})")
+    stages = {}
+    for key in CLOCKGEN_STAGES:
+        stages[key] = _whole(node, "clockgen", key, 2)
+        # the delayed copy must keep the polarity of its source
+        if stages[key] % 2:
+            raise SizingError(f"clockgen.{key}", f"must be even ({stages[key]})")
+    devices = {}
+    for role, model in CLOCKGEN_MOS.items():
+        devices[role] = _read_mos(_mapping(node, "clockgen", role), f"clockgen.{role}", role, kit)
+        if devices[role].model != model:
+            raise SizingError(f"clockgen.{role}.model", f"must be {model} ({devices[role].model!r})")
+    return Clockgen(divide, stages["phase_stages"], stages["break_stages"], stages["gate_stages"], devices)
 
 
 def load(path):
@@ -364,7 +451,7 @@ def load(path):
         raise SizingError(str(path), f"not valid YAML ({error})") from None
     if not isinstance(data, dict):
         raise SizingError(str(path), "not a mapping of sizing keys")
-    _check_keys(data, "", ("kit", "pretune", "input_stage", "sr_cell", "tia_core", "cap_array"))
+    _check_keys(data, "", ("kit", "pretune", "input_stage", "sr_cell", "tia_core", "cap_array", "clockgen"))
     if "kit" not in data:
         raise SizingError("kit", "missing")
     kit_name = data["kit"]
@@ -372,10 +459,11 @@ def load(path):
         raise SizingError("kit", f"{kit_name!r} is not a kit on this machine (known: {', '.join(KITS)})")
     kit = KITS[kit_name]
     sr_cell = _read_sr_cell(_mapping(data, "", "sr_cell"), kit)
-    pretune = _read_pretune(_mapping(data, "", "pretune"))
+    pretune = _read_pretune(_mapping(data, "", "pretune"), kit)
     input_stage = _read_input_stage(_mapping(data, "", "input_stage"))
     if input_stage.nx > kit["hbt"]["npn13G2"]["nx_max"]:
         raise SizingError("input_stage.nx", f"must be at most {kit['hbt']['npn13G2']['nx_max']} ({input_stage.nx})")
     tia_core = _read_tia_core(_mapping(data, "", "tia_core"), kit) if "tia_core" in data else None
     cap_array = _read_cap_array(_mapping(data, "", "cap_array"), kit, pretune) if "cap_array" in data else None
-    return SizingPoint(str(path), kit_name, sr_cell, pretune, input_stage, tia_core, cap_array)
+    clockgen = _read_clockgen(_mapping(data, "", "clockgen"), kit) if "clockgen" in data else None
+    return SizingPoint(str(path), kit_name, sr_cell, pretune, input_stage, tia_core, cap_array, clockgen)

@@ -96,8 +96,10 @@ def test_render_command_writes_every_cell(tmp_path):
     result = run_niltra("render", DESIGN, out)
 
     assert result.returncode == 0, result.stderr
-    assert sorted(path.name for path in out.iterdir()) == ["cap_array.spice", "sr_cell.spice", "tia_core.spice"]
-    for cell in ("sr_cell", "tia_core", "cap_array"):
+    cells = netlist.present(sizing.load(DESIGN))
+    assert {"sr_cell", "tia_core", "cap_array", "clockgen"} <= set(cells)
+    assert sorted(path.name for path in out.iterdir()) == sorted(f"{cell}.spice" for cell in cells)
+    for cell in cells:
         assert (out / f"{cell}.spice").read_text() == netlist.render(sizing.load(DESIGN), cell)
 
 

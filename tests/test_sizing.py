@@ -46,6 +46,13 @@ def test_design_loads():
     pytest.param({"cap_array.c_u_units": 5000}, "cap_array.c_u_units", "plate under", id="unit_too_small"),
     pytest.param({"cap_array.c_u_units": 240.0}, "cap_array.c_u_units", "whole number", id="units_not_whole"),
     pytest.param({"input_stage.nx": 11}, "input_stage.nx", "at most 10", id="input_nx_over_kit"),
+    pytest.param({"pretune.rail_source.w": 52.0}, "pretune.rail_source", "finger width", id="pretune_mirror_differs"),
+    pytest.param({"pretune.amp_tail.l": 1.0}, "pretune.amp_tail", "finger width", id="pretune_mirror_l_differs"),
+    pytest.param({"pretune.low_caps": 0}, "pretune.low_caps", "at least 1", id="pretune_count_zero"),
+    pytest.param({"pretune.int_cap.c": 8.01}, "pretune.int_cap.c", "8.0 pF", id="pretune_cap_over_pcell"),
+    pytest.param({"pretune.replica_nx": 11}, "pretune.replica_nx", "from 1 to 10", id="pretune_nx_over_kit"),
+    pytest.param({"pretune.drive_switch.model": "sg13_lv_nmos"}, "pretune.drive_switch.model", "sg13_lv_nmos",
+                 id="pretune_model_not_in_kit"),
 ])
 def test_edited_design_fails(edit_design, changes, key, reason):
     with pytest.raises(sizing.SizingError) as error:
@@ -120,6 +127,30 @@ def test_sizing_point_without_core_sections_loads(edit_design):
     point = sizing.load(edit_design(drop=["tia_core", "cap_array"]))
 
     assert point.tia_core is None and point.cap_array is None
+
+
+def test_pretune_cell_is_optional(edit_design):
+    keep = {"f_c", "c_u"}
+    data_keys = [key for key in sizing.PRETUNE_MOS + sizing.PRETUNE_CAP + sizing.PRETUNE_RES
+                 + sizing.PRETUNE_COUNTS + ("replica_nx",)]
+    point = sizing.load(edit_design(drop=[f"pretune.{key}" for key in data_keys if key not in keep]))
+
+    assert point.pretune.devices is None
+    assert point.pretune.c_u == 4.76
+
+
+def test_pretune_cell_without_one_device_fails(edit_design):
+    with pytest.raises(sizing.SizingError, match="missing") as error:
+        sizing.load(edit_design(drop=["pretune.cu_switch"]))
+
+    assert error.value.key == "pretune.cu_switch"
+
+
+def test_pretune_test_voltage_from_rail_current_and_resistor():
+    point = sizing.load(ROOT / "design" / "sr_tia.yaml")
+
+    # 50 uA x 10/5 fingers through 260 x 3.58/2.006 + 2 x 35/2 ohm
+    assert point.pretune.v_test == pytest.approx(100e-6 * (260 * 3.58 / 2.006 + 35), rel=1e-6)
 
 
 def test_resistor_value_from_sheet_and_contacts():

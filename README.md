@@ -2,7 +2,7 @@
 
 Niltra sizes and builds a wideband transimpedance amplifier on IHP SG13G2 whose feedback resistor is a switched resistor. Two sg13_hv_nmos triode elements take turns in the feedback path while the idle one is retuned by a switched-capacitor pretune loop until C_u R_FET = 1/f_c, so the transimpedance follows a capacitor and a clock instead of a sheet resistance. The repository holds the sizing tool (`niltra`, Python) and the block (`sr_tia`), from the sizing point in `design/sr_tia.yaml` to netlists, layout and sign-off.
 
-`sr_cell`, one switched-resistor element, is built to layout and signed off as a cell. `tia_core`, the amplifier around it, and `cap_array`, C_u and C_F as equal units, are built as schematics and held by the core bench (`benches/core_ac.sp`) at the specification's corners. The rest of the block is listed in `signoff/pending`.
+`sr_cell`, one switched-resistor element, is built to layout and signed off as a cell. `tia_core`, the amplifier around it, and `cap_array`, C_u and C_F as equal units, are built as schematics and held by the core bench (`benches/core_ac.sp`) at the specification's corners. `clockgen`, the phase generator, cycle counter and swap decoder, is built as a schematic and held by its own bench (`benches/clockgen.sp`, described in `doc/clockgen.rst`). The rest of the block is listed in `signoff/pending`.
 
 ## Setting up and running
 

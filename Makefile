@@ -12,7 +12,7 @@ GDS := build/gds/sr_cell.gds
 NETLISTS := build/cells/sr_cell.spice build/cells/tia_core.spice build/cells/cap_array.spice build/cells/clockgen.spice
 TEMPLATES := build/layout/sg13g2_templates.yaml
 
-.PHONY: signoff build test tables deps clean
+.PHONY: signoff build test tables compare-lock deps clean
 
 signoff: build
 	signoff run signoff/sr_tia.toml
@@ -26,10 +26,15 @@ tables: $(VENV)/ready
 	$(PY) -m niltra triode $(SIZING)
 	$(PY) -m niltra hbt $(SIZING)
 	$(PY) -m niltra pretune $(SIZING)
+	$(PY) -m niltra pretune $(SIZING) --lock
 	$(PY) -m niltra hold $(SIZING)
 	$(PY) -m niltra paper
 	$(PY) -m niltra compare $(SIZING)
 	$(PY) -m niltra compare design/sr_tia_1k.yaml
+
+# the lock-error prediction against the pretune_lock figures of the last sign-off run
+compare-lock: $(VENV)/ready
+	$(PY) -m niltra compare $(SIZING) --lock
 
 deps:
 	bash .ci/install

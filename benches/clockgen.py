@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-OUTPUTS = ("drvp", "drvn", "zero", "cu1", "cu2", "chop", "chop_n", "trk_n",
+OUTPUTS = ("test", "zero", "cu1", "cu2", "trk_n",
            "tra", "trb", "pta", "ptb", "gsa", "gsa_n", "gsb", "gsb_n", "freeze")
 STATE = ("j0", "j1", "sel")
 TP, TN, Z1, Z2 = range(4)
@@ -17,23 +17,16 @@ PHASES = {(0, 0): TP, (0, 1): TN, (1, 1): Z1, (1, 0): Z2}
 
 # pairs that must never be active together, as (signal, active level)
 PAIRS = (
+    (("test", 1), ("zero", 1)),
     (("cu1", 1), ("cu2", 1)),
-    (("drvp", 1), ("drvn", 1)),
-    (("drvp", 1), ("zero", 1)),
-    (("drvn", 1), ("zero", 1)),
-    (("chop", 1), ("chop_n", 1)),
-    (("cu1", 1), ("zero", 1)),
-    (("cu2", 1), ("zero", 1)),
     (("tra", 1), ("pta", 1)),
     (("trb", 1), ("ptb", 1)),
 ) + tuple(pair for element in ("gsa", "gsb") for pair in (
     ((element, 0), (element + "_n", 0)),
     (("trk_n", 0), (element, 1)),
     (("trk_n", 0), (element + "_n", 0)),
-    (("drvp", 1), (element, 1)),
-    (("drvn", 1), (element, 1)),
-    (("drvp", 1), (element + "_n", 0)),
-    (("drvn", 1), (element + "_n", 0)),
+    (("test", 1), (element, 1)),
+    (("test", 1), (element + "_n", 0)),
 ))
 
 
@@ -146,13 +139,10 @@ def expected(count, select, half, divide):
     freeze = count >= divide - 5
     drive = phase in (TP, TN) and not freeze
     levels = {
-        "drvp": phase == TP and not freeze,
-        "drvn": phase == TN and not freeze,
+        "test": drive,
         "zero": not drive,
         "cu1": drive and half == 0,
         "cu2": drive and half == 1,
-        "chop": phase == TN,
-        "chop_n": phase != TN,
         "trk_n": not (phase == Z1 and half == 1),
         "freeze": freeze,
     }
@@ -163,7 +153,7 @@ def expected(count, select, half, divide):
         tuned: (count >= divide - 4, count < divide - 5, count < divide - 6),
     }
     for element, (transfer, pretune, gate) in roles.items():
-        closed = gate and phase == Z2 and half == 0
+        closed = gate and phase == Z2
         levels |= {f"tr{element}": transfer, f"pt{element}": pretune,
                    f"gs{element}": closed, f"gs{element}_n": not closed}
     return {name: int(value) for name, value in levels.items()}

@@ -8,12 +8,15 @@
 .param gate_level = 1.1
 * KLU takes this deck in about half the time of the default solver
 .option klu
+* slight damping of the trapezoidal rule, because its ringing on the idle outputs can stall the
+* time step in PH2 of Z1 ("timestep too small") after small changes to the netlist
+.option xmu=0.49
 
 VDD vdd 0 {vdd}
 VCLK clk 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2 - edge} {period})
 VLEVEL level 0 {level}
 VGATE vg 0 {gate_level}
-XCLK clk drvp drvn zero cu1 cu2 chop chop_n trk_n tra trb pta ptb gsa gsa_n gsb gsb_n freeze vdd 0 clockgen
+XCLK clk test zero cu1 cu2 trk_n tra trb pta ptb gsa gsa_n gsb gsb_n freeze vdd 0 clockgen
 
 * transfer and pretune switches of sr_cell A and B
 XLTRA1 level tra level 0 sg13_hv_nmos w=20u l=0.45u ng=4
@@ -35,17 +38,16 @@ XLGSBN2 vg gsb_n vg vdd sg13_hv_pmos w=2u l=0.4u ng=1
 XLGSB1 vg gsb vg vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XLGSB2 vg gsb vg vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
-* track-and-hold switch
-XLTRK vg trk_n vg vdd sg13_hv_pmos w=4u l=0.4u ng=1
+* pretune inputs: drive and zero switches, C_u switches, track switch
+* TEST is loaded with four drive switches and one more gate, the most it may carry
+XLTEST level test level 0 sg13_hv_nmos w=40u l=0.45u ng=8 m=4
+XLTEST2 level test level 0 sg13_hv_nmos w=10u l=0.45u ng=1
+XLZERO level zero level 0 sg13_hv_nmos w=4u l=0.45u ng=1
+XLCU1 level cu1 level 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XLCU2 level cu2 level 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XLTRK vg trk_n vg vdd sg13_hv_pmos w=2u l=0.4u ng=1
 
-* test voltage, chopper and C_u switches, four gates each; FREEZE is loaded alike
-XLDRVP level drvp level 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
-XLDRVN level drvn level 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
-XLZERO level zero level 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
-XLCU1 level cu1 level 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
-XLCU2 level cu2 level 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
-XLCHOP level chop level 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
-XLCHOPN level chop_n level 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
+* freeze
 XLFREEZE level freeze level 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
 
 * CLK low: PH2 high, register clock low
@@ -75,7 +77,7 @@ echo "idd_ua = $&idd_ua"
 * waveforms for benches/clockgen.py
 set wr_singlescale
 set wr_vecnames
-wrdata clockgen.txt v(clk) v(drvp) v(drvn) v(zero) v(cu1) v(cu2) v(chop) v(chop_n) v(trk_n)
+wrdata clockgen.txt v(clk) v(test) v(zero) v(cu1) v(cu2) v(trk_n)
 + v(tra) v(trb) v(pta) v(ptb) v(gsa) v(gsa_n) v(gsb) v(gsb_n) v(freeze)
 + v(xclk.j0) v(xclk.j1) v(xclk.u0) v(xclk.u1) v(xclk.u2) v(xclk.u3) v(xclk.sel)
 rusage all

@@ -25,15 +25,15 @@ First review
    * - R2
      - Each C_u transfer steps the integrator by 159 to 238 mV, so a gate held at an f_c edge is 80 to 120 mV off its mean and R_F is off by 20 to 35 %.
      - high
-     - A track-and-hold samples the integrator after the transfer settles and drives the gate. The gate switch opens only in hold.
-     - lock bench gate ripple; long form moving swap step 1 across the period with 1 ns of skew; ``niltra pretune`` sawtooth and ripple (tests/test_pretune.py)
-     - tool only
+     - The pretune cell's track-and-hold samples the integrator in Z1, after the last C_u transfer of the frame, and the gate switches close only in Z2 with both element ends at V_REF. The gates float during the test cycles, so no sawtooth reaches them.
+     - pretune_lock.gate_ripple_mv (held V_GS over the last three frames) and pretune_lock.lock_err_pct at tt, slow and fast (doc/pretune.rst, pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst); long form moving swap step 1 not written
+     - bench; long form no
    * - R3
      - A test voltage reversed every cycle into a single-ended integrator gives zero net charge over two cycles for any R, so the loop never corrects.
      - high
-     - The integrator demodulates, with choppers at its input and output.
-     - lock bench started 20 % above and below lock; niltra.pretune case with non-zero two-cycle charge (tests/test_pretune.py)
-     - tool case only
+     - The drawn loop does not reverse the test voltage, so there is nothing to demodulate. A reversal would need switches in series with the element that the TIA does not have (83 to 165 ohm against 4.2 kohm), and the split pair already cancels the square term.
+     - pretune_lock started 10 % above and below lock at tt, slow and fast (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst); the 20 % starts were not run; niltra.pretune case with a non-zero two-cycle charge (tests/test_pretune.py)
+     - bench at 10 %; 20 % no
    * - R4
      - At W/L 3.7 the slow corner needs 2.47 V of gate against an integrator ceiling near 2.18 V, for +57 % of lock error.
      - high
@@ -61,9 +61,9 @@ First review
    * - R8
      - The per-cycle loop gain reaches 1.04 to 1.46 at the fast corner, and C_u transfers during the swap wind the integrator into its rail.
      - medium
-     - C_int is sized for a loop gain of at most 0.5 at the fast corner with the track-and-hold delay. The loop is frozen during swap steps 2 to 6.
-     - lock bench long form from each integrator rail; ``niltra pretune`` gives C_int of at least 13 pF, where the 0.5 limit still overshoots 25 % at fast
-     - tool only
+     - C_int (3 pF at a test voltage of 50 mV) sets the loop gain per strobe to about 0.3 at slow and 0.75 at fast. The update lands in the same frame as its measurement, so there is no track-and-hold delay. clockgen holds TEST, CU1 and CU2 low in swap steps 2 to 6.
+     - pretune_lock.settle_strobes and headroom_v (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst); ``niltra pretune --lock`` gives g per strobe; clockgen.steps_ok shows the freeze at tt, slow and fast; long form from each integrator rail not written
+     - bench; long form no
    * - R9
      - Ic/VT overstates Q1's gm (15.8 mS against 38.7 mS at 1 mA), so the predicted bandwidth misses by 20 %.
      - medium
@@ -105,12 +105,52 @@ Second review
    * - C3
      - A track-and-hold strobed every f_c cycle freezes the chopper's two-cycle ripple onto the gate, up to 2.9 % of R error with 60 mV of test voltage and 5 mV of offset.
      - high
-     - The track-and-hold is strobed once per chop period (two f_c cycles), always in the same chop phase, and the 0.5 loop-gain limit applies per strobe.
-     - niltra.pretune (2.00 % at fast when strobed every cycle, 0 % once per chop period) and the lock bench over mismatch (pending niltra:cell:pretune)
-     - tool only
+     - One strobe per four-cycle frame, always in Z1 after both test cycles. The drawn loop has no chopper, so the integrator's own offset is not cancelled and enters the lock as 2 V_os/V_t, which matters over mismatch.
+     - pretune_lock at tt, slow and fast (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst); the mismatch samples belong to the lock bench of sr_tia (pending niltra:bench:lock, niltra:design:integrator_offset)
+     - corners only
    * - C4
      - A and B alternate every 64 cycles, so their difference is a square wave at f_sw/2 (391 kHz). At +2 % and -2 % each sideband is 0.04/pi, or -38 dBc, while a spur figure read at f_in +- f_sw stays blind to it.
      - medium
      - The spur post script reports the largest tone at f_in +- f_sw/2 and at f_in +- f_sw, and the bench runs once with A and B at different resistances.
      - spur bench (pending niltra:bench:spur)
      - no
+
+Third review
+------------
+
+The revised element and pretune plan was reviewed once more with small decks of the split pair (rows R11 to R14 of the plan's review). The drawn pretune cell answers R11 and R12 by keeping the gates floating while the test voltage is applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 20 7
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - R11
+     - The OUT-side hold capacitor is referenced to D, which the test voltage moves, so gate switches that open 1 ns after the test voltage returns to zero leave the two held V_GS 32 to 62 mV apart.
+     - high
+     - The gate switches close only in Z2, with both ends at V_REF for the whole of Z1 and Z2, and stay open during the test cycles.
+     - pretune_lock.vgs_split_mv, the held V_GS of the two devices apart after the last strobe, at tt, slow and fast (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst)
+     - yes
+   * - R12
+     - Reversing V_t every cycle swings D by 2 V_t, and the OUT-side C_H recharges through the pretune switch, so the loop reads R 4 to 7 % high.
+     - high
+     - V_t is not reversed, and the gates float during the test cycles, so no hold capacitor recharges through the pretune switch. The lock error is R0 of the held cell from copies at V_DS = +-1 mV, never the loop's average.
+     - pretune_lock.lock_err_pct (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst)
+     - yes
+   * - R13
+     - Chopping cancels even-order terms only, so the chord over +-V_t exceeds R0 by 0.2 to 1.0 %.
+     - medium
+     - With one polarity the loop locks the one-sided chord at +V_t, which ``niltra pretune --lock`` carries as its chord term (-0.78 to +0.51 % over the corners).
+     - chord term against pretune_lock in ``niltra compare --lock``
+     - yes
+   * - R14
+     - A lock run of 2 to 3 us costs 162 to 243 s on one core, and B needs about 12 strobes.
+     - high
+     - The pretune_lock run is 1.1 us with 13 strobes per element; its time is printed in the CI log. The lock bench of sr_tia is not written yet.
+     - CI log (bench runs)
+     - pretune_lock only

@@ -154,7 +154,7 @@ Pretune loop and hold capacitor
 
 ``niltra.pretune`` holds equations (1) to (4) of the switched-resistor paper and the switched-capacitor lock condition R = 1/(f_c C_u). For the chopped loop it gives the net charge over two cycles, 2 V_t (C_u - T/R) with demodulation, which vanishes only at lock. The loop gain per strobe is C_u V_t |dR/dV_G| / (R C_int) for each of the two cycles of a chop period, with |dR/dV_G| = R^2/R_F1 from the element fit at each corner. With the track-and-hold's one strobe of delay the error follows x[k+1] = x[k] - g x[k-1], whose poles are real up to g = 0.25 and leave the unit circle at g = 1. The check uses the limit of 0.5. An offset and the even-order part leave g/(2+g) of their unbalanced error on R when the track-and-hold is strobed every cycle, and nothing when it is strobed once per chop period in a fixed phase.
 
-``niltra.hold`` takes the leakage of the off gate switch and its dummy from an ngspice operating point at each corner and the feedthrough from the model's own gate capacitance, with the dummy's charge taken off. A transient of the gate switch and dummy opening onto 2 pF at tt gave switch and dummy edges within a factor 1.4 of the hand values (``tests/test_hold.py``).
+``niltra.hold`` takes the leakage of the off gate switch and its dummy from an ngspice operating point at each corner and the feedthrough from the model's own gate capacitance, with the dummy's charge taken off. The hold node is the drawn cap_cmim, whose capacitance at each corner is read from the deck. A transient of the gate switch and dummy opening onto it at tt gave switch and dummy edges within a factor 1.4 of the hand values (``tests/test_hold.py``).
 
 ``python -m niltra pretune design/sr_tia.yaml`` and ``python -m niltra hold design/sr_tia.yaml`` on 2026-12-22 (V_t 100 mV, offset 5 mV) gave:
 
@@ -190,7 +190,7 @@ Pretune loop and hold capacitor
      - 0.018 %
      - 1.07 %
 
-C_int must be at least 13.0 pF, set by the fast corner (7.8 pF at a test voltage of 60 mV). At the 0.5 limit the loop still overshoots by 25 % at fast, so the monotonic settling that the lock bench's long form expects needs g at or under 0.25, about 26 pF. The 2 pF hold capacitor keeps droop and feedthrough under 0.4 % of R at every corner only because the dummy cancels most of the switch's charge. Without the dummy it would need 5.3 pF. Dummy mismatch is not modelled.
+C_int must be at least 13.0 pF, set by the fast corner (7.8 pF at a test voltage of 60 mV). At the 0.5 limit the loop still overshoots by 25 % at fast, so the monotonic settling that the lock bench's long form expects needs g at or under 0.25, about 26 pF. The 2 pF hold capacitor keeps droop and feedthrough under 0.4 % of R at every corner only because the dummy cancels most of the switch's charge. Without the dummy it would need 5.3 pF. With the kit's mismatch models over 40 seeds the worst net step still keeps dR/R at 0.035 % (fast), 11.6 times inside the share (study/hold_mismatch). The C_int figures above belong to the planned chopped loop at 100 mV; the drawn loop of doc/pretune.rst uses 3 pF at 50 mV.
 
 Sidelobes and the reference figures
 -----------------------------------

@@ -62,12 +62,21 @@ def command_size(args):
 def command_compare(args):
     from niltra import compare
     point = sizing.load(args.sizing)
+    if args.lock:
+        rows, _ = compare.lock_compare(point, values=args.values or compare.LOCK_VALUES,
+                                       config=args.config or compare.SIGNOFF_CONFIG)
+        print(compare.lock_text(point, rows))
+        return
     rows, results = compare.compare(point)
     print(compare.text(point, rows, results))
 
 
 def command_pretune(args):
     from niltra import pretune
+    if args.lock:
+        point = sizing.load(args.sizing)
+        print(pretune.lock_text(point, pretune.predict_lock(point)))
+        return
     sizes = [float(size) * 1e-12 for size in args.sizes.split(",")] if args.sizes else None
     print(pretune.main_text(sizing.load(args.sizing), v_test=args.vt, share=args.share,
                             offset=args.offset, sizes=sizes))
@@ -134,6 +143,10 @@ def main(argv=None):
 
     compare = commands.add_parser("compare", help="core bench in ngspice against the hand model, every corner")
     compare.add_argument("sizing")
+    compare.add_argument("--lock", action="store_true",
+                         help="lock error of the pretune_lock bench in the sign-off's values.csv against the prediction")
+    compare.add_argument("--values", default=None, help="values.csv of signoff (default: build/signoff/sr_tia/spec)")
+    compare.add_argument("--config", default=None, help="sign-off configuration (default: signoff/sr_tia.toml)")
     compare.set_defaults(run=command_compare)
 
     pretune = commands.add_parser("pretune", help="size the integrator and check the pretune loop")
@@ -142,6 +155,8 @@ def main(argv=None):
     pretune.add_argument("--share", type=float, default=0.5, help="share of the lock error for ripple")
     pretune.add_argument("--offset", type=float, default=0.005, help="integrator offset, V (default 0.005)")
     pretune.add_argument("--sizes", default=None, help="C_int sizes to choose from, pF, comma separated")
+    pretune.add_argument("--lock", action="store_true",
+                         help="predict the drawn loop's lock error at every corner, term by term")
     pretune.set_defaults(run=command_pretune)
 
     hold = commands.add_parser("hold", help="check the hold capacitor for droop and feedthrough")

@@ -1,5 +1,8 @@
+import csv
 import math
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 from niltra import bench, spice
 
@@ -104,4 +107,139 @@ def text(point, rows, results):
     lines.append(f"{len(misses)} miss{'es' if len(misses) != 1 else ''} of the bar"
                  + (": " + ", ".join(f"{row.label} at {row.corner} ({row.error_text()})" for row in misses)
                     if misses else ""))
+    return "\n".join(lines)
+
+
+# lock error of the pretune_lock bench, read from the sign-off's spec table
+
+LOCK_FIGURE = "pretune_lock.lock_err_pct"
+LOCK_FLOOR = 0.0025
+LOCK_VALUES = spice.ROOT / "build" / "signoff" / "sr_tia" / "spec" / "values.csv"
+SIGNOFF_CONFIG = spice.ROOT / "signoff" / "sr_tia.toml"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+STARTS = 2
+
+
+def lock_row_names(config=SIGNOFF_CONFIG):
+    # spec rows that read the lock bench's figure at the corners, following includes
+    names, pending, seen = [], [Path(config)], set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as failure:
+            raise CompareError(f"{path}: {failure}") from None
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            pending.append(spice.ROOT / name)
+        for row in data.get("spec", []):
+            if row.get("figure") == LOCK_FIGURE and not row.get("samples"):
+                names.append(row["name"])
+    if not names:
+        raise CompareError(f"{config}: no [[spec]] row reads {LOCK_FIGURE}")
+    return names
+
+
+def read_lock_values(path, names, corners):
+    # values.csv of signoff: every line must parse, and every corner needs one or two lock values
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise CompareError(f"{path}: {failure.strerror or failure}") from None
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise CompareError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
+    found = {corner: [] for corner in corners}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise CompareError(f"{path}:{number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+        row, where, value, unit, _ = fields
+        if row not in names:
+            continue
+        if where not in found:
+            raise CompareError(f"{path}:{number}: {row} at {where!r}, which is not one of {', '.join(corners)}")
+        if unit != "%":
+            raise CompareError(f"{path}:{number}: {row} in {unit!r}, not %")
+        if not spice.NUMBER.match(value.strip()) or not math.isfinite(float(value)):
+            raise CompareError(f"{path}:{number}: {row} has no number ({value!r})")
+        found[where].append(float(value) / 100)
+    if not any(found.values()):
+        raise CompareError(f"{path}: no line of {', '.join(names)}; the pretune_lock bench has not run")
+    for corner, values in found.items():
+        # signoff writes a value printed twice only once when both starts agree to the last digit
+        if not 1 <= len(values) <= STARTS:
+            raise CompareError(f"{path}: {len(values)} lock values at {corner}, not one or {STARTS}")
+    return found
+
+
+def lock_bar(measured):
+    return max(BAR * abs(measured), LOCK_FLOOR)
+
+
+@dataclass(frozen=True)
+class LockRow:
+    corner: str
+    measured: float
+    predicted: float
+
+    @property
+    def error(self):
+        return None if self.predicted is None else self.predicted - self.measured
+
+    @property
+    def bar(self):
+        return lock_bar(self.measured)
+
+    @property
+    def miss(self):
+        return self.error is None or abs(self.error) > self.bar
+
+    @property
+    def excess(self):
+        # how far past its bar the row is, infinite without a prediction
+        return math.inf if self.error is None else abs(self.error) / self.bar
+
+
+def lock_rows(measured, predicted):
+    # measured: corner -> values, predicted: corner -> total or None
+    rows = []
+    for corner, values in measured.items():
+        if corner not in predicted:
+            raise CompareError(f"no lock prediction at {corner}")
+        rows += [LockRow(corner, value, predicted[corner]) for value in values]
+    return rows
+
+
+def worst_lock(rows):
+    if not rows:
+        raise CompareError("no lock rows")
+    return max(rows, key=lambda row: (row.excess, abs(row.measured)))
+
+
+def lock_compare(point, corners=None, values=LOCK_VALUES, config=SIGNOFF_CONFIG, predict=None):
+    if predict is None:
+        from niltra import pretune
+        predict = pretune.predict_lock
+    corners = corners or spice.corners()
+    measured = read_lock_values(values, lock_row_names(config), [corner.name for corner in corners])
+    locks = predict(point, corners)
+    return lock_rows(measured, {lock.corner.name: lock.total for lock in locks}), locks
+
+
+def lock_text(point, rows):
+    lines = [f"niltra compare {point.path}: pretune_lock bench against niltra.pretune's lock error, bar "
+             f"{BAR * 100:.0f} % of the measured error or {LOCK_FLOOR * 100:g} % of R, whichever is larger",
+             f"{'corner':<6} {'bench':>8} {'predicted':>9} {'error':>8} {'bar':>6}"]
+    for row in rows:
+        predicted = "missing" if row.predicted is None else f"{row.predicted * 100:+.2f}"
+        error = "" if row.error is None else f"{row.error * 100:+.2f}"
+        lines.append(f"{row.corner:<6} {row.measured * 100:+8.2f} {predicted:>9} {error:>8} {row.bar * 100:6.2f}"
+                     + ("  MISS" if row.miss else ""))
+    misses = [row for row in rows if row.miss]
+    worst = worst_lock(rows)
+    lines.append(f"values in % of R; {len(misses)} of {len(rows)} outside the bar; worst at {worst.corner} "
+                 f"(bench {worst.measured * 100:+.2f} %)")
     return "\n".join(lines)

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 from niltra import spice, triode
 from niltra.sizing import check_number
@@ -266,3 +267,330 @@ def main_text(point, corners=None, **options):
     if failures:
         raise PretuneError("pretune loop fails at " + ", ".join(failures) + "\n" + text)
     return text
+
+
+# lock error of the drawn loop, from the sizing point
+
+CYCLES_PER_FRAME = 4
+TEST_CYCLES = 2
+LOCK_TERMS = (
+    ("chord", "chord"),
+    ("switches", "switches"),
+    ("rails", "rails"),
+    ("summing", "summing"),
+    ("top_plate", "top plate"),
+    ("amplifier", "amplifier"),
+    ("injection", "injection"),
+    ("timing", "timing"),
+)
+PARTS = ("vref", "v_high", "v_low", "r_drive", "r_rail_switch", "r_gate", "vgt_low", "vgt_sum", "cu_cox", "cu_cov",
+         "c_top", "c_mos_high", "c_mos_low", "c_mos_sum", "c_unit", "c_int", "c_hold")
+CHORD = ("v_t", "r_zero", "r_chord")
+AMPLIFIER = ("o", "offset", "gain", "unity")
+CLOCK = ("test_ns", "charge_ns", "dump_ns")
+REFERENCE_CURRENT = 50e-6
+
+
+def chord_term(r_zero, r_chord):
+    return _number("r_zero", r_zero) / _number("r_chord", r_chord) - 1
+
+
+def switch_term(r_drive, r_rail_switch, resistance, c_u, f_c, v_t):
+    v_t = _number("v_t", v_t)
+    element = v_t / _number("resistance", resistance)
+    low = _number("c_u", c_u) * v_t * _number("f_c", f_c) * TEST_CYCLES / CYCLES_PER_FRAME
+    return (_number("r_rail_switch", r_rail_switch) * low - _number("r_drive", r_drive) * element) / v_t
+
+
+def high_rail(v_t, r_rail, c_high, resistance, f_c):
+    # HI - V_REF averaged over the test cycles, element loading HI for half the frame
+    v_t, r_rail, c_high = _number("v_t", v_t), _number("r_rail", r_rail), _number("c_high", c_high)
+    resistance = _number("resistance", resistance)
+    window = TEST_CYCLES / _number("f_c", f_c)
+    parallel = r_rail * resistance / (r_rail + resistance)
+    loaded = v_t * resistance / (resistance + r_rail)
+    tau_test, tau_idle = c_high * parallel, c_high * r_rail
+    test, idle = math.exp(-window / tau_test), math.exp(-window / tau_idle)
+    start = (v_t + (loaded * (1 - test) - v_t) * idle) / (1 - test * idle)
+    return loaded + (start - loaded) * tau_test / window * (1 - test)
+
+
+def low_rail(v_t, r_rail, c_low, r_rail_switch, c_u, f_c):
+    # LO above V_REF - V_t at the end of each PH1, averaged over the test cycles
+    v_t, c_low, c_u = _number("v_t", v_t), _number("c_low", c_low), _number("c_u", c_u)
+    source = _number("r_rail", r_rail) + _number("r_rail_switch", r_rail_switch)
+    period = 1 / _number("f_c", f_c)
+    share = c_low / (c_low + c_u)
+
+    # m = scale * m_start + offset, carried through one frame
+    scale, offset, ends = 1.0, 0.0, []
+    for _ in range(TEST_CYCLES):
+        scale, offset = scale * share, offset * share + c_u * v_t / (c_low + c_u)
+        decay = math.exp(-period / 2 / (source * (c_low + c_u)))
+        scale, offset = scale * decay, offset * decay
+        ends.append((scale, offset))
+        decay = math.exp(-period / 2 / (source * c_low))
+        scale, offset = scale * decay, offset * decay
+    decay = math.exp(-(CYCLES_PER_FRAME - TEST_CYCLES) * period / (source * c_low))
+    scale, offset = scale * decay, offset * decay
+    start = offset / (1 - scale)
+    return sum(end_scale * start + end_offset for end_scale, end_offset in ends) / len(ends)
+
+
+def rail_term(v_t, r_rail, c_high, c_low, r_rail_switch, resistance, c_u, f_c):
+    # the rail switch's mean drop belongs to the switch term
+    high = high_rail(v_t, r_rail, c_high, resistance, f_c)
+    low = low_rail(v_t, r_rail, c_low, r_rail_switch, c_u, f_c)
+    switch_drop = r_rail_switch * c_u * v_t * f_c * TEST_CYCLES / CYCLES_PER_FRAME
+    return (high - v_t + low - switch_drop) / v_t
+
+
+def _summing_integral(resistance, c_u, c_sum, c_int, unity, f_c, v_t):
+    # integral of X - V_REF over one periodic frame; zero where O is periodic
+    period = 1 / f_c
+    node = c_sum + c_int
+    segments = []
+    for _ in range(TEST_CYCLES):
+        segments += [(period / 2, node, v_t, False), (period / 2, node + c_u, v_t, True)]
+    segments.append(((CYCLES_PER_FRAME - TEST_CYCLES) * period, node, 0.0, False))
+    scale, offset, area_scale, area_offset = 1.0, 0.0, 0.0, 0.0
+    for length, capacitance, drive, dump in segments:
+        if dump:
+            # C_u arrives from the low rail, O has not moved yet
+            share = node / (node + c_u)
+            scale, offset = scale * share, offset * share - c_u * v_t / (node + c_u)
+        rate = (1 / resistance + c_int * unity) / capacitance
+        final = drive / resistance / (1 / resistance + c_int * unity)
+        decay = math.exp(-rate * length)
+        spread = (1 - decay) / rate
+        area_scale += scale * spread
+        area_offset += final * length + (offset - final) * spread
+        scale, offset = scale * decay, final + (offset - final) * decay
+    start = offset / (1 - scale)
+    return area_scale * start + area_offset
+
+
+def summing_term(resistance, c_u, c_sum, c_int, unity, f_c, v_t):
+    values = [_number(name, value) for name, value in
+              (("resistance", resistance), ("c_u", c_u), ("c_sum", c_sum), ("c_int", c_int), ("f_c", f_c), ("v_t", v_t))]
+    resistance, c_u, c_sum, c_int, f_c, v_t = values
+    unity = _number("unity", unity, positive=False)
+    if unity < 0:
+        raise PretuneError(f"unity: must not be negative ({unity})")
+
+    def integral(trial):
+        return _summing_integral(trial, c_u, c_sum, c_int, unity, f_c, v_t)
+
+    low, high = 0.7 * resistance, 1.3 * resistance
+    if integral(low) * integral(high) > 0:
+        raise PretuneError("summing node: no lock between 0.7 and 1.3 times the target")
+    return brentq(integral, low, high, xtol=1e-9 * resistance) / resistance - 1
+
+
+def top_plate_term(c_top, c_u):
+    return -_number("c_top", c_top) / _number("c_u", c_u)
+
+
+def amplifier_term(offset, v_t):
+    return -2 * _number("offset", offset, positive=False) / _number("v_t", v_t)
+
+
+def injection_term(c_ox, c_ov, vgt_low, vgt_sum, c_u, v_t):
+    # channel split half and half, overlap charge of the gate swing after the switch has opened
+    charge = (_number("c_ox", c_ox) / 2 - _number("c_ov", c_ov)) * (_number("vgt_low", vgt_low)
+                                                                    - _number("vgt_sum", vgt_sum))
+    return -charge / (_number("c_u", c_u) * _number("v_t", v_t))
+
+
+def timing_term(test_ns, charge_ns, dump_ns, c_u, c_low, c_sum, c_int, f_c):
+    # the element conducts while TEST is high; LO and X are sampled where C_u lets go of them, and their
+    # sawtooth crosses its mean only half a cycle after C_u arrives
+    period = 1e9 / _number("f_c", f_c)
+    test, charge, dump = (_number(name, value) for name, value in
+                          (("test_ns", test_ns), ("charge_ns", charge_ns), ("dump_ns", dump_ns)))
+    c_u = _number("c_u", c_u)
+    low = c_u / (_number("c_low", c_low) + c_u)
+    summing = c_u / (_number("c_sum", c_sum) + _number("c_int", c_int) + c_u)
+    return (test / (TEST_CYCLES * period) - 1) + low * (0.5 - charge / period) + summing * (0.5 - dump / period)
+
+
+def gate_transfer(r_gate, c_hold, f_c):
+    # one Z2 cycle, both hold capacitors through one switch resistance
+    return 1 - math.exp(-1 / (_number("f_c", f_c) * _number("r_gate", r_gate) * 2 * _number("c_hold", c_hold)))
+
+
+def strobe_gain(c_u, v_t, transfer, c_int, overdrive):
+    return (2 * _number("c_u", c_u) * _number("v_t", v_t) * _number("transfer", transfer)
+            / (_number("c_int", c_int) * _number("overdrive", overdrive)))
+
+
+@dataclass(frozen=True)
+class Lock:
+    corner: spice.Corner
+    terms: dict
+    c_u: float = None
+    v_t: float = None
+    overdrive: float = None
+    transfer: float = None
+    gain: float = None
+    reason: str = ""
+    levels: tuple = None
+
+    @property
+    def missing(self):
+        return [name for name, _ in LOCK_TERMS if self.terms.get(name) is None]
+
+    @property
+    def total(self):
+        if self.missing:
+            return None
+        return sum(self.terms[name] for name, _ in LOCK_TERMS)
+
+
+def lock_terms(parts, chord, amplifier, c_u, f_c, rail_current, counts, clock=None):
+    # readings of the three decks at one corner
+    resistance = 1 / (c_u * f_c)
+    v_t = parts["v_high"]
+    c_high, c_low = counts["high_caps"] * parts["c_mos_high"], counts["low_caps"] * parts["c_mos_low"]
+    return {
+        "chord": chord_term(chord["r_zero"], chord["r_chord"]),
+        "switches": switch_term(parts["r_drive"], parts["r_rail_switch"], resistance, c_u, f_c, v_t),
+        "rails": rail_term(v_t, v_t / rail_current, c_high, c_low, parts["r_rail_switch"], resistance, c_u, f_c),
+        "summing": summing_term(resistance, c_u, counts["sum_caps"] * parts["c_mos_sum"], parts["c_int"],
+                                amplifier["unity"], f_c, v_t),
+        "top_plate": top_plate_term(parts["c_top"], c_u),
+        "amplifier": amplifier_term(amplifier["offset"], v_t),
+        "injection": injection_term(parts["cu_cox"], parts["cu_cov"], parts["vgt_low"], parts["vgt_sum"], c_u, v_t),
+        "timing": None if clock is None else
+        timing_term(clock["test_ns"], clock["charge_ns"], clock["dump_ns"], c_u, c_low,
+                    counts["sum_caps"] * parts["c_mos_sum"], parts["c_int"], f_c),
+    }
+
+
+def rail_levels(parts, c_u, f_c, rail_current, counts):
+    # HI - V_REF over the test cycles, V_REF - LO at the end of PH1 and the drive drop, for the bench's probes
+    resistance = 1 / (c_u * f_c)
+    v_t = parts["v_high"]
+    high = high_rail(v_t, v_t / rail_current, counts["high_caps"] * parts["c_mos_high"], resistance, f_c)
+    low = low_rail(v_t, v_t / rail_current, counts["low_caps"] * parts["c_mos_low"], parts["r_rail_switch"], c_u, f_c)
+    return high, v_t - low, parts["r_drive"] * v_t / resistance
+
+
+def _check_readings(corner, name, figures):
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            raise PretuneError(f"{corner.name}: {name} deck gave {key} = {value}")
+    positive = [key for key, value in figures.items() if key != "offset" and value <= 0]
+    if positive:
+        raise PretuneError(f"{corner.name}: {name} deck gave {', '.join(positive)} at or under zero")
+
+
+def lock_decks(point, corner, vgs, gate):
+    cell = point.pretune
+    replica = REFERENCE_CURRENT * cell.ratio("bias_pdiode", "replica_source")
+    rail = REFERENCE_CURRENT * cell.ratio("bias_pdiode", "rail_source")
+    parts = spice.render("pretune_parts.sp.j2", corner=corner, p=cell, i_replica=f"{replica:.6g}",
+                         i_rail=f"{rail:.6g}", gate=f"{gate:.5f}", gate_switch=point.sr_cell["gate_switch"],
+                         unit=point.cap_array.unit, hold_cap=point.sr_cell["hold_cap"])
+    chord = spice.render("pretune_chord.sp.j2", corner=corner, d=point.sr_cell, vgs=f"{vgs:.5f}",
+                         i_replica=f"{replica:.6g}", replica_nx=cell.replica_nx, i_rail=f"{rail:.6g}",
+                         rail_res=cell["rail_res"])
+    amplifier = spice.render("pretune_amplifier.sp.j2", corner=corner, p=cell, level=round(gate, 5),
+                             vref=round(gate - vgs, 4))
+    jobs = [(parts, f"pretune_parts_{corner.name}", list(PARTS)),
+            (chord, f"pretune_chord_{corner.name}", list(CHORD)),
+            (amplifier, f"pretune_amplifier_{corner.name}", list(AMPLIFIER))]
+    if point.clockgen is not None:
+        from niltra import netlist
+        period = 1 / (point.pretune.f_c * 1e6)
+        clock = spice.render("pretune_clock.sp.j2", corner=corner, clockgen=netlist.render(point, "clockgen"),
+                             period=f"{period:.6g}", period_value=period, bits=point.clockgen.bits - 2)
+        jobs.append((clock, f"pretune_clock_{corner.name}", list(CLOCK)))
+    return jobs
+
+
+def predict_lock(point, corners=None):
+    corners = corners or spice.corners()
+    cell = point.pretune
+    if cell.devices is None:
+        reason = "the pretune cell is not sized in this point"
+        return [Lock(corner, {name: None for name, _ in LOCK_TERMS}, reason=reason) for corner in corners]
+    if point.cap_array is None:
+        raise PretuneError(f"{point.path}: no cap_array section, so C_u has no drawn unit")
+
+    # the rails are taken as symmetric, so the sink must mirror the same current as the source
+    rail = REFERENCE_CURRENT * cell.ratio("bias_pdiode", "rail_source")
+    sink = REFERENCE_CURRENT * cell.ratio("bias_diode", "rail_sink")
+    if abs(sink / rail - 1) > 1e-9:
+        raise PretuneError(f"rail source {rail * 1e6:g} uA and rail sink {sink * 1e6:g} uA differ")
+
+    # lock V_GS of the element fit, as niltra.triode gives it
+    factors = triode.cap_factors()
+    locks = []
+    for table in triode.tables(point, corners):
+        target = cell.r_target / factors[table.corner.cap]
+        fitted = triode.fit(table.vgs, table.resistance, target)
+        vgs = fitted.vgs_for(target)
+        locks.append((vgs, table.vref + vgs, fitted.r_f1 / target))
+
+    jobs, counts = [], []
+    for corner, (vgs, gate, _) in zip(corners, locks):
+        decks = lock_decks(point, corner, vgs, gate)
+        jobs += decks
+        counts.append(len(decks))
+    results = spice.run_many(jobs)
+
+    f_c = cell.f_c * 1e6
+    found = []
+    start = 0
+    for corner, (vgs, gate, overdrive), count in zip(corners, locks, counts):
+        readings = results[start:start + count]
+        start += count
+        parts, chord, amplifier = readings[:3]
+        clock = readings[3] if count > 3 else None
+        for name, figures in (("parts", parts), ("chord", chord), ("amplifier", amplifier), ("clock", clock)):
+            if figures is not None:
+                _check_readings(corner, name, figures)
+        if abs(amplifier["o"] - gate) > 1e-3:
+            raise PretuneError(f"{corner.name}: the amplifier deck settled with O at {amplifier['o']:.4f} V, "
+                               f"not at the lock gate voltage {gate:.4f} V")
+        c_u = point.cap_array.c_u_units * parts["c_unit"]
+        terms = lock_terms(parts, chord, amplifier, c_u, f_c, rail, cell.counts, clock)
+        transfer = gate_transfer(parts["r_gate"], parts["c_hold"], f_c)
+        gain = strobe_gain(c_u, parts["v_high"], transfer, parts["c_int"], overdrive)
+        levels = rail_levels(parts, c_u, f_c, rail, cell.counts)
+        found.append(Lock(corner, terms, c_u, parts["v_high"], overdrive, transfer, gain, levels=levels))
+    return found
+
+
+def _percent(value, width=9):
+    return f"{'missing':>{width}}" if value is None else f"{value * 100:+{width}.2f}"
+
+
+def lock_text(point, locks):
+    lines = [f"pretune lock error, R_0 of the held cell against 1/(f_c C_u) with C_u of the drawn array, "
+             f"{point.path}",
+             f"{'corner':<8} {'C_u':>7} {'V_t':>6} " + " ".join(f"{label:>9}" for _, label in LOCK_TERMS)
+             + f" {'total':>9}  {'eta':>5} {'g':>5} {'|z|':>5}"]
+    for lock in locks:
+        c_u = f"{lock.c_u * 1e12:6.3f}p" if lock.c_u else f"{'':>7}"
+        v_t = f"{lock.v_t * 1e3:4.1f}mV" if lock.v_t else f"{'':>6}"
+        loop = (f"{lock.transfer:5.2f} {lock.gain:5.2f} {pole_radius(lock.gain):5.2f}" if lock.gain is not None
+                else f"{'':>5} {'':>5} {'':>5}")
+        lines.append(f"{lock.corner.name:<8} {c_u} {v_t} "
+                     + " ".join(_percent(lock.terms.get(name)) for name, _ in LOCK_TERMS)
+                     + f" {_percent(lock.total)}  {loop}")
+        if lock.reason:
+            lines.append(f"{'':<8} {lock.reason}")
+    for lock in locks:
+        if lock.levels:
+            high, low, drop = lock.levels
+            lines.append(f"{lock.corner.name:<8} HI - V_REF over the test cycles {high * 1e3:.2f} mV, V_REF - LO at the "
+                         f"end of PH1 {low * 1e3:.2f} mV, drive switch drop {drop * 1e3:.2f} mV")
+    unstable = [lock.corner.name for lock in locks if lock.gain is not None and pole_radius(lock.gain) >= 1]
+    if unstable:
+        lines.append(f"g per strobe puts a pole on or outside the unit circle at {', '.join(unstable)} "
+                     f"(one strobe of delay, limit 1, check limit {GAIN_LIMIT:g})")
+    lines.append("terms in % of R; eta is the gate transfer in one Z2 cycle and g the loop gain per strobe, "
+                 "which set the settling and add no static error")
+    return "\n".join(lines)

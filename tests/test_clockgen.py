@@ -11,7 +11,7 @@ from niltra import netlist, sizing
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 DESIGN = ROOT / "design" / "sr_tia.yaml"
-PORTS = "CLK DRVP DRVN ZERO CU1 CU2 CHOP CHOP_N TRK_N TRA TRB PTA PTB GSA GSA_N GSB GSB_N FREEZE VDD VSS".split()
+PORTS = "CLK TEST ZERO CU1 CU2 TRK_N TRA TRB PTA PTB GSA GSA_N GSB GSB_N FREEZE VDD VSS".split()
 VDD = 2.5
 RAMP = 0.1
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "sr_tia.toml").read_text())["spec"]}
@@ -111,6 +111,15 @@ def test_point_without_clockgen_renders_without_it(edit_design):
     assert "clockgen" not in netlist.present(point)
 
 
+def test_bench_instance_matches_ports():
+    deck = (ROOT / "benches" / "clockgen.sp").read_text()
+    instance = [line.split() for line in deck.splitlines() if line.upper().startswith("XCLK ")]
+
+    assert len(instance) == 1
+    assert instance[0][-1] == "clockgen"
+    assert [node.upper() for node in instance[0][1:-1]] == PORTS[:-1] + ["0"]
+
+
 def test_bench_presets_name_drawn_nodes():
     text = netlist.render(sizing.load(DESIGN), "clockgen").lower()
     nodes = {node for line in text.splitlines() if line.startswith("x") for node in line.split()[1:5]}
@@ -151,30 +160,40 @@ def test_swap_case_passes(swap, tmp_path, capsys):
 
     assert steps == 1
     # GSB/GSB_N at tt, the least gap of the run the case was taken from
-    assert gap == pytest.approx(0.823, abs=0.002)
+    assert gap == pytest.approx(0.837, abs=0.002)
 
 
+def cu2_after_cu1(case, gap):
+    _, cu1_falls = first_edge(case, "cu1", rising=False)
+    index, _ = first_edge(case, "cu2", rising=True)
+    move(case, "cu2", index, cu1_falls + gap)
+
+
+def gsb_before_test(case, gap):
+    # the gate switch of B opens this long before the next TEST window
+    gsb = case["signals"]["gsb"]["edges"]
+    test_rises = [edge for edge in case["signals"]["test"]["edges"][::2] if edge > gsb[-1]][0]
+    move(case, "gsb", len(gsb) - 1, test_rises - gap)
+
+
+@pytest.mark.parametrize("shorten, pair", [(gsb_before_test, "test/gsb"), (cu2_after_cu1, "cu1/cu2")],
+                         ids=["test_gsb", "cu1_cu2"])
 @pytest.mark.parametrize("shift, passes", [(0.29, False), (0.31, True)])
-def test_gap_just_past_the_limit(swap, tmp_path, capsys, shift, passes):
-    _, zero_falls = first_edge(swap, "zero", rising=False)
-    index, _ = first_edge(swap, "cu1", rising=True)
-    move(swap, "cu1", index, zero_falls + shift)
+def test_gap_just_past_the_limit(swap, tmp_path, capsys, shorten, pair, shift, passes):
+    shorten(swap, shift)
 
     gap, steps, text = measure(swap, tmp_path, capsys)
 
     assert gap == pytest.approx(shift, abs=1e-4)
     assert (gap >= ROWS["clockgen_gap"]["min"]) == passes
-    assert "# cu1/zero: " in text.splitlines()[0]
+    assert text.splitlines()[0].startswith(f"# {pair}: ")
+    assert steps == 1
 
 
-@pytest.mark.parametrize("cu1, chop, least", [(0.40, 0.45, "cu1/zero"), (0.45, 0.40, "chop/chop_n")])
-def test_least_gap_in_both_orders(swap, tmp_path, capsys, cu1, chop, least):
-    _, zero_falls = first_edge(swap, "zero", rising=False)
-    index, _ = first_edge(swap, "cu1", rising=True)
-    move(swap, "cu1", index, zero_falls + cu1)
-    _, chop_n_falls = first_edge(swap, "chop_n", rising=False)
-    index, _ = first_edge(swap, "chop", rising=True)
-    move(swap, "chop", index, chop_n_falls + chop)
+@pytest.mark.parametrize("gate, cu2, least", [(0.40, 0.45, "test/gsb"), (0.45, 0.40, "cu1/cu2")])
+def test_least_gap_in_both_orders(swap, tmp_path, capsys, gate, cu2, least):
+    gsb_before_test(swap, gate)
+    cu2_after_cu1(swap, cu2)
 
     gap, _, text = measure(swap, tmp_path, capsys)
 
@@ -183,15 +202,38 @@ def test_least_gap_in_both_orders(swap, tmp_path, capsys, cu1, chop, least):
 
 
 def test_overlap_is_negative(swap, tmp_path, capsys):
-    _, zero_rises = first_edge(swap, "zero", rising=True)
-    index, _ = first_edge(swap, "cu2", rising=False)
-    falls = [edge for edge in swap["signals"]["cu2"]["edges"][index::2] if edge < zero_rises]
-    position = swap["signals"]["cu2"]["edges"].index(falls[-1])
-    move(swap, "cu2", position, zero_rises + 0.2)
+    cu2_after_cu1(swap, -0.2)
 
-    gap, _, _ = measure(swap, tmp_path, capsys)
+    gap, _, text = measure(swap, tmp_path, capsys)
 
     assert gap == pytest.approx(-0.2, abs=1e-4)
+    assert text.splitlines()[0].startswith("# cu1/cu2: -0.200 ns")
+
+
+def test_gate_switch_closed_under_test_fails(swap, tmp_path, capsys):
+    # GSB stays closed 0.5 ns into the next TEST window
+    gsb = swap["signals"]["gsb"]["edges"]
+    test_rises = [edge for edge in swap["signals"]["test"]["edges"][::2] if edge > gsb[-1]][0]
+    move(swap, "gsb", len(gsb) - 1, test_rises + 0.5)
+
+    gap, _, text = measure(swap, tmp_path, capsys)
+
+    assert gap == pytest.approx(-0.5, abs=1e-4)
+    assert text.splitlines()[0].startswith("# test/gsb: -0.500 ns")
+
+
+def test_gate_switch_open_in_ph2_of_z2_fails(swap, tmp_path, capsys):
+    # GSB closed in PH1 of Z2 only
+    clk = swap["signals"]["clk"]["edges"]
+    gsb_n = swap["signals"]["gsb_n"]["edges"]
+    middle = [edge for edge in clk[1::2] if gsb_n[1] < edge][0]
+    move(swap, "gsb_n", 2, middle + 0.8)
+    move(swap, "gsb", 2, middle + 1.6)
+
+    _, steps, text = measure(swap, tmp_path, capsys)
+
+    assert steps == 0
+    assert "cycle 55 sel 0 PH2: gsb is 0, must be 1" in text
 
 
 def test_step_a_cycle_late_fails(swap, tmp_path, capsys):
@@ -226,13 +268,15 @@ def test_break_before_make_at_the_swap_fails(swap, tmp_path, capsys):
 
 
 def test_glitch_inside_a_window_fails(swap, tmp_path, capsys):
-    index, rises = first_edge(swap, "drvp", rising=True)
-    swap["signals"]["drvp"]["edges"][index + 1:index + 1] = [round(rises + 2.0, 3), round(rises + 2.2, 3)]
+    # a dip where TP hands over to TN
+    tn_starts = swap["signals"]["clk"]["edges"][2]
+    index, _ = first_edge(swap, "test", rising=True)
+    swap["signals"]["test"]["edges"][index + 1:index + 1] = [round(tn_starts + 1.5, 3), round(tn_starts + 1.7, 3)]
 
     _, steps, text = measure(swap, tmp_path, capsys)
 
     assert steps == 0
-    assert "drvp crosses VDD/2" in text
+    assert "test crosses VDD/2" in text
 
 
 def test_run_without_the_swap_fails(swap, tmp_path, capsys):
@@ -243,6 +287,14 @@ def test_run_without_the_swap_fails(swap, tmp_path, capsys):
 
     assert bench.main([str(data), "--vdd", str(VDD)]) == 1
     assert "is never active" in capsys.readouterr().err
+
+
+def test_data_without_test_fails(swap, tmp_path, capsys):
+    swap["signals"]["drvp"] = swap["signals"].pop("test")
+    data = write_waveforms(swap, tmp_path / "clockgen.txt")
+
+    assert bench.main([str(data), "--vdd", str(VDD)]) == 1
+    assert "no column for test" in capsys.readouterr().err
 
 
 def test_steps_row_needs_one():

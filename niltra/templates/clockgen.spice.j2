@@ -1,6 +1,6 @@
 * clockgen: non-overlapping phases, divide-by-{{ point.clockgen.divide }} counter and swap decoder
 * rendered by niltra from {{ point.path }}; edit the sizing point, not this file
-.subckt clockgen CLK DRVP DRVN ZERO CU1 CU2 CHOP CHOP_N TRK_N TRA TRB PTA PTB GSA GSA_N GSB GSB_N FREEZE VDD VSS
+.subckt clockgen CLK TEST ZERO CU1 CU2 TRK_N TRA TRB PTA PTB GSA GSA_N GSB GSB_N FREEZE VDD VSS
 {%- set g = point.clockgen %}
 {%- set frame_bits = g.bits - 2 %}
 {%- macro fet(name, drain, gate, source, role) -%}
@@ -73,13 +73,8 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ "VSS" if role.endswith("_n") 
 {{ fet(q ~ "_FSP", q ~ "_N", "CK", q ~ "_S4", "logic_p") }}
 {{ fet(q ~ "_FSPI", q ~ "_S4", q, "VDD", "logic_p") }}
 {%- endmacro %}
-{%- macro late_rise(y, q) -%}
-{{ delay(q ~ "_L", q, g.break_stages) }}
-{{ nand2(y ~ "_X", q, q ~ "_L") }}
-{{ inv(y, y ~ "_X", "driver") }}
-{%- endmacro %}
 {%- macro gate_switch(y, q) -%}
-{{ nand2(y ~ "_W_N", q, "PH1") }}
+{{ inv(y ~ "_W_N", q) }}
 {{ inv(y ~ "_W", y ~ "_W_N") }}
 {{ delay(y ~ "_WL", y ~ "_W", g.gate_stages) }}
 {{ nor2(y ~ "_WIDE_N", y ~ "_W", y ~ "_WL") }}
@@ -167,22 +162,17 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ "VSS" if role.endswith("_n") 
 {{ dff(name ~ "_R", name ~ "_D") }}
 {%- endfor %}
 
-* test voltage select and chopper, break before make
-{{ nand3("DRVP_E_N", "J1_N", "J0_N", "FREEZE_R_N") }}
-{{ inv("DRVP_E", "DRVP_E_N") }}
-{{ late_rise("DRVP", "DRVP_E") }}
-{{ nand3("DRVN_E_N", "J1_N", "J0", "FREEZE_R_N") }}
-{{ inv("DRVN_E", "DRVN_E_N") }}
-{{ late_rise("DRVN", "DRVN_E") }}
+* test voltage and zero, break before make
+* TEST is delayed on both edges to keep its width equal to the two test cycles. ZERO opens on the
+* undelayed enable and closes after the second delay, which leaves a gap on either side of TEST.
 {{ nor2("ZERO_E_N", "J1", "FREEZE_R") }}
-{{ inv("ZERO_E", "ZERO_E_N") }}
-{{ late_rise("ZERO", "ZERO_E") }}
-{{ nand2("CHOP_E_N", "J1_N", "J0") }}
-{{ inv("CHOP_E", "CHOP_E_N") }}
-{{ late_rise("CHOP", "CHOP_E") }}
-{{ nor2("CHOP_N_E_N", "J1", "J0_N") }}
-{{ inv("CHOP_N_E", "CHOP_N_E_N") }}
-{{ late_rise("CHOP_N", "CHOP_N_E") }}
+{{ delay("TEST_D", "ZERO_E_N", g.break_stages) }}
+{{ delay("ZERO_L", "TEST_D", g.break_stages) }}
+{{ inv("TEST_X", "TEST_D") }}
+{{ inv("TEST", "TEST_X", "driver") }}
+{{ nor2("ZERO_X", "ZERO_E_N", "ZERO_L") }}
+{{ inv("ZERO_Y", "ZERO_X") }}
+{{ inv("ZERO", "ZERO_Y", "driver") }}
 
 * C_u switches
 {{ nand3("CU1_X", "J1_N", "FREEZE_R_N", "PH1") }}

@@ -1,0 +1,214 @@
+* pretune_lock: pretune, clockgen, C_u and one sr_cell, locked from 10 % above and 10 % below
+.param f_c = 50e6
+.csparam f_c = f_c
+.param period = {1 / f_c}
+.csparam period = period
+.param edge = 100p
+.param start_above = 1.9
+.param start_below = 1.95
+.param vref_start = 0.82
+* the first rising CLK edge starts count 4; count c starts at (c - 3.5) periods and step 1 is count 58
+.param t_hold = {period * 55}
+.csparam t_hold = t_hold
+.param t_stop = {period * 55.25}
+.csparam t_stop = t_stop
+.param band = 0.005
+.csparam band = band
+.csparam supply = vdd
+.option rshunt = 1e12 klu
+
+VDD vdd 0 {vdd}
+VDDC vddc 0 {vdd}
+VDDP vddp 0 {vdd}
+IB1 0 ib1 dc 50u
+IB2 0 ib2 dc 50u
+VCLK clk 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+XCLK clk test zero cu1 cu2 trk_n tra trb pta ptb gsa gsa_n gsb gsb_n freeze vddc 0 clockgen
+
+* element B is tuned, A would be in the TIA
+XLOADA 0 0 0 0 0 tra pta gsa gsa_n vdd 0 sr_cell
+ELEV lev 0 xp1.vref 0 1
+
+* loop started above lock
+XS1 lev lev pto1 pti1 vg1 trb ptb gsb gsb_n vdd 0 sr_cell
+XC1 cu1t 0 cf1 0 0 cap_array
+XP1 pto1 pti1 vg1 cu1t ib1 test zero cu1 cu2 trk_n vddp 0 pretune
+
+* loop started below lock
+XS2 lev lev pto2 pti2 vg2 trb ptb gsb gsb_n vdd 0 sr_cell
+XC2 cu2t 0 cf2 0 0 cap_array
+XP2 pto2 pti2 vg2 cu2t ib2 test zero cu1 cu2 trk_n vdd 0 pretune
+
+* R0 of each held cell, copies at V_DS = +-1 mV with the tuned cell's V_GS
+VU1 u1 lev 1m
+VD1 d1 lev -1m
+XU1 u1 lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
+XD1 d1 lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
+EU1I xu1.gi 0 vol='v(xu1.s) + v(xs1.gi) - v(xs1.s)'
+EU1O xu1.go 0 vol='v(xu1.d) + v(xs1.go) - v(xs1.d)'
+ED1I xd1.gi 0 vol='v(xd1.s) + v(xs1.gi) - v(xs1.s)'
+ED1O xd1.go 0 vol='v(xd1.d) + v(xs1.go) - v(xs1.d)'
+VU2 u2 lev 1m
+VD2 d2 lev -1m
+XU2 u2 lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
+XD2 d2 lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
+EU2I xu2.gi 0 vol='v(xu2.s) + v(xs2.gi) - v(xs2.s)'
+EU2O xu2.go 0 vol='v(xu2.d) + v(xs2.go) - v(xs2.d)'
+ED2I xd2.gi 0 vol='v(xd2.s) + v(xs2.gi) - v(xs2.s)'
+ED2O xd2.go 0 vol='v(xd2.d) + v(xs2.go) - v(xs2.d)'
+
+* R against V_GS for the start values, never from the loop itself
+VFIT fit 0 1.0
+VFU fu lev 1m
+VFD fd lev -1m
+XFU fu lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
+XFD fd lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
+EFUI xfu.gi 0 vol='v(xfu.s) + v(fit)'
+EFUO xfu.go 0 vol='v(xfu.d) + v(fit)'
+EFDI xfd.gi 0 vol='v(xfd.s) + v(fit)'
+EFDO xfd.go 0 vol='v(xfd.d) + v(fit)'
+
+* C_u of the drawn array at this corner
+XCM cm 0 cfm 0 0 cap_array
+VCM cm 0 dc 0 ac 1
+
+* clocks: CLK starts low in the Z2 of frame 0, SEL = 0, so the next cycle is the TP of frame 1
+.ic v(xclk.clk_n)={vdd} v(xclk.clk_p)=0 v(xclk.ph1)=0 v(xclk.ph2)={vdd} v(xclk.ck)=0 v(xclk.ckb)={vdd}
+.ic v(xclk.j1)={vdd} v(xclk.j1_n)=0 v(xclk.j0)=0 v(xclk.j0_n)={vdd}
+.ic v(xclk.u0)=0 v(xclk.u0_n)={vdd} v(xclk.u1)=0 v(xclk.u1_n)={vdd}
+.ic v(xclk.u2)=0 v(xclk.u2_n)={vdd} v(xclk.u3)=0 v(xclk.u3_n)={vdd}
+.ic v(xclk.sel)=0 v(xclk.sel_n)={vdd} v(xclk.freeze_r)=0 v(xclk.freeze_r_n)={vdd}
+.ic v(xclk.tra_r)={vdd} v(xclk.tra_r_n)=0 v(xclk.trb_r)=0 v(xclk.trb_r_n)={vdd}
+.ic v(xclk.pta_r)=0 v(xclk.pta_r_n)={vdd} v(xclk.ptb_r)={vdd} v(xclk.ptb_r_n)=0
+.ic v(xclk.gsa_r)=0 v(xclk.gsa_r_n)={vdd} v(xclk.gsb_r)={vdd} v(xclk.gsb_r_n)=0
+
+* held gates, integrator and track-and-hold start off lock; the summing node and C_u start at V_REF
+.ic v(xs1.gi)={start_above} v(xs1.go)={start_above} v(xp1.h)={start_above} v(vg1)={start_above}
+.ic v(xp1.o)={start_above} v(pti1)={vref_start} v(pto1)={vref_start} v(cu1t)={vref_start}
+.ic v(xs2.gi)={start_below} v(xs2.go)={start_below} v(xp2.h)={start_below} v(vg2)={start_below}
+.ic v(xp2.o)={start_below} v(pti2)={vref_start} v(pto2)={vref_start} v(cu2t)={vref_start}
+
+.control
+set noaskquit
+set num_threads=1
+
+* V_REF, and R of the element at two V_GS for R = R_F1 / (V_GS - V_T)
+op
+let vref = v(xp1.vref)
+let low = 2m / (i(vfd) - i(vfu))
+set vref = "$&vref"
+set low = "$&low"
+alter vfit dc = 1.2
+op
+let high = 2m / (i(vfd) - i(vfu))
+set high = "$&high"
+
+* C_u and the target
+ac lin 1 1e6 1e6
+let c_u = imag(-i(vcm)) / (2 * pi * 1e6)
+let r_target = 1 / (f_c * c_u)
+set r_target = "$&r_target"
+let c_u_pf = c_u * 1e12
+echo "c_u_pf = $&c_u_pf"
+let v_t = ($low * 1.0 - $high * 1.2) / ($low - $high)
+let r_f1 = $low * (1.0 - v_t)
+let overdrive = r_f1 / $r_target
+set overdrive = "$&overdrive"
+let vgs_fit = v_t + overdrive
+echo "vgs_fit = $&vgs_fit"
+
+* starts at R 10 % above and below the target
+let above = $vref + v_t + r_f1 / (1.1 * $r_target)
+let below = $vref + v_t + r_f1 / (0.9 * $r_target)
+alterparam start_above = $&above
+alterparam start_below = $&below
+alterparam vref_start = $vref
+reset
+tran 0.1n $&t_stop 0 0.1n
+
+* lock error of each held cell, R0 at V_DS = 0 in step 1
+meas tran up1 find i(vu1) at=$&t_hold
+meas tran down1 find i(vd1) at=$&t_hold
+meas tran up2 find i(vu2) at=$&t_hold
+meas tran down2 find i(vd2) at=$&t_hold
+let r1 = 2m / (down1 - up1)
+let r2 = 2m / (down2 - up2)
+let error1 = (r1 / $r_target - 1) * 100
+let error2 = (r2 / $r_target - 1) * 100
+echo "lock_err_pct = $&error1"
+echo "lock_err_pct = $&error2"
+
+* both held V_GS after the last strobe
+let held_in1 = v(xs1.gi) - v(xs1.s)
+let held_out1 = v(xs1.go) - v(xs1.d)
+let held_in2 = v(xs2.gi) - v(xs2.s)
+let held_out2 = v(xs2.go) - v(xs2.d)
+meas tran vgs_in1 find held_in1 at=$&t_hold
+meas tran vgs_out1 find held_out1 at=$&t_hold
+meas tran vgs_in2 find held_in2 at=$&t_hold
+meas tran vgs_out2 find held_out2 at=$&t_hold
+let split1 = (vgs_in1 - vgs_out1) * 1000
+let split2 = (vgs_in2 - vgs_out2) * 1000
+echo "vgs_in_v = $&vgs_in1"
+echo "vgs_out_v = $&vgs_out1"
+echo "vgs_in_v = $&vgs_in2"
+echo "vgs_out_v = $&vgs_out2"
+echo "vgs_split_mv = $&split1"
+echo "vgs_split_mv = $&split2"
+
+* settling: the first strobe after which the held V_GS stays within band x V_ov of its last value
+let limit = band * $overdrive
+let held1 = v(xs1.gi) - v(xs1.s)
+let held2 = v(xs2.gi) - v(xs2.s)
+meas tran last1 find held1 at=$&t_hold
+meas tran last2 find held2 at=$&t_hold
+let settled1 = 0
+let settled2 = 0
+let strobe = 1
+while strobe < 14
+  let when = (4 * strobe - 1) * period
+  meas tran sample1 find held1 at=$&when
+  meas tran sample2 find held2 at=$&when
+  if abs(sample1 - last1) > limit
+    let settled1 = strobe + 1
+  end
+  if abs(sample2 - last2) > limit
+    let settled2 = strobe + 1
+  end
+  let strobe = strobe + 1
+end
+echo "settle_strobes = $&settled1"
+echo "settle_strobes = $&settled2"
+
+* ripple of the held gate over the last three frames, and the integrator's headroom
+let ripple_from = 40.5 * period
+meas tran high1 max held1 from=$&ripple_from to=$&t_hold
+meas tran low1 min held1 from=$&ripple_from to=$&t_hold
+meas tran high2 max held2 from=$&ripple_from to=$&t_hold
+meas tran low2 min held2 from=$&ripple_from to=$&t_hold
+let ripple1 = (high1 - low1) * 1000
+let ripple2 = (high2 - low2) * 1000
+echo "gate_ripple_mv = $&ripple1"
+echo "gate_ripple_mv = $&ripple2"
+let headroom_from = 5 * period
+meas tran top1 max v(xp1.o) from=$&headroom_from to=$&t_stop
+meas tran bottom1 min v(xp1.o) from=$&headroom_from to=$&t_stop
+meas tran top2 max v(xp2.o) from=$&headroom_from to=$&t_stop
+meas tran bottom2 min v(xp2.o) from=$&headroom_from to=$&t_stop
+meas tran gate_top1 max v(vg1) from=$&headroom_from to=$&t_stop
+meas tran gate_top2 max v(vg2) from=$&headroom_from to=$&t_stop
+let headroom1 = min(min(supply - top1, bottom1), supply - gate_top1)
+let headroom2 = min(min(supply - top2, bottom2), supply - gate_top2)
+echo "headroom_v = $&headroom1"
+echo "headroom_v = $&headroom2"
+
+* supply current of the pretune cell and of clockgen
+meas tran pretune_current avg i(vddp) from=$&headroom_from to=$&t_stop
+meas tran clock_current avg i(vddc) from=$&headroom_from to=$&t_stop
+let idd_pretune = -pretune_current * 1000
+let idd_clock = -clock_current * 1000
+echo "idd_pretune_ma = $&idd_pretune"
+echo "idd_clockgen_ma = $&idd_clock"
+rusage all
+.endc
+.end

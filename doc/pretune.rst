@@ -1,0 +1,157 @@
+Pretune loop
+============
+
+The pretune cell sets the resistance of the sr_cell under tune to 1/(f_c C_u). It compares, in every test cycle, the charge that the element passes at a test voltage V_t with the charge that C_u takes from the opposite rail, and integrates the difference onto the held gate. The comparison is the switched-capacitor scheme of the SR paper (section II, Fig. 2(b)). The cell is drawn in sg13_hv devices, cap_cmim and rppd, and it is rendered from the ``pretune`` section of ``design/sr_tia.yaml`` by ``niltra render``.
+
+Circuit
+-------
+
+A replica npn13G2 (Nx 1) at the input stage's current density gives V_REF, the level at which the element sits in the TIA. A 100 uA current through two 500 ohm rppd resistors centred on V_REF gives the rails HI = V_REF + V_t and LO = V_REF - V_t (V_t 50 mV). Both rails are decoupled by pMOS gate capacitors.
+
+In the two test cycles of a frame the element's D end (port PTO) is switched to HI and its S end (port PTI) sits on the summing node X. In both test cycles C_u is charged from LO during PH1 and dumped into X during PH2, with its bottom plate on VSS. At lock the element passes as much charge from HI into X as C_u removes toward LO, so that V_t T / R = C_u V_t. The low rail's charge passes an always-on switch of half the drive switch's width. Its drop at LO's average current then tracks the drive switch's drop at the element current over the corners.
+
+X carries about 22 pF of pMOS gate capacitance beside the integrating capacitor C_int. Each C_u dump therefore makes a small sawtooth at X instead of a step that the amplifier would have to follow. C_u is dumped at mid-cycle and leaves X at the end of the cycle, where the sawtooth crosses its mean, so C_u and the element see the same mean X to first order. The amplifier is a two-stage pMOS-input design with a gain of about 1e4, so that X stays within 0.05 mV of V_REF at the lock gate voltage.
+
+In Z1 the track-and-hold samples the integrator output O, and a five-transistor nMOS follower drives VG. In Z2 the sr_cell's gate switches close and set both held V_GS to VG - V_REF with both ends at V_REF. The gates float during the test cycles, so the loop measures the element in exactly the held state that it will have in the TIA, and the gate switch's charge injection lies inside the loop.
+
+The test voltage is not reversed. A reversal needs switches in series with the element that the TIA does not have (83 to 165 ohm each against 4.2 kohm), and the split pair already cancels the square term. The one-sided chord at 50 mV differs from R0 by -0.5 to +0.6 % over the corners, which the prediction carries. The integrator is not chopped either. A chopper at the amplifier's input pair was tried in the prototype, and its switch charge moved the lock by up to 3 %.
+
+Ports
+-----
+
+======= ========= ==========================================================
+port    direction description
+======= ========= ==========================================================
+PTO     output    element's D end through its own pretune switch
+PTI     inout     summing node, element's S end through its own pretune switch
+VG      output    gate voltage to the sr_cell's gate switches
+CU_T    inout     top plate of the cap_array's C_u units
+IBIAS   input     50 uA reference current into the cell
+TEST    input     test cycles (TP and TN), from clockgen
+ZERO    input     Z1 and Z2, from clockgen
+CU1     input     C_u charge phase (PH1 of a test cycle)
+CU2     input     C_u dump phase (PH2 of a test cycle)
+TRK_N   input     track-and-hold, low in PH2 of Z1
+VDD     supply    2.5 V
+VSS     supply    ground
+======= ========= ==========================================================
+
+Frame
+-----
+
+============ ============================ ===================================
+cycle        element                      loop
+============ ============================ ===================================
+TP, TN       PTO on HI, PTI on X          C_u from LO in PH1, into X in PH2
+Z1           PTO on V_REF                 track-and-hold samples O in PH2
+Z2           PTO on V_REF, gates closed   VG onto both hold capacitors
+============ ============================ ===================================
+
+A frame is four f_c cycles (80 ns), and there is one strobe per frame. With the divide ratio of 64 an element has 13 strobes before swap step 1. The loop is frozen in swap steps 2 to 6, where TEST, CU1 and CU2 stay low.
+
+Sizes
+-----
+
+=================== ========================== ===================================
+device              size                       role
+=================== ========================== ===================================
+replica             npn13G2 Nx 1, 250 uA       V_REF
+rail resistors      rppd 2 x 3.58 um, 499 ohm  V_t = 49.9 mV at 100 uA
+rail capacitors     5 (HI) and 8 (LO) x pMOS   about 22 and 35 pF
+                    50/20 um ng 5
+drive switch        nMOS 40/0.45 um ng 8       PTO to HI
+low rail switch     nMOS 20/0.45 um ng 4       always on, tracks the drive switch
+C_u switches        nMOS 20/0.45 um ng 4       CU_T to LO and to X
+summing capacitor   5 x pMOS 50/20 um ng 5     about 22 pF on X
+C_int               cap_cmim 2.0 pF            loop gain about 0.3 (slow) to 0.8 (fast) per strobe
+amplifier           pMOS pair 20/2 um ng 4,    20 uA and 60 uA, C_c 0.25 pF, R_z 2.1 kohm
+                    nMOS gain stage 12/2 um
+track-and-hold      pMOS 2/0.4 um, 1 pF        sampled in Z1
+buffer              nMOS pair 4/1 um, 25 uA    drives VG with 2 pF on it
+=================== ========================== ===================================
+
+Testbench
+---------
+
+``benches/pretune_lock.sp`` holds pretune, clockgen, the cap_array's C_u units and one sr_cell (element B, in its pretune state) as the [[bench]] ``pretune_lock``. Two copies of the loop run in the same deck from the same clockgen, one started with the held gates, the track-and-hold and the integrator output at R 10 % above the target and one 10 % below. The start values come from a two-point fit of R = R_F1/(V_GS - V_T) on separate copies of the cell in the deck's own operating points, and the target from the drawn array's C_u at the corner (an ac point), so nothing is taken from the loop or from the tool. The counter starts in Z2 of frame 0, which leaves 13 strobes before swap step 1. The figures are read in step 1, with both ends of the element back at V_REF and the gates held since the last Z2.
+
+================= ==========================================================================
+figure            meaning
+================= ==========================================================================
+lock_err_pct      R0 of the held cell against 1/(f_c C_u), from two copies of the cell at V_DS = +-1 mV whose gates follow the tuned cell's held V_GS; once per start
+settle_strobes    first strobe after which the held V_GS stays within 0.5 % of V_ov of its last value
+gate_ripple_mv    peak-to-peak held V_GS of the IN-side device over the last three frames
+vgs_in_v          held V_GS of the IN-side device
+vgs_out_v         held V_GS of the OUT-side device
+vgs_split_mv      difference of the two held V_GS (review row R11)
+headroom_v        least distance of the integrator output and of VG to the rails after frame 1
+idd_pretune_ma    mean supply current of one pretune cell
+idd_clockgen_ma   mean supply current of clockgen
+================= ==========================================================================
+
+The row ``pretune_lock_error`` holds lock_err_pct to the specification's +-2 % for cell pretune.
+
+Results
+-------
+
+``signoff sim signoff/sr_tia.toml pretune_lock --corner C --schematic`` on the drawn loop gave the figures below, one per start (above, below). The fresh-clone CI run of 2026-12-22 runs the same netlists.
+
+============== ===================== ===================== =====================
+figure         tt                    slow                  fast
+============== ===================== ===================== =====================
+lock_err_pct   -0.17, -0.06          +6.15, +5.52          -0.83, -0.94
+settle_strobes 8, 7                  11, 12                10, 9
+gate_ripple_mv 2.73, 2.39            2.82, 4.64            2.58, 2.44
+vgs_split_mv   0.31, 0.31            0.17, 0.13            0.34, 0.35
+headroom_v     0.62, 0.61            0.44, 0.41            0.77, 0.77
+idd_pretune_ma 0.51                  0.50                  0.51
+run time       406 s                 394 s                 418 s
+============== ===================== ===================== =====================
+
+The loop meets the +-2 % row at tt and fast and misses it at slow. The gate ripple is the step that each Z2 closure and opening leaves on the held gate, about 1 % of R at tt, and it is inside the measured lock error because the loop measures the held state. The two held V_GS stay within 0.35 mV of each other, so the R11 mismatch is gone. Most of the run time is clockgen's 580 devices.
+
+Attempts at the slow corner
+---------------------------
+
+The design was brought to the loop above in steps, each run with ``signoff sim signoff/sr_tia.toml pretune_lock --schematic`` or with a copy of the bench on ideal clocks. Each row gives the lock error from the start above and from the start below.
+
+============================================================= ================= ================= =================
+attempt                                                       tt                slow              fast
+============================================================= ================= ================= =================
+ideal clocks, C_int 2 pF, C_u windows 9.2 ns                  -0.45, -0.42 %    +1.54, +1.45 %    -1.23, -1.27 %
+clockgen with 6 phase stages (C_u windows 6.7 ns), C_int 2 pF +8.11, +7.52 %    not run           not run
+2 phase stages (C_u windows 8.6 ns), C_int 2 pF               +0.19, -0.18 %    not run           -0.94, -0.70 %
+C_int 3 pF (the drawn loop)                                   -0.17, -0.06 %    +6.15, +5.52 %    -0.83, -0.94 %
+TEST and ZERO without the gap after TEST, more capacitance    +4.61, +4.70 %    +6.19, +5.73 %    +4.25, +3.96 %
+on LO and X
+C_u switches at W 40 um                                       not read          +3.89, +3.24 %    -2.94, -3.05 %
+============================================================= ================= ================= =================
+
+The last two were taken back. The slow corner stays 3 to 6 % high in every version on real clocks, while tt and fast move together. The prediction carries only about 2.4 % at slow (mostly the timing term), so a mechanism of about 3 % that grows at slow is not modelled. The candidates are the C_u switches' settling at 2.375 V and 85 C (about 1.7 ns against an 8 ns window), the charge of the floating drive node after TEST falls (about 2 ns at slow), and the V_REF node's impedance. The row stays unmet at slow with its figure (niltra:design:pretune_slow).
+
+Lock error prediction
+---------------------
+
+``niltra pretune SIZING --lock`` predicts the lock error of the drawn loop at every corner from the sizing point alone. The lock error is R0 of the held cell at V_DS = 0 against 1/(f_c C_u), with C_u the model value of the drawn array. The lock V_GS comes from the element fit of ``niltra triode``, and four small decks per corner supply the device figures. ``pretune_chord`` measures the held cell between the pretune ports, ``pretune_parts`` the switch resistances, the rail resistor and the capacitances, ``pretune_amplifier`` the amplifier's offset, gain and unity-gain frequency with O at the lock gate voltage, and ``pretune_clock`` the TEST, CU1 and CU2 windows of clockgen.
+
+At lock the charge balance of a frame is that the integral of (V_D - V_X)/R over the two test cycles equals 2 C_u (V_X - V_LO), with V_X taken at the end of CU2 and V_LO at the end of CU1. Each term is one departure from the ideal levels as a fraction of R, computed with every other term at its ideal value, and the total is their sum. A term that cannot be evaluated is shown as missing, and so is the total.
+
+=========== =============================================================== ==========================================
+term        value                                                           assumptions
+=========== =============================================================== ==========================================
+chord       R0 / R(+V_t) - 1                                                gates held at the lock V_GS above their own ends; coupling of the floating gates to the channel left out
+switches    (R_rs I_LO - R_d I_e) / V_t, I_e = V_t/R, I_LO = C_u V_t f_c/2  kit resistances at V_DS = 0 with the gate at VDD
+rails       HI over the test cycles and LO at the end of CU1, less the      RC periodic steady state, V_REF stiff, equal source and sink currents
+            switch term's mean drop
+summing     R at which the integral of X - V_REF over a frame is zero       X carries the sum capacitors and C_int, the amplifier an integrator at its unity-gain frequency
+top plate   -C_top / C_u                                                    junction and overlap capacitance of both C_u switches on CU_T
+amplifier   -2 (X - V_REF) / V_t                                            DC point with O at the lock gate voltage; follower and track-and-hold without offset
+injection   C_u switch channel charge at turn-off, against C_u V_t           half of the channel charge to each side
+timing      TEST/(2T) - 1 + c_lo (1/2 - CU1/T) + c_x (1/2 - CU2/T)           c_lo = C_u/(C_LO + C_u), c_x = C_u/(C_X + C_int + C_u); linear sawtooth on LO and X
+=========== =============================================================== ==========================================
+
+The timing term is the largest one. LO and X each carry a sawtooth, from the C_u charge and from the element current, and C_u leaves each node at the end of its own window. The sample equals the node's mean only when the window is exactly half a cycle long. With CU1 and CU2 near 8.6 ns of the 10 ns half cycle, each nanosecond short moves the lock by about 1.4 %. The loop gain per strobe, g = 2 C_u V_t eta / (C_int V_ov), is printed beside the terms and is not added to them, because an integrating loop has no static error from a finite gain. eta = 1 - exp(-T / (2 R_on C_H)) is the gate transfer in one Z2 cycle, with VG taken as a stiff source.
+
+Not modelled: the V_REF node's own impedance, a mismatch between the rail source and sink currents, the charge of the PTO and D nodes at each test start and while PTO floats after TEST falls, the amplifier's second pole, and gate-switch feedthrough (0.01 to 0.02 % from ``niltra hold``).
+
+``niltra compare SIZING --lock`` reads the ``pretune_lock`` figures from the sign-off's ``build/signoff/sr_tia/spec/values.csv`` and sets the predicted total beside every measured value. The bar is 15 % of the measured error or 0.25 % of R, whichever is larger, because a relative bar on an error near zero says nothing. The floor is one eighth of the +-2 % limit. A missing file, a line that does not parse, a corner without a value or a missing prediction stops the command.

@@ -40,15 +40,21 @@ XLGSB2 vg gsb vg vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * pretune inputs: drive and zero switches, C_u switches, track switch
 * TEST is loaded with four drive switches and one more gate, the most it may carry
-XLTEST level test level 0 sg13_hv_nmos w=40u l=0.45u ng=8 m=4
-XLTEST2 level test level 0 sg13_hv_nmos w=10u l=0.45u ng=1
+XLTEST1 level test level 0 sg13_hv_nmos w=40u l=0.45u ng=8
+XLTEST2 level test level 0 sg13_hv_nmos w=40u l=0.45u ng=8
+XLTEST3 level test level 0 sg13_hv_nmos w=40u l=0.45u ng=8
+XLTEST4 level test level 0 sg13_hv_nmos w=40u l=0.45u ng=8
+XLTEST5 level test level 0 sg13_hv_nmos w=10u l=0.45u ng=1
 XLZERO level zero level 0 sg13_hv_nmos w=4u l=0.45u ng=1
 XLCU1 level cu1 level 0 sg13_hv_nmos w=20u l=0.45u ng=4
 XLCU2 level cu2 level 0 sg13_hv_nmos w=20u l=0.45u ng=4
 XLTRK vg trk_n vg vdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * freeze
-XLFREEZE level freeze level 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
+XLFREEZE1 level freeze level 0 sg13_hv_nmos w=10u l=0.45u ng=1
+XLFREEZE2 level freeze level 0 sg13_hv_nmos w=10u l=0.45u ng=1
+XLFREEZE3 level freeze level 0 sg13_hv_nmos w=10u l=0.45u ng=1
+XLFREEZE4 level freeze level 0 sg13_hv_nmos w=10u l=0.45u ng=1
 
 * CLK low: PH2 high, register clock low
 .ic v(xclk.clk_n)={vdd} v(xclk.clk_p)=0 v(xclk.ph1)=0 v(xclk.ph2)={vdd} v(xclk.ck)=0 v(xclk.ckb)={vdd}

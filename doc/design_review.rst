@@ -118,7 +118,7 @@ Second review
 Third review
 ------------
 
-The revised element and pretune plan was reviewed once more with small decks of the split pair (rows R11 to R14 of the plan's review). The drawn pretune cell answers R11 and R12 by keeping the gates floating while the test voltage is applied.
+Rows R11 to R14 are those of the second round of the plan's review, which worked with small decks of the split pair. The drawn pretune cell answers R11 and R12 by keeping the gates floating while the test voltage is applied.
 
 .. list-table::
    :header-rows: 1

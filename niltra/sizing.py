@@ -346,22 +346,31 @@ def _read_sr_cell(node, kit):
     return devices
 
 
+def _read_devices(node, section, kit, mos, caps, resistors):
+    devices = {}
+    for role in mos:
+        devices[role] = _read_mos(_mapping(node, section, role), f"{section}.{role}", role, kit)
+    for role in caps:
+        devices[role] = _read_cap(_mapping(node, section, role), f"{section}.{role}", role, kit)
+    for role in resistors:
+        devices[role] = _read_res(_mapping(node, section, role), f"{section}.{role}", role, kit)
+    return devices
+
+
+def _check_mirrors(devices, section, pairs):
+    for reference, output in pairs:
+        first, second = devices[reference], devices[output]
+        if (first.model, round(first.finger, 6), first.l) != (second.model, round(second.finger, 6), second.l):
+            raise SizingError(f"{section}.{output}", f"must have the model, finger width and l of {section}.{reference}")
+
+
 def _read_tia_core(node, kit):
     _check_keys(node, "tia_core", TIA_CORE_MOS + TIA_CORE_CAP + TIA_CORE_RES + TIA_CORE_HBT)
-    devices = {}
-    for role in TIA_CORE_MOS:
-        devices[role] = _read_mos(_mapping(node, "tia_core", role), f"tia_core.{role}", role, kit)
-    for role in TIA_CORE_CAP:
-        devices[role] = _read_cap(_mapping(node, "tia_core", role), f"tia_core.{role}", role, kit)
-    for role in TIA_CORE_RES:
-        devices[role] = _read_res(_mapping(node, "tia_core", role), f"tia_core.{role}", role, kit)
+    devices = _read_devices(node, "tia_core", kit, TIA_CORE_MOS, TIA_CORE_CAP, TIA_CORE_RES)
     high = kit["hbt"]["npn13G2"]["nx_max"]
     follower = _whole(node, "tia_core", "follower_nx", 1, high)
     replica = _whole(node, "tia_core", "replica_nx", 1, high)
-    for reference, output in TIA_CORE_MIRRORS:
-        first, second = devices[reference], devices[output]
-        if (first.model, round(first.finger, 6), first.l) != (second.model, round(second.finger, 6), second.l):
-            raise SizingError(f"tia_core.{output}", f"must have the model, finger width and l of tia_core.{reference}")
+    _check_mirrors(devices, "tia_core", TIA_CORE_MIRRORS)
     return TiaCore(devices, follower, replica)
 
 
@@ -393,19 +402,10 @@ def _read_pretune(node, kit):
                if key not in node]
     if missing:
         raise SizingError(f"pretune.{missing[0]}", "missing")
-    devices = {}
-    for role in PRETUNE_MOS:
-        devices[role] = _read_mos(_mapping(node, "pretune", role), f"pretune.{role}", role, kit)
-    for role in PRETUNE_CAP:
-        devices[role] = _read_cap(_mapping(node, "pretune", role), f"pretune.{role}", role, kit)
-    for role in PRETUNE_RES:
-        devices[role] = _read_res(_mapping(node, "pretune", role), f"pretune.{role}", role, kit)
+    devices = _read_devices(node, "pretune", kit, PRETUNE_MOS, PRETUNE_CAP, PRETUNE_RES)
     counts = {key: _whole(node, "pretune", key, 1) for key in PRETUNE_COUNTS}
     replica = _whole(node, "pretune", "replica_nx", 1, kit["hbt"]["npn13G2"]["nx_max"])
-    for reference, output in PRETUNE_MIRRORS:
-        first, second = devices[reference], devices[output]
-        if (first.model, round(first.finger, 6), first.l) != (second.model, round(second.finger, 6), second.l):
-            raise SizingError(f"pretune.{output}", f"must have the model, finger width and l of pretune.{reference}")
+    _check_mirrors(devices, "pretune", PRETUNE_MIRRORS)
     return Pretune(f_c, c_u, devices, counts, replica)
 
 

@@ -1,4 +1,4 @@
-# Lock error terms (b) and (g) of the pretune loop at tt, by hand.
+# Lock error terms (b) and (g) of the pretune loop at tt, worked from the figures below.
 #
 # Sizing and loop figures:
 #   f_c 50 MHz (T 20 ns), C_u 4.76 pF, V_t 100 uA x 500 ohm = 50 mV

@@ -94,18 +94,18 @@ The row ``pretune_lock_error`` holds lock_err_pct to the specification's +-2 % f
 Results
 -------
 
-``signoff sim signoff/sr_tia.toml pretune_lock --corner C --schematic`` on the drawn loop gave the figures below, one per start (above, below). The fresh-clone CI run of 2026-12-22 runs the same netlists.
+The fresh-clone CI run of 2026-12-22 (``signoff run signoff/sr_tia.toml``, schematic netlists) gave the figures below, one per start (above, below).
 
 ============== ===================== ===================== =====================
 figure         tt                    slow                  fast
 ============== ===================== ===================== =====================
-lock_err_pct   -0.17, -0.06          +6.15, +5.52          -0.83, -0.94
-settle_strobes 8, 7                  11, 12                10, 9
-gate_ripple_mv 2.73, 2.39            2.82, 4.64            2.58, 2.44
-vgs_split_mv   0.31, 0.31            0.17, 0.13            0.34, 0.35
+lock_err_pct   +0.01, +0.14          +6.03, +5.12          -0.69, -0.81
+settle_strobes 8, 8                  11, 13                10, 10
+gate_ripple_mv 2.91, 2.83            2.77, 5.56            3.47, 3.27
+vgs_split_mv   0.26, 0.27            0.14, 0.09            0.29, 0.29
 headroom_v     0.62, 0.61            0.44, 0.41            0.77, 0.77
 idd_pretune_ma 0.51                  0.50                  0.51
-run time       406 s                 394 s                 418 s
+run time       456 s                 457 s                 501 s
 ============== ===================== ===================== =====================
 
 The loop meets the +-2 % row at tt and fast and misses it at slow. The gate ripple is the step that each Z2 closure and opening leaves on the held gate, about 1 % of R at tt, and it is inside the measured lock error because the loop measures the held state. The two held V_GS stay within 0.35 mV of each other, so the R11 mismatch is gone. Most of the run time is clockgen's 580 devices.
@@ -121,7 +121,7 @@ attempt                                                       tt                
 ideal clocks, C_int 2 pF, C_u windows 9.2 ns                  -0.45, -0.42 %    +1.54, +1.45 %    -1.23, -1.27 %
 clockgen with 6 phase stages (C_u windows 6.7 ns), C_int 2 pF +8.11, +7.52 %    not run           not run
 2 phase stages (C_u windows 8.6 ns), C_int 2 pF               +0.19, -0.18 %    not run           -0.94, -0.70 %
-C_int 3 pF (the drawn loop)                                   -0.17, -0.06 %    +6.15, +5.52 %    -0.83, -0.94 %
+C_int 3 pF (the drawn loop, CI run)                           +0.01, +0.14 %    +6.03, +5.12 %    -0.69, -0.81 %
 TEST and ZERO without the gap after TEST, more capacitance    +4.61, +4.70 %    +6.19, +5.73 %    +4.25, +3.96 %
 on LO and X
 C_u switches at W 40 um                                       not read          +3.89, +3.24 %    -2.94, -3.05 %

@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from the repository root:
 | `make signoff` | installs what is missing, builds every netlist and layout from source into `build/` and runs the sign-off |
 | `make test` | installs what is missing and runs the tests |
 
-Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-lock`, which sets that prediction beside the pretune_lock bench. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-22 a whole `.ci/run` on a fresh clone took 114 s on 8 cores and 152 s when held to 2 cores with `taskset -c 0,1`, against the 60 minute limit.
+Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-lock`, which sets that prediction beside the pretune_lock bench. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-22 a whole `.ci/run` on a fresh clone took 2043 s when held to 2 cores with `taskset -c 0,1` and 1127 s on 8 cores, against the 60 minute limit. The pretune_lock bench takes 460 to 510 s a corner, most of it in clockgen's 580 devices.
 
 ## Sign-off
 

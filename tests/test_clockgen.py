@@ -236,24 +236,18 @@ def test_gate_switch_open_in_ph2_of_z2_fails(swap, tmp_path, capsys):
     assert "cycle 55 sel 0 PH2: gsb is 0, must be 1" in text
 
 
-def test_step_a_cycle_late_fails(swap, tmp_path, capsys):
-    index, opens = first_edge(swap, "tra", rising=False)
-    move(swap, "tra", index, opens + 20)
+@pytest.mark.parametrize("signal, rising, shift, message", [
+    ("tra", False, 20, "cycle 61 sel 0 PH1: tra is 1, must be 0"),
+    ("freeze", True, -20, "cycle 58 sel 0 PH1: freeze is 1, must be 0"),
+], ids=["step_a_cycle_late", "freeze_a_cycle_early"])
+def test_swap_edge_a_cycle_off_fails(swap, tmp_path, capsys, signal, rising, shift, message):
+    index, edge = first_edge(swap, signal, rising=rising)
+    move(swap, signal, index, edge + shift)
 
     _, steps, text = measure(swap, tmp_path, capsys)
 
     assert steps == 0
-    assert "cycle 61 sel 0 PH1: tra is 1, must be 0" in text
-
-
-def test_freeze_a_cycle_early_fails(swap, tmp_path, capsys):
-    index, rises = first_edge(swap, "freeze", rising=True)
-    move(swap, "freeze", index, rises - 20)
-
-    _, steps, text = measure(swap, tmp_path, capsys)
-
-    assert steps == 0
-    assert "cycle 58 sel 0 PH1: freeze is 1, must be 0" in text
+    assert message in text
 
 
 def test_break_before_make_at_the_swap_fails(swap, tmp_path, capsys):

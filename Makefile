@@ -9,10 +9,10 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 NILTRA := $(wildcard niltra/*.py niltra/layout/*.py niltra/templates/*.j2)
 GDS := build/gds/sr_cell.gds
-NETLISTS := build/cells/sr_cell.spice build/cells/tia_core.spice build/cells/cap_array.spice build/cells/clockgen.spice
+NETLISTS := $(addprefix build/cells/,sr_cell.spice tia_core.spice cap_array.spice clockgen.spice pretune.spice sr_tia.spice)
 TEMPLATES := build/layout/sg13g2_templates.yaml
 
-.PHONY: signoff build test tables compare-lock deps clean
+.PHONY: signoff build test tables compare-block deps clean
 
 signoff: build
 	signoff run signoff/sr_tia.toml
@@ -32,9 +32,9 @@ tables: $(VENV)/ready
 	$(PY) -m niltra compare $(SIZING)
 	$(PY) -m niltra compare design/sr_tia_1k.yaml
 
-# the lock-error prediction against the pretune_lock figures of the last sign-off run
-compare-lock: $(VENV)/ready
-	$(PY) -m niltra compare $(SIZING) --lock
+# predictions beside the ac and lock figures of the last sign-off run
+compare-block: $(VENV)/ready
+	$(PY) -m niltra compare $(SIZING) --block
 
 deps:
 	bash .ci/install

@@ -62,10 +62,15 @@ def command_size(args):
 def command_compare(args):
     from niltra import compare
     point = sizing.load(args.sizing)
+    values = args.values or compare.SIGNOFF_VALUES
+    config = args.config or compare.SIGNOFF_CONFIG
     if args.lock:
-        rows, _ = compare.lock_compare(point, values=args.values or compare.LOCK_VALUES,
-                                       config=args.config or compare.SIGNOFF_CONFIG)
+        rows, _ = compare.lock_compare(point, values=values, config=config)
         print(compare.lock_text(point, rows))
+        return
+    if args.block:
+        rows, locks = compare.block_compare(point, values=values, config=config)
+        print(compare.block_text(point, rows, locks))
         return
     rows, results = compare.compare(point)
     print(compare.text(point, rows, results))
@@ -143,8 +148,12 @@ def main(argv=None):
 
     compare = commands.add_parser("compare", help="core bench in ngspice against the hand model, every corner")
     compare.add_argument("sizing")
-    compare.add_argument("--lock", action="store_true",
-                         help="lock error of the pretune_lock bench in the sign-off's values.csv against the prediction")
+    signoff = compare.add_mutually_exclusive_group()
+    signoff.add_argument("--lock", action="store_true",
+                         help="lock error of the lock bench in the sign-off's values.csv against the prediction")
+    signoff.add_argument("--block", action="store_true",
+                         help="transimpedance, bandwidth and noise of the ac bench in the sign-off's values.csv "
+                              "against the hand model, then the lock error")
     compare.add_argument("--values", default=None, help="values.csv of signoff (default: build/signoff/sr_tia/spec)")
     compare.add_argument("--config", default=None, help="sign-off configuration (default: signoff/sr_tia.toml)")
     compare.set_defaults(run=command_compare)

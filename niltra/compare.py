@@ -61,9 +61,9 @@ def error(simulated, predicted, kind):
     raise CompareError(f"unknown error kind {kind!r}")
 
 
-def rows_for(corner, simulated, predicted):
+def rows_for(corner, simulated, predicted, figures=FIGURES):
     rows = []
-    for name, label, unit, kind, barred in FIGURES:
+    for name, label, unit, kind, barred in figures:
         if name not in simulated:
             raise CompareError(f"{corner}: the bench gave no {name}")
         value = getattr(predicted, name, None)
@@ -96,33 +96,42 @@ def text(point, rows, results):
     lines = [f"niltra compare {point.path}: core bench without photocurrent against niltra.tia, "
              f"bar {BAR * 100:.0f} % on bandwidth and noise",
              f"{'corner':<6} {'figure':<10} {'bench':>9} {'predicted':>9} {'error':>9}  unit"]
-    for row in rows:
-        mark = "  MISS" if row.miss else ""
-        lines.append(f"{row.corner:<6} {row.label:<10} {row.simulated:9.3f} {row.predicted:9.3f} "
-                     f"{row.error_text():>9}  {row.unit}{mark}")
+    lines += [row_line(row) for row in rows]
     for result in results:
         lines.append(f"{result.corner.name:<6} lock V_GS {result.vgs_lock:.4f} V, C_u of the drawn array "
                      f"{result.c_u_pf:.4f} pF")
-    misses = [row for row in rows if row.miss]
-    lines.append(f"{len(misses)} miss{'es' if len(misses) != 1 else ''} of the bar"
-                 + (": " + ", ".join(f"{row.label} at {row.corner} ({row.error_text()})" for row in misses)
-                    if misses else ""))
+    lines.append(miss_line(rows))
     return "\n".join(lines)
 
 
-# lock error of the pretune_lock bench, read from the sign-off's spec table
+def row_line(row):
+    mark = "  MISS" if row.miss else ""
+    return (f"{row.corner:<6} {row.label:<10} {row.simulated:9.3f} {row.predicted:9.3f} "
+            f"{row.error_text():>9}  {row.unit}{mark}")
 
-LOCK_FIGURE = "pretune_lock.lock_err_pct"
+
+def miss_line(rows):
+    misses = [row for row in rows if row.miss]
+    return (f"{len(misses)} miss{'es' if len(misses) != 1 else ''} of the bar"
+            + (": " + ", ".join(f"{row.label} at {row.corner} ({row.error_text()})" for row in misses)
+               if misses else ""))
+
+
+# lock and ac benches of the block, read from the sign-off's spec table
+
+LOCK_FIGURES = ("lock.err_a_pct", "lock.err_b_pct")
+BLOCK_BENCH = "ac"
+BLOCK_FIGURES = ("zt_dbohm", "bw_mhz", "inoise_pa")
 LOCK_FLOOR = 0.0025
-LOCK_VALUES = spice.ROOT / "build" / "signoff" / "sr_tia" / "spec" / "values.csv"
+SIGNOFF_VALUES = spice.ROOT / "build" / "signoff" / "sr_tia" / "spec" / "values.csv"
 SIGNOFF_CONFIG = spice.ROOT / "signoff" / "sr_tia.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-STARTS = 2
+PHOTOCURRENTS = 2
 
 
-def lock_row_names(config=SIGNOFF_CONFIG):
-    # spec rows that read the lock bench's figure at the corners, following includes
-    names, pending, seen = [], [Path(config)], set()
+def spec_rows(config=SIGNOFF_CONFIG):
+    # includes are named from the project root, as signoff names them
+    rows, pending, seen = [], [Path(config)], set()
     while pending:
         path = pending.pop()
         if path in seen:
@@ -135,16 +144,28 @@ def lock_row_names(config=SIGNOFF_CONFIG):
         include = data.get("include", [])
         for name in [include] if isinstance(include, str) else include:
             pending.append(spice.ROOT / name)
-        for row in data.get("spec", []):
-            if row.get("figure") == LOCK_FIGURE and not row.get("samples"):
-                names.append(row["name"])
+        rows += data.get("spec", [])
+    return rows
+
+
+def row_names(config, figures):
+    # rows at the corners only, the Monte Carlo rows have samples
+    names = [row["name"] for row in spec_rows(config) if row.get("figure") in figures and not row.get("samples")]
     if not names:
-        raise CompareError(f"{config}: no [[spec]] row reads {LOCK_FIGURE}")
+        raise CompareError(f"{config}: no [[spec]] row reads {' or '.join(figures)}")
     return names
 
 
-def read_lock_values(path, names, corners):
-    # values.csv of signoff: every line must parse, and every corner needs one or two lock values
+def lock_row_names(config=SIGNOFF_CONFIG):
+    return row_names(config, LOCK_FIGURES)
+
+
+def block_row_names(config=SIGNOFF_CONFIG):
+    return {name: row_names(config, [f"{BLOCK_BENCH}.{name}"])[0] for name in BLOCK_FIGURES}
+
+
+def read_values(path, units, corners):
+    # values.csv of signoff: every line must parse; returns row -> corner -> values in the order printed
     try:
         text = Path(path).read_text()
     except OSError as failure:
@@ -152,27 +173,55 @@ def read_lock_values(path, names, corners):
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != VALUES_HEADER:
         raise CompareError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
-    found = {corner: [] for corner in corners}
+    found = {name: {corner: [] for corner in corners} for name in units}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_HEADER):
             raise CompareError(f"{path}:{number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
         row, where, value, unit, _ = fields
-        if row not in names:
+        if row not in units:
             continue
-        if where not in found:
+        if where not in corners:
             raise CompareError(f"{path}:{number}: {row} at {where!r}, which is not one of {', '.join(corners)}")
-        if unit != "%":
-            raise CompareError(f"{path}:{number}: {row} in {unit!r}, not %")
+        if unit != units[row]:
+            raise CompareError(f"{path}:{number}: {row} in {unit!r}, not {units[row]}")
         if not spice.NUMBER.match(value.strip()) or not math.isfinite(float(value)):
             raise CompareError(f"{path}:{number}: {row} has no number ({value!r})")
-        found[where].append(float(value) / 100)
-    if not any(found.values()):
-        raise CompareError(f"{path}: no line of {', '.join(names)}; the pretune_lock bench has not run")
-    for corner, values in found.items():
-        # signoff writes a value printed twice only once when both starts agree to the last digit
-        if not 1 <= len(values) <= STARTS:
-            raise CompareError(f"{path}: {len(values)} lock values at {corner}, not one or {STARTS}")
+        found[row][where].append(float(value))
     return found
+
+
+def read_lock_values(path, names, corners):
+    # returns corner -> row -> lock error, one or two rows at every corner
+    found = read_values(path, dict.fromkeys(names, "%"), corners)
+    if not any(values for by_corner in found.values() for values in by_corner.values()):
+        raise CompareError(f"{path}: no line of {', '.join(names)}; the lock bench has not run")
+    measured = {corner: {} for corner in corners}
+    for name, by_corner in found.items():
+        for corner, values in by_corner.items():
+            if len(values) > 1:
+                raise CompareError(f"{path}: {len(values)} values of {name} at {corner}, "
+                                   f"the lock bench prints one")
+            if values:
+                measured[corner][name] = values[0] / 100
+    for corner, values in measured.items():
+        if not values:
+            raise CompareError(f"{path}: no lock value at {corner}")
+    return measured
+
+
+def read_block_values(path, names, corners):
+    # names: figure -> row; returns corner -> figure -> value without photocurrent
+    units = {name: unit for name, _, unit, _, _ in FIGURES}
+    found = read_values(path, {row: units[figure] for figure, row in names.items()}, corners)
+    measured = {corner: {} for corner in corners}
+    for figure, row in names.items():
+        for corner, values in found[row].items():
+            if not 1 <= len(values) <= PHOTOCURRENTS:
+                raise CompareError(f"{path}: {len(values)} values of {row} at {corner}, not one or {PHOTOCURRENTS}")
+            # the ac bench prints the run without photocurrent first, and signoff writes the pair once
+            # when both agree, so the first value of a row and corner is always the run without photocurrent
+            measured[corner][figure] = values[0]
+    return measured
 
 
 def lock_bar(measured):
@@ -182,6 +231,7 @@ def lock_bar(measured):
 @dataclass(frozen=True)
 class LockRow:
     corner: str
+    name: str
     measured: float
     predicted: float
 
@@ -204,12 +254,12 @@ class LockRow:
 
 
 def lock_rows(measured, predicted):
-    # measured: corner -> values, predicted: corner -> total or None
+    # measured: corner -> row -> error, predicted: corner -> total or None
     rows = []
     for corner, values in measured.items():
         if corner not in predicted:
             raise CompareError(f"no lock prediction at {corner}")
-        rows += [LockRow(corner, value, predicted[corner]) for value in values]
+        rows += [LockRow(corner, name, value, predicted[corner]) for name, value in values.items()]
     return rows
 
 
@@ -219,7 +269,7 @@ def worst_lock(rows):
     return max(rows, key=lambda row: (row.excess, abs(row.measured)))
 
 
-def lock_compare(point, corners=None, values=LOCK_VALUES, config=SIGNOFF_CONFIG, predict=None):
+def lock_compare(point, corners=None, values=SIGNOFF_VALUES, config=SIGNOFF_CONFIG, predict=None):
     if predict is None:
         from niltra import pretune
         predict = pretune.predict_lock
@@ -230,16 +280,47 @@ def lock_compare(point, corners=None, values=LOCK_VALUES, config=SIGNOFF_CONFIG,
 
 
 def lock_text(point, rows):
-    lines = [f"niltra compare {point.path}: pretune_lock bench against niltra.pretune's lock error, bar "
+    lines = [f"niltra compare {point.path}: lock bench against niltra.pretune's lock error, bar "
              f"{BAR * 100:.0f} % of the measured error or {LOCK_FLOOR * 100:g} % of R, whichever is larger",
-             f"{'corner':<6} {'bench':>8} {'predicted':>9} {'error':>8} {'bar':>6}"]
+             f"{'corner':<6} {'row':<12} {'bench':>8} {'predicted':>9} {'error':>8} {'bar':>6}"]
     for row in rows:
         predicted = "missing" if row.predicted is None else f"{row.predicted * 100:+.2f}"
         error = "" if row.error is None else f"{row.error * 100:+.2f}"
-        lines.append(f"{row.corner:<6} {row.measured * 100:+8.2f} {predicted:>9} {error:>8} {row.bar * 100:6.2f}"
-                     + ("  MISS" if row.miss else ""))
+        lines.append(f"{row.corner:<6} {row.name:<12} {row.measured * 100:+8.2f} {predicted:>9} {error:>8} "
+                     f"{row.bar * 100:6.2f}" + ("  MISS" if row.miss else ""))
     misses = [row for row in rows if row.miss]
     worst = worst_lock(rows)
-    lines.append(f"values in % of R; {len(misses)} of {len(rows)} outside the bar; worst at {worst.corner} "
-                 f"(bench {worst.measured * 100:+.2f} %)")
+    lines.append(f"values in % of R; {len(misses)} of {len(rows)} outside the bar; worst {worst.name} at "
+                 f"{worst.corner} (bench {worst.measured * 100:+.2f} %)")
+    return "\n".join(lines)
+
+
+def block_compare(point, corners=None, values=SIGNOFF_VALUES, config=SIGNOFF_CONFIG, predict=None,
+                  predict_lock=None):
+    if predict is None:
+        from niltra import tia
+        predict = tia.predictions
+    corners = corners or spice.corners()
+
+    # read everything before the predictions start ngspice
+    measured = read_block_values(values, block_row_names(config), [corner.name for corner in corners])
+    locks, _ = lock_compare(point, corners, values, config, predict_lock)
+
+    predictions = predict(point, corners)
+    if len(predictions) != len(corners):
+        raise CompareError(f"{len(corners)} corners, {len(predictions)} predictions")
+    figures = [figure for figure in FIGURES if figure[0] in BLOCK_FIGURES]
+    rows = []
+    for corner, prediction in zip(corners, predictions):
+        rows += rows_for(corner.name, measured[corner.name], prediction, figures)
+    return rows, locks
+
+
+def block_text(point, rows, locks):
+    lines = [f"niltra compare {point.path}: ac bench of the sign-off without photocurrent against niltra.tia, "
+             f"bar {BAR * 100:.0f} % on bandwidth and noise",
+             f"{'corner':<6} {'figure':<10} {'block':>9} {'predicted':>9} {'error':>9}  unit"]
+    lines += [row_line(row) for row in rows]
+    lines.append(miss_line(rows))
+    lines.append(lock_text(point, locks))
     return "\n".join(lines)

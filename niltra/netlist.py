@@ -5,9 +5,9 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("sr_cell", "tia_core", "cap_array", "clockgen", "pretune")
+CELLS = ("sr_cell", "tia_core", "cap_array", "clockgen", "pretune", "sr_tia")
 # sections that an older sizing point may lack
-OPTIONAL = ("tia_core", "cap_array", "clockgen", "pretune")
+OPTIONAL = ("tia_core", "cap_array", "clockgen", "pretune", "sr_tia")
 
 
 def environment():
@@ -36,6 +36,9 @@ def write_atomic(path, text):
 
 
 def drawn(point, cell):
+    if cell == "sr_tia":
+        # the block needs every cell it instantiates
+        return point.sr_tia is not None and all(drawn(point, part) for part in OPTIONAL if part != "sr_tia")
     section = getattr(point, cell)
     # the pretune section always holds f_c and C_u, and the cell only once its devices are sized
     return section is not None and (cell != "pretune" or section.devices is not None)

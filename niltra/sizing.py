@@ -59,6 +59,9 @@ PRETUNE_MIRRORS = (("bias_diode", "bias_feed"), ("bias_diode", "rail_sink"), ("b
 CLOCKGEN_MOS = {"logic_n": "sg13_hv_nmos", "logic_p": "sg13_hv_pmos", "delay_n": "sg13_hv_nmos",
                 "delay_p": "sg13_hv_pmos", "driver_n": "sg13_hv_nmos", "driver_p": "sg13_hv_pmos"}
 CLOCKGEN_STAGES = ("phase_stages", "break_stages", "gate_stages")
+# the block's bias split: one reference into copies for tia_core and pretune
+SR_TIA_MOS = ("bias_diode", "bias_sink", "bias_pdiode", "core_source", "pretune_source")
+SR_TIA_MIRRORS = (("bias_diode", "bias_sink"), ("bias_pdiode", "core_source"), ("bias_pdiode", "pretune_source"))
 
 
 @dataclass(frozen=True)
@@ -196,6 +199,17 @@ class Clockgen:
 
 
 @dataclass(frozen=True)
+class SrTia:
+    devices: dict
+
+    def __getitem__(self, role):
+        return self.devices[role]
+
+    def ratio(self, reference, output):
+        return self.devices[output].ng / self.devices[reference].ng
+
+
+@dataclass(frozen=True)
 class SizingPoint:
     path: str
     kit: str
@@ -205,6 +219,7 @@ class SizingPoint:
     tia_core: TiaCore = None
     cap_array: CapArray = None
     clockgen: Clockgen = None
+    sr_tia: SrTia = None
 
     def devices(self, cell):
         return getattr(self, cell)
@@ -439,6 +454,19 @@ def _read_clockgen(node, kit):
     return Clockgen(divide, stages["phase_stages"], stages["break_stages"], stages["gate_stages"], devices)
 
 
+def _read_sr_tia(node, kit):
+    _check_keys(node, "sr_tia", SR_TIA_MOS)
+    devices = _read_devices(node, "sr_tia", kit, SR_TIA_MOS, (), ())
+    _check_mirrors(devices, "sr_tia", SR_TIA_MIRRORS)
+    for role in ("bias_diode", "bias_sink"):
+        if devices[role].model != "sg13_hv_nmos":
+            raise SizingError(f"sr_tia.{role}.model", f"must be sg13_hv_nmos ({devices[role].model!r})")
+    for role in ("bias_pdiode", "core_source", "pretune_source"):
+        if devices[role].model != "sg13_hv_pmos":
+            raise SizingError(f"sr_tia.{role}.model", f"must be sg13_hv_pmos ({devices[role].model!r})")
+    return SrTia(devices)
+
+
 def load(path):
     path = Path(path)
     try:
@@ -451,7 +479,8 @@ def load(path):
         raise SizingError(str(path), f"not valid YAML ({error})") from None
     if not isinstance(data, dict):
         raise SizingError(str(path), "not a mapping of sizing keys")
-    _check_keys(data, "", ("kit", "pretune", "input_stage", "sr_cell", "tia_core", "cap_array", "clockgen"))
+    _check_keys(data, "", ("kit", "pretune", "input_stage", "sr_cell", "tia_core", "cap_array", "clockgen",
+                            "sr_tia"))
     if "kit" not in data:
         raise SizingError("kit", "missing")
     kit_name = data["kit"]
@@ -466,4 +495,5 @@ def load(path):
     tia_core = _read_tia_core(_mapping(data, "", "tia_core"), kit) if "tia_core" in data else None
     cap_array = _read_cap_array(_mapping(data, "", "cap_array"), kit, pretune) if "cap_array" in data else None
     clockgen = _read_clockgen(_mapping(data, "", "clockgen"), kit) if "clockgen" in data else None
-    return SizingPoint(str(path), kit_name, sr_cell, pretune, input_stage, tia_core, cap_array, clockgen)
+    sr_tia = _read_sr_tia(_mapping(data, "", "sr_tia"), kit) if "sr_tia" in data else None
+    return SizingPoint(str(path), kit_name, sr_cell, pretune, input_stage, tia_core, cap_array, clockgen, sr_tia)

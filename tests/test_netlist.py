@@ -182,3 +182,47 @@ def test_cap_array_units():
     # 16 x 16 places hold 244 units and 12 spares, the ring adds 68
     assert (array.columns, array.rows, array.dummies) == (16, 16, 80)
     assert array.c_f / point.pretune.c_u == pytest.approx(4 / 240)
+
+
+# the block
+
+BLOCK_PORTS = "IN OUT CLK IBIAS VDD VSS".split()
+
+
+def test_sr_tia_ports_and_instances():
+    rendered = netlist.render(sizing.load(DESIGN), "sr_tia")
+    devices = device_lines("\n".join(line for line in rendered.splitlines() if "=" in line))
+    cells = {line.split()[0]: line.split() for line in rendered.splitlines()
+             if line.startswith("X") and "=" not in line}
+
+    assert subckt_ports(rendered, "sr_tia") == BLOCK_PORTS
+    assert {name: tokens[-1] for name, tokens in cells.items()} == {
+        "XCORE": "tia_core", "XCAP": "cap_array", "XA": "sr_cell", "XB": "sr_cell", "XPT": "pretune",
+        "XCLK": "clockgen"}
+    assert cells["XCORE"][1:-1] == ["IN", "OUT", "BIAS_CORE", "VDD", "VSS"]
+    assert cells["XCAP"][1:-1] == ["CU_T", "VSS", "IN", "OUT", "VSS"]
+    assert cells["XA"][1:-1] == ["OUT", "IN", "PTO", "PTI", "VG", "TRA", "PTA", "GSA", "GSA_N", "VDD", "VSS"]
+    assert cells["XB"][1:-1] == ["OUT", "IN", "PTO", "PTI", "VG", "TRB", "PTB", "GSB", "GSB_N", "VDD", "VSS"]
+    assert cells["XPT"][1:-1] == ["PTO", "PTI", "VG", "CU_T", "BIAS_PT", "TEST", "ZERO", "CU1", "CU2", "TRK_N",
+                                  "VDD", "VSS"]
+    assert cells["XCLK"][1:-1] == ["CLK", "TEST", "ZERO", "CU1", "CU2", "TRK_N", "TRA", "TRB", "PTA", "PTB",
+                                   "GSA", "GSA_N", "GSB", "GSB_N", "FREEZE", "VDD", "VSS"]
+    assert sorted(devices) == ["XMB0", "XMB1", "XMB2", "XMB3", "XMB4"]
+    assert devices["XMB3"]["nodes"] == ["BIAS_CORE", "PB", "VDD", "VDD"]
+    assert devices["XMB4"]["nodes"] == ["BIAS_PT", "PB", "VDD", "VDD"]
+    assert not any("m" in entry["params"] for entry in devices.values())
+
+
+def test_sr_tia_bias_copies_are_the_reference():
+    block = sizing.load(DESIGN).sr_tia
+
+    assert block.ratio("bias_diode", "bias_sink") == 1
+    assert block.ratio("bias_pdiode", "core_source") == 1
+    assert block.ratio("bias_pdiode", "pretune_source") == 1
+
+
+@pytest.mark.parametrize("missing", ["sr_tia", "clockgen"])
+def test_sr_tia_needs_its_section_and_every_cell(edit_design, missing):
+    point = sizing.load(edit_design(drop=[missing]))
+
+    assert "sr_tia" not in netlist.present(point)

@@ -245,16 +245,17 @@ def test_design_point_prediction():
 VALUES = CASES / "lock_values.csv"
 CONFIG = CASES / "lock_signoff.toml"
 NAMES = ["tt", "slow", "fast"]
+LOCK_ROWS = ["lock_error_a", "lock_error_b"]
 
 
 def test_lock_rows_are_found_by_figure():
-    assert compare.lock_row_names(CONFIG) == ["pretune_lock_error"]
+    assert compare.lock_row_names(CONFIG) == ["lock_error_a", "lock_error_b"]
 
 
 def test_lock_rows_through_include(tmp_path):
     top = tmp_path / "top.toml"
     top.write_text(f'include = "{CONFIG}"\n')
-    assert compare.lock_row_names(top) == ["pretune_lock_error"]
+    assert compare.lock_row_names(top) == ["lock_error_a", "lock_error_b"]
     empty = tmp_path / "empty.toml"
     empty.write_text('[[spec]]\nname = "gap"\nfigure = "clockgen.gap_min_ns"\n')
     with pytest.raises(compare.CompareError, match="no \\[\\[spec\\]\\] row"):
@@ -262,9 +263,9 @@ def test_lock_rows_through_include(tmp_path):
 
 
 def test_values_are_read_per_corner():
-    found = compare.read_lock_values(VALUES, ["pretune_lock_error"], NAMES)
-    assert found["tt"] == pytest.approx([-0.0043, -0.0041])
-    assert found["slow"] == pytest.approx([0.0152, 0.0147])
+    found = compare.read_lock_values(VALUES, LOCK_ROWS, NAMES)
+    assert found["tt"] == pytest.approx({"lock_error_a": -0.0043, "lock_error_b": -0.0041})
+    assert found["slow"] == pytest.approx({"lock_error_a": 0.0152, "lock_error_b": 0.0147})
 
 
 def edited(tmp_path, old, new):
@@ -275,29 +276,39 @@ def edited(tmp_path, old, new):
     return path
 
 
+def test_one_element_at_a_corner_is_read(tmp_path):
+    found = compare.read_lock_values(edited(tmp_path, "lock_error_b,slow,1.47,%,schematic\n", ""), LOCK_ROWS, NAMES)
+    assert found["slow"] == pytest.approx({"lock_error_a": 0.0152})
+
+
 @pytest.mark.parametrize("old, new, message", [
-    ("pretune_lock_error,tt,-0.43,%,schematic", "pretune_lock_error,tt,-0.43,%", "4 fields"),
-    ("pretune_lock_error,tt,-0.43,%,schematic", "pretune_lock_error,tt,-0.43%,%,schematic", "no number"),
-    ("pretune_lock_error,tt,-0.43,%,schematic", "pretune_lock_error,tt,nan,%,schematic", "no number"),
-    ("pretune_lock_error,tt,-0.43,%,schematic", "pretune_lock_error,tt,-0.43,ppm,schematic", "not %"),
-    ("pretune_lock_error,tt,-0.43,%,schematic", "pretune_lock_error,tt sample 3,-0.43,%,schematic", "not one of"),
-    ("pretune_lock_error,fast,-1.25,%,schematic\npretune_lock_error,fast,-1.22,%,schematic\n", "",
-     "0 lock values at fast"),
-    ("pretune_lock_error,tt,-0.43,%,schematic",
-     "pretune_lock_error,tt,-0.43,%,schematic\npretune_lock_error,tt,-0.40,%,schematic", "3 lock values at tt"),
+    ("lock_error_a,tt,-0.43,%,schematic", "lock_error_a,tt,-0.43,%", "4 fields"),
+    ("lock_error_a,tt,-0.43,%,schematic", "lock_error_a,tt,-0.43%,%,schematic", "no number"),
+    ("lock_error_b,tt,-0.41,%,schematic", "lock_error_b,tt,nan,%,schematic", "no number"),
+    ("lock_error_a,tt,-0.43,%,schematic", "lock_error_a,tt,-0.43,ppm,schematic", "not %"),
+    ("lock_error_b,tt,-0.41,%,schematic", "lock_error_b,tt sample 3,-0.41,%,schematic", "not one of"),
+    ("lock_error_a,tt,-0.43,%,schematic",
+     "lock_error_a,tt,-0.43,%,schematic\nlock_error_a,tt,-0.40,%,schematic", "2 values of lock_error_a at tt"),
     ("row,where,value,unit,netlist", "row,value,where,unit,netlist", "first line"),
-    ("core_transimpedance,tt,72.1981,dBohm,schematic", "core_transimpedance,tt,72.1981", "3 fields"),
+    ("transimpedance,tt,72.1981,dBohm,schematic", "transimpedance,tt,72.1981", "3 fields"),
 ])
 def test_garbled_values_fail(tmp_path, old, new, message):
     with pytest.raises(compare.CompareError, match=message):
-        compare.read_lock_values(edited(tmp_path, old, new), ["pretune_lock_error"], NAMES)
+        compare.read_lock_values(edited(tmp_path, old, new), LOCK_ROWS, NAMES)
+
+
+def test_corner_without_lock_value_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("".join(line for line in VALUES.read_text().splitlines(True) if ",fast," not in line))
+    with pytest.raises(compare.CompareError, match="no lock value at fast"):
+        compare.read_lock_values(path, LOCK_ROWS, NAMES)
 
 
 def test_missing_values_fail(tmp_path):
     with pytest.raises(compare.CompareError, match="values.csv"):
-        compare.read_lock_values(tmp_path / "values.csv", ["pretune_lock_error"], NAMES)
-    with pytest.raises(compare.CompareError, match="no line of lock_error_a"):
-        compare.read_lock_values(VALUES, ["lock_error_a"], NAMES)
+        compare.read_lock_values(tmp_path / "values.csv", LOCK_ROWS, NAMES)
+    with pytest.raises(compare.CompareError, match="no line of pretune_lock_error; the lock bench"):
+        compare.read_lock_values(VALUES, ["pretune_lock_error"], NAMES)
 
 
 @pytest.mark.parametrize("measured, step, miss", [
@@ -307,20 +318,22 @@ def test_missing_values_fail(tmp_path):
     (-0.0043, 0.00251, True), (-0.0043, 0.00249, False), (-0.0043, -0.00251, True), (0.0, 0.00249, False),
 ])
 def test_lock_bar_just_past_each_limit(measured, step, miss):
-    assert compare.LockRow("tt", measured, measured + step).miss is miss
+    assert compare.LockRow("tt", "lock_error_a", measured, measured + step).miss is miss
 
 
 def test_missing_prediction_never_passes():
-    row = compare.LockRow("tt", -0.0043, None)
+    row = compare.LockRow("tt", "lock_error_a", -0.0043, None)
     assert row.miss and row.error is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_lock_in_either_order(order):
-    rows = [compare.LockRow("tt", -0.0043, -0.0036), compare.LockRow("slow", 0.015, -0.0123)][::order]
+    rows = [compare.LockRow("tt", "lock_error_a", -0.0043, -0.0036),
+            compare.LockRow("slow", "lock_error_a", 0.015, -0.0123)][::order]
     assert compare.worst_lock(rows).corner == "slow"
-    starts = [compare.LockRow("fast", -0.0125, 0.0032), compare.LockRow("fast", -0.0122, 0.0032)][::order]
-    assert compare.worst_lock(starts).measured == pytest.approx(-0.0125)
+    elements = [compare.LockRow("fast", "lock_error_a", -0.0125, 0.0032),
+                compare.LockRow("fast", "lock_error_b", -0.0122, 0.0032)][::order]
+    assert compare.worst_lock(elements).name == "lock_error_a"
 
 
 def fake_prediction(totals):
@@ -335,6 +348,7 @@ def test_lock_compare_with_fixture():
     totals = {"tt": -0.0036, "slow": -0.0123, "fast": 0.0032}
     rows, _ = compare.lock_compare(point, corners, VALUES, CONFIG, fake_prediction(totals))
     assert [row.miss for row in rows] == [False, False, True, True, True, True]
+    assert [row.name for row in rows[:2]] == LOCK_ROWS
     totals["slow"] = None
     rows, _ = compare.lock_compare(point, corners, VALUES, CONFIG, fake_prediction(totals))
     assert all(row.miss for row in rows if row.corner == "slow")

@@ -53,6 +53,15 @@ def test_design_loads():
     pytest.param({"pretune.replica_nx": 11}, "pretune.replica_nx", "from 1 to 10", id="pretune_nx_over_kit"),
     pytest.param({"pretune.drive_switch.model": "sg13_lv_nmos"}, "pretune.drive_switch.model", "sg13_lv_nmos",
                  id="pretune_model_not_in_kit"),
+    pytest.param({"sr_tia.core_source.w": 24.0}, "sr_tia.core_source", "finger width", id="split_mirror_differs"),
+    pytest.param({"sr_tia.bias_sink.l": 2.5}, "sr_tia.bias_sink", "finger width", id="split_mirror_l_differs"),
+    pytest.param({"sr_tia.bias_diode.model": "sg13_hv_pmos", "sr_tia.bias_sink.model": "sg13_hv_pmos"},
+                 "sr_tia.bias_diode.model", "sg13_hv_nmos", id="split_diode_not_nmos"),
+    pytest.param({"sr_tia.bias_pdiode.model": "sg13_hv_nmos", "sr_tia.core_source.model": "sg13_hv_nmos",
+                  "sr_tia.pretune_source.model": "sg13_hv_nmos"},
+                 "sr_tia.bias_pdiode.model", "sg13_hv_pmos", id="split_source_not_pmos"),
+    pytest.param({"sr_tia.spare_source": {"model": "sg13_hv_pmos", "w": 20.0, "l": 2.0, "ng": 4}},
+                 "sr_tia.spare_source", "unknown key", id="split_unknown_device"),
 ])
 def test_edited_design_fails(edit_design, changes, key, reason):
     with pytest.raises(sizing.SizingError) as error:

@@ -2,7 +2,7 @@
 
 Niltra sizes and builds a wideband transimpedance amplifier on IHP SG13G2 whose feedback resistor is a switched resistor. Two sg13_hv_nmos triode elements take turns in the feedback path while the idle one is retuned by a switched-capacitor pretune loop until C_u R_FET = 1/f_c, so the transimpedance follows a capacitor and a clock instead of a sheet resistance. The repository holds the sizing tool (`niltra`, Python) and the block (`sr_tia`), from the sizing point in `design/sr_tia.yaml` to netlists, layout and sign-off.
 
-`sr_cell`, one switched-resistor element, is built to layout and signed off as a cell. `tia_core`, the amplifier around it, and `cap_array`, C_u and C_F as equal units, are built as schematics and held by the core bench (`benches/core_ac.sp`) at the specification's corners. `clockgen`, the phase generator, cycle counter and swap decoder, is built as a schematic and held by its own bench (`benches/clockgen.sp`, described in `doc/clockgen.rst`). `pretune`, the loop that tunes an element, is built as a schematic and held with clockgen, C_u and one sr_cell by `benches/pretune_lock.sp` (described in `doc/pretune.rst`). The rest of the block is listed in `signoff/pending`.
+`sr_cell`, one switched-resistor element, is built to layout and signed off as a cell. `tia_core`, the amplifier around it, and `cap_array`, C_u and C_F as equal units, are built as schematics and held by the core bench (`benches/core_ac.sp`) at the specification's corners. `clockgen`, the phase generator, cycle counter and swap decoder, is built as a schematic and held by its own bench (`benches/clockgen.sp`, described in `doc/clockgen.rst`). `pretune`, the loop that tunes an element, is built as a schematic (`doc/pretune.rst`). The block `sr_tia` joins them on its six ports and is held as a schematic by the ac and lock benches (`benches/ac.sp`, `benches/lock.sp`, described in `doc/sr_tia.rst`) at the corners and, for the lock rows, over 40 mismatch samples. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from the repository root:
 | `make signoff` | installs what is missing, builds every netlist and layout from source into `build/` and runs the sign-off |
 | `make test` | installs what is missing and runs the tests |
 
-Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-lock`, which sets that prediction beside the pretune_lock bench. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-22 a whole `.ci/run` on a fresh clone took 2043 s when held to 2 cores with `taskset -c 0,1` and 1127 s on 8 cores, against the 60 minute limit. The pretune_lock bench takes 460 to 510 s a corner, most of it in clockgen's 580 devices.
+Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-block`, which sets the tool's bandwidth, noise, transimpedance and lock-error predictions beside the ac and lock figures of the block. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-22 a whole `.ci/run` on a fresh clone took 2043 s when held to 2 cores with `taskset -c 0,1` and 1127 s on 8 cores, against the 60 minute limit. The pretune_lock bench takes 460 to 510 s a corner, most of it in clockgen's 580 devices.
 
 ## Sign-off
 

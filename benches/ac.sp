@@ -86,7 +86,6 @@ ERDO xrd.go 0 vol='v(xrd.d) + v(hold)'
 .ic v(xdut.xclk.gsa_r)=0 v(xdut.xclk.gsa_r_n)={vdd} v(xdut.xclk.gsb_r)={vdd} v(xdut.xclk.gsb_r_n)=0
 .ic v(xdut.xpt.o)={level_start + vgs_start} v(xdut.xpt.h)={level_start + vgs_start}
 .ic v(xdut.vg)={level_start + vgs_start}
-.ic v(xdut.pti)={level_start} v(xdut.pto)={level_start} v(xdut.cu_t)={level_start}
 
 * register states for the operating points: count 7 with SEL = 0 before the transient, count 64 (TP, SEL = 1)
 * after it. Each register's slave node is held through 1 MH, which passes no current in the transient

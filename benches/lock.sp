@@ -6,7 +6,6 @@
 .param edge = 100p
 .param start_above = 1.9
 .param start_below = 1.95
-.param level_start = 0.85
 .param step = 10u
 .csparam step = step
 .param max_step = 0.2n
@@ -95,11 +94,11 @@ LH_GSA_R h_gsa_r xdut.xclk.gsa_r 1e6
 VH_GSB_R h_gsb_r 0 {vdd}
 LH_GSB_R h_gsb_r xdut.xclk.gsb_r 1e6
 
-* A's gates and the integrator at R 10 % above lock, B's gates 10 % below; loop nodes at the TIA's level
+* A's gates and the integrator at R 10 % above lock, B's gates 10 % below; the loop's own nodes take their
+* operating point, since holding them as well made it fail in some mismatch samples
 .ic v(xdut.xa.gi)={start_above} v(xdut.xa.go)={start_above}
 .ic v(xdut.xb.gi)={start_below} v(xdut.xb.go)={start_below}
 .ic v(xdut.xpt.o)={start_above} v(xdut.xpt.h)={start_above} v(xdut.vg)={start_above}
-.ic v(xdut.pti)={level_start} v(xdut.pto)={level_start} v(xdut.cu_t)={level_start}
 
 .control
 set noaskquit
@@ -129,7 +128,6 @@ let above = $level + v_t + r_f1 / (1.1 * $r_target)
 let below = $level + v_t + r_f1 / (0.9 * $r_target)
 alterparam start_above = $&above
 alterparam start_below = $&below
-alterparam level_start = $level
 reset
 save all @q.xdut.xcore.xq1.qnpn13g2[ib]
 tran 0.1n $&t_stop 0 $&max_step

@@ -20,38 +20,38 @@ First review
      - Q3 with its collector at VDD sees 1.51 to 1.71 V of V_CE over the corners, above the 1.2 V row and the 1.4 V minimum BVCEO.
      - high
      - Q4 (npn13G2, base at VDD) is placed in Q3's collector. The V_CE check covers every npn13G2 of the block.
-     - core_ac.vce_max_v over Q1 to Q4, the replica and the cascode stack at tt, slow and fast, without and with 50 uA of photocurrent: at most 1.113 V (signoff run, 2026-12-22); study/crossings at 16 crossings, where Q3 reaches 1.27 to 1.35 V at 85 C and 2.625 V with photocurrent (listed); niltra.hbt case rejecting 1.21 V; ac.vce_max_v of sr_tia later
-     - core bench and crossings; Q3 crossing listed
+     - core_ac.vce_max_v over Q1 to Q4, the replica and the cascode stack at tt, slow and fast, without and with 50 uA of photocurrent: at most 1.113 V (signoff run, 2026-12-22); study/crossings at 16 crossings, where Q3 reaches 1.27 to 1.35 V at 85 C and 2.625 V with photocurrent (listed); niltra.hbt case rejecting 1.21 V; ac.vce_max_v over every npn13G2 of sr_tia, pretune's replica included, at tt, slow and fast with and without photocurrent (doc/sr_tia.rst)
+     - core and ac benches and crossings; Q3 crossing listed
    * - R2
      - Each C_u transfer steps the integrator by 159 to 238 mV, so a gate held at an f_c edge is 80 to 120 mV off its mean and R_F is off by 20 to 35 %.
      - high
      - The pretune cell's track-and-hold samples the integrator in Z1, after the last C_u transfer of the frame, and the gate switches close only in Z2 with both element ends at V_REF. The gates float during the test cycles, so no sawtooth reaches them.
-     - pretune_lock.gate_ripple_mv (held V_GS over the last three frames) and pretune_lock.lock_err_pct at tt, slow and fast (doc/pretune.rst, pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst); long form moving swap step 1 not written
-     - bench; long form no
+     - pretune_lock.gate_ripple_mv and lock_err_pct at tt, slow and fast (study/pretune_lock, results in doc/pretune.rst); lock.err_a_pct and err_b_pct of the block (doc/sr_tia.rst); long form moving swap step 1 not written
+     - study and lock bench; long form no
    * - R3
      - A test voltage reversed every cycle into a single-ended integrator gives zero net charge over two cycles for any R, so the loop never corrects.
      - high
      - The drawn loop does not reverse the test voltage, so there is nothing to demodulate. A reversal would need switches in series with the element that the TIA does not have (83 to 165 ohm against 4.2 kohm), and the split pair already cancels the square term.
-     - pretune_lock started 10 % above and below lock at tt, slow and fast (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst); the 20 % starts were not run; niltra.pretune case with a non-zero two-cycle charge (tests/test_pretune.py)
+     - pretune_lock started 10 % above and below lock at tt, slow and fast (study/pretune_lock, doc/pretune.rst); the lock bench of sr_tia with A and the integrator 10 % above and B 10 % below (doc/sr_tia.rst); the 20 % starts were not run; niltra.pretune case with a non-zero two-cycle charge (tests/test_pretune.py)
      - bench at 10 %; 20 % no
    * - R4
      - At W/L 3.7 the slow corner needs 2.47 V of gate against an integrator ceiling near 2.18 V, for +57 % of lock error.
      - high
      - W/L is set from the worst-corner lock voltage (8 to 10 at L 1 um). The sizing point has a total W/L of 9. niltra.triode checks headroom at every corner and crossing.
-     - lock bench integrator headroom; niltra.triode case 1 mV past the limit (tests/test_triode.py) and ``niltra triode`` at 19 corners and crossings
+     - niltra.triode case 1 mV past the limit (tests/test_triode.py) and ``niltra triode`` at 19 corners and crossings
      - tool only
    * - R5
      - Q1's base current puts 7 to 16 mV of V_DS on the element, 1.5 to 4 % off the tuned R, and an R_meas based on the input step hides 1.2 to 1.9 % of it.
      - high
      - A copy of the replica's base current is injected into IN. R_meas uses the element current.
-     - tia_core injects a copy of Q2's base current into IN; the core bench reads 0.07 to 0.24 mV across the element at DC (tt, slow, fast); niltra.triode prediction at V_DS = I_B R_F, which gives -0.07 to +0.26 % for the split element; lock bench with element-current R_meas later
-     - copy and tool; lock bench not yet
+     - tia_core injects a copy of Q2's base current into IN; the core bench reads 0.07 to 0.24 mV across the element at DC (tt, slow, fast); niltra.triode prediction at V_DS = I_B R_F, which gives -0.07 to +0.26 % for the split element; lock.err_a_pct and err_b_pct from the element current, the input step less Q1's base-current step read from Q1's model (0.15 to 1.0 % of the step, lock.base_step_a_pct), at tt, slow and fast and over 40 samples (doc/sr_tia.rst)
+     - copy, tool and lock bench
    * - R6
      - 43 lock runs of four swap periods need over 300 CPU minutes against a 20 minute share.
      - high
-     - The short lock bench starts from ``.ic`` near lock and runs one pretune window per device and one swap. One run is timed before the shares are set.
+     - The lock bench starts from ``.ic`` about 10 % off lock, presets the counter so that B has 12 strobes, and runs B's window, a swap, A's window and a swap (2.41 us). Each run's time is printed in the CI log. A run takes 9 to 12 minutes of a core, so the 43 runs alone exceed the share (pending niltra:ci:time).
      - whole sign-off within 60 minutes on 2 cores, with the time of one lock run in the CI log
-     - no
+     - times printed; limit missed
    * - R7
      - Without C_F the hand models give under 0.06 dB of peaking, so the C_F fault might never fail spec:peaking.
      - high
@@ -62,7 +62,7 @@ First review
      - The per-cycle loop gain reaches 1.04 to 1.46 at the fast corner, and C_u transfers during the swap wind the integrator into its rail.
      - medium
      - C_int (3 pF at a test voltage of 50 mV) sets the loop gain per strobe to about 0.3 at slow and 0.75 at fast. The update lands in the same frame as its measurement, so there is no track-and-hold delay. clockgen holds TEST, CU1 and CU2 low in swap steps 2 to 6.
-     - pretune_lock.settle_strobes and headroom_v (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst); ``niltra pretune --lock`` gives g per strobe; clockgen.steps_ok shows the freeze at tt, slow and fast; long form from each integrator rail not written
+     - pretune_lock.settle_strobes and headroom_v (study/pretune_lock, doc/pretune.rst); ``niltra pretune --lock`` gives g per strobe; clockgen.steps_ok shows the freeze at tt, slow and fast; long form from each integrator rail not written
      - bench; long form no
    * - R9
      - Ic/VT overstates Q1's gm (15.8 mS against 38.7 mS at 1 mA), so the predicted bandwidth misses by 20 %.
@@ -74,8 +74,8 @@ First review
      - Q1's current follows (VDD - 2 V_BE)/R_C, 1.4 to 1.67 mA instead of 1 mA, and the integrator was budgeted at 50 uA.
      - medium
      - Q1 is biased by a loop. The tool reports the current budget at each corner from the operating point.
-     - tia_core's bias loop holds V(IN) at a replica's V_BE through a pMOS source beside R_C; core_ac.idd_ma 2.22 to 2.35 mA at tt, slow and fast; ``niltra compare`` sets niltra.tia's current budget beside it; lock.idd_ma of sr_tia later
-     - core bench and tool
+     - tia_core's bias loop holds V(IN) at a replica's V_BE through a pMOS source beside R_C; core_ac.idd_ma 2.22 to 2.35 mA at tt, slow and fast; ``niltra compare`` sets niltra.tia's current budget beside it; lock.idd_ma of sr_tia at tt, slow and fast with both clocks running, and a branch-by-branch hand sum at tt (tests/test_block_hand.py)
+     - core bench, lock bench and tool
 
 Second review
 -------------
@@ -94,8 +94,8 @@ Second review
      - A short lock bench that starts at the predicted lock measures one device that was never pretuned, and a loop that never moves still passes both lock rows.
      - high
      - Both gates and the integrator start about 10 % off lock. The bench runs until each device has had its own pretune window and been swapped in, and measures it only then. The counter preset shortens the first window.
-     - lock bench (pending niltra:bench:lock)
-     - no
+     - lock bench: A, B and the integrator start 10 % off, the preset leaves B 12 strobes, and each element is measured in the TIA only after its own window and swap (doc/sr_tia.rst)
+     - yes
    * - C2
      - One triode device with its gate held to the IN end cannot carry 50 uA within 0.3 V (study/element_linearity, tt, 2026-12-22), far from the 1 % THD row.
      - high
@@ -106,8 +106,8 @@ Second review
      - A track-and-hold strobed every f_c cycle freezes the chopper's two-cycle ripple onto the gate, up to 2.9 % of R error with 60 mV of test voltage and 5 mV of offset.
      - high
      - One strobe per four-cycle frame, always in Z1 after both test cycles. The drawn loop has no chopper, so the integrator's own offset is not cancelled and enters the lock as 2 V_os/V_t, which matters over mismatch.
-     - pretune_lock at tt, slow and fast (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst); the mismatch samples belong to the lock bench of sr_tia (pending niltra:bench:lock, niltra:design:integrator_offset)
-     - corners only
+     - pretune_lock at tt, slow and fast (study/pretune_lock, doc/pretune.rst); lock_error_a_mc and lock_error_b_mc over 40 samples, which miss by far because the integrator's offset is not cancelled (pending niltra:design:integrator_offset)
+     - corners and samples; unmet
    * - C4
      - A and B alternate every 64 cycles, so their difference is a square wave at f_sw/2 (391 kHz). At +2 % and -2 % each sideband is 0.04/pi, or -38 dBc, while a spur figure read at f_in +- f_sw stays blind to it.
      - medium
@@ -134,23 +134,23 @@ Rows R11 to R14 are those of the second round of the plan's review, which worked
      - The OUT-side hold capacitor is referenced to D, which the test voltage moves, so gate switches that open 1 ns after the test voltage returns to zero leave the two held V_GS 32 to 62 mV apart.
      - high
      - The gate switches close only in Z2, with both ends at V_REF for the whole of Z1 and Z2, and stay open during the test cycles.
-     - pretune_lock.vgs_split_mv, the held V_GS of the two devices apart after the last strobe, at tt, slow and fast (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst)
-     - yes
+     - pretune_lock.vgs_split_mv, the held V_GS of the two devices apart after the last strobe, at tt, slow and fast (study/pretune_lock, doc/pretune.rst)
+     - study
    * - R12
      - Reversing V_t every cycle swings D by 2 V_t, and the OUT-side C_H recharges through the pretune switch, so the loop reads R 4 to 7 % high.
      - high
      - V_t is not reversed, and the gates float during the test cycles, so no hold capacitor recharges through the pretune switch. The lock error is R0 of the held cell from copies at V_DS = +-1 mV, never the loop's average.
-     - pretune_lock.lock_err_pct (pretune_lock in the fresh-clone CI run of 2026-12-22, doc/pretune.rst)
+     - pretune_lock.lock_err_pct (study/pretune_lock, doc/pretune.rst); lock.err_a_pct and err_b_pct measure the element in the TIA after its swap (doc/sr_tia.rst)
      - yes
    * - R13
      - Chopping cancels even-order terms only, so the chord over +-V_t exceeds R0 by 0.2 to 1.0 %.
      - medium
      - With one polarity the loop locks the one-sided chord at +V_t, which ``niltra pretune --lock`` carries as its chord term (-0.78 to +0.51 % over the corners).
-     - chord term against pretune_lock in ``niltra compare --lock``
+     - chord term against the lock bench in ``niltra compare --lock``
      - yes
    * - R14
      - A lock run of 2 to 3 us costs 162 to 243 s on one core, and B needs about 12 strobes.
      - high
-     - The pretune_lock run is 1.1 us with 13 strobes per element; its time is printed in the CI log. The lock bench of sr_tia is not written yet.
+     - The lock run is 2.41 us with 12 strobes for B. ngspice runs with a largest step of 0.2 ns, checked against 0.05, 0.1 and 0.15 ns (pending niltra:sim:lock_numerics). The samples spread over the CI machine's cores through signoff.
      - CI log (bench runs)
-     - pretune_lock only
+     - yes; the 60 minute limit is missed

@@ -26,6 +26,8 @@ niltra is the sizing tool of sr_tia. It reads the sizing point ``design/sr_tia.y
      - the hand model of the TIA at every corner, with its checks
    * - ``compare SIZING``
      - the core bench in ngspice against ``predict``, figure by figure
+   * - ``compare SIZING --block``
+     - ``predict`` beside the ac bench's transimpedance, bandwidth and noise and the lock bench's lock errors of the last sign-off run
 
 A command that cannot read its sizing point, whose ngspice run fails or whose figure is missing prints the reason and exits 1.
 

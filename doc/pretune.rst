@@ -73,7 +73,7 @@ buffer              nMOS pair 4/1 um, 25 uA    drives VG with 2 pF on it
 Testbench
 ---------
 
-``benches/pretune_lock.sp`` holds pretune, clockgen, the cap_array's C_u units and one sr_cell (element B, in its pretune state) as the [[bench]] ``pretune_lock``. Two copies of the loop run in the same deck from the same clockgen, one started with the held gates, the track-and-hold and the integrator output at R 10 % above the target and one 10 % below. The start values come from a two-point fit of R = R_F1/(V_GS - V_T) on separate copies of the cell in the deck's own operating points, and the target from the drawn array's C_u at the corner (an ac point), so nothing is taken from the loop or from the tool. The counter starts in Z2 of frame 0, which leaves 13 strobes before swap step 1. The figures are read in step 1, with both ends of the element back at V_REF and the gates held since the last Z2.
+``study/pretune_lock/pretune_lock.sp`` holds pretune, clockgen, the cap_array's C_u units and one sr_cell (element B, in its pretune state). It was the [[bench]] ``pretune_lock`` of the sign-off until the lock bench of sr_tia (doc/sr_tia.rst) measured both elements in the block, and ``study/pretune_lock/run.py`` now runs it at the three corners. Two copies of the loop run in the same deck from the same clockgen, one started with the held gates, the track-and-hold and the integrator output at R 10 % above the target and one 10 % below. The start values come from a two-point fit of R = R_F1/(V_GS - V_T) on separate copies of the cell in the deck's own operating points, and the target from the drawn array's C_u at the corner (an ac point), so nothing is taken from the loop or from the tool. The counter starts in Z2 of frame 0, which leaves 13 strobes before swap step 1. The figures are read in step 1, with both ends of the element back at V_REF and the gates held since the last Z2.
 
 ================= ==========================================================================
 figure            meaning
@@ -89,7 +89,7 @@ idd_pretune_ma    mean supply current of one pretune cell
 idd_clockgen_ma   mean supply current of clockgen
 ================= ==========================================================================
 
-The row ``pretune_lock_error`` holds lock_err_pct to the specification's +-2 % for cell pretune.
+The row ``pretune_lock_error`` held lock_err_pct to the specification's +-2 % for cell pretune while the deck was a sign-off bench. The rows lock_error_a and lock_error_b of the block replace it.
 
 Results
 -------
@@ -154,4 +154,4 @@ The timing term is the largest one. LO and X each carry a sawtooth, from the C_u
 
 Not modelled: the V_REF node's own impedance, a mismatch between the rail source and sink currents, the charge of the PTO and D nodes at each test start and while PTO floats after TEST falls, the amplifier's second pole, and gate-switch feedthrough (0.01 to 0.02 % from ``niltra hold``).
 
-``niltra compare SIZING --lock`` reads the ``pretune_lock`` figures from the sign-off's ``build/signoff/sr_tia/spec/values.csv`` and sets the predicted total beside every measured value. The bar is 15 % of the measured error or 0.25 % of R, whichever is larger, because a relative bar on an error near zero says nothing. The floor is one eighth of the +-2 % limit. A missing file, a line that does not parse, a corner without a value or a missing prediction stops the command.
+``niltra compare SIZING --lock`` reads the lock bench's err_a_pct and err_b_pct (rows lock_error_a and lock_error_b at the corners) from the sign-off's ``build/signoff/sr_tia/spec/values.csv`` and sets the predicted total beside every measured value. The bar is 15 % of the measured error or 0.25 % of R, whichever is larger, because a relative bar on an error near zero says nothing. The floor is one eighth of the +-2 % limit. A missing file, a line that does not parse, a corner without a value or a missing prediction stops the command.

@@ -19,7 +19,8 @@
 * strobes, goes into the TIA at count 60 and is alone there from count 61. The run ends in count 64 (TP, SEL = 1)
 .param t_stop = {period * 56.75}
 .csparam t_stop = t_stop
-.option rshunt = 1e12 klu
+* gmin ten times the default: with C_u scaled by 1.3 the transient's operating point did not converge at tt
+.option rshunt = 1e12 klu gmin=1e-10
 
 VDD vdd 0 {vdd}
 IBIAS 0 ibias dc 50u

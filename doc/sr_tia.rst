@@ -159,3 +159,132 @@ Both testbenches hold the whole block with 200 fF at IN and 100 fF at OUT, a 50 
      - amplifier gain v(OUT)/v(IN) at 1 MHz
    * - ic_q1_ma
      - Q1's collector current
+
+The rows of the specification hold zt_dbohm, bw_mhz, peaking_db, inoise_pa and vce_max_v of the ac bench and err_a_pct, err_b_pct and idd_ma of the lock bench, each value printed without and with photocurrent. lock_error_a_mc and lock_error_b_mc run the lock bench over 40 mismatch samples at tt. The fault ``cu_scaled`` (``tests/faults/cu_scaled.patch``) scales C_u by 1.3 in a copy of the sizing point, keeps the unit and C_F, rebuilds the netlists and must fail the transimpedance row.
+
+Results
+-------
+
+The figures below come from the fresh-clone CI run of commit 7b3c5bb on 2026-12-23 (8 cores), on the schematic. sr_tia is not laid out, so every row of the block stands in ``signoff/pending``.
+
+.. list-table:: ac bench, without / with 50 uA of photocurrent
+   :header-rows: 1
+
+   * - corner
+     - zt_dbohm
+     - bw_mhz
+     - peaking_db
+     - inoise_pa
+     - vce_max_v
+     - R0 of B against 1/(f_c C_u)
+   * - tt
+     - 72.26 / 72.10
+     - 398 / 426
+     - 0 / 0
+     - 2.65 / 2.82
+     - 0.889 / 1.082
+     - +0.69 %
+   * - slow
+     - 71.40 / 71.72
+     - 414 / 411
+     - 0 / 0
+     - 2.96 / 3.05
+     - 0.829 / 1.025
+     - +1.13 %
+   * - fast
+     - 73.05 / 71.30
+     - 389 / 519
+     - 0 / 0
+     - 2.37 / 2.63
+     - 0.983 / 1.111
+     - -1.11 %
+   * - limit
+     - 70.5 to 73.5
+     - at least 200
+     - at most 1.0
+     - at most 4.0
+     - at most 1.2
+     -
+
+.. list-table:: lock bench at the corners
+   :header-rows: 1
+
+   * - corner
+     - err_a_pct
+     - err_b_pct
+     - base-current step (% of the input step)
+     - idd_ma
+     - C_u (pF)
+   * - tt
+     - +1.20
+     - -1.13
+     - 0.46
+     - 3.04
+     - 4.751
+   * - slow
+     - +2.50
+     - -1.70
+     - 1.0
+     - 2.93
+     - 5.214
+   * - fast
+     - no value
+     - -4.74
+     - 0.15
+     - no value
+     - 4.289
+   * - limit
+     - +-2
+     - +-2
+     -
+     - at most 4.0
+     -
+
+The ac bench meets its rows at every corner. The lock bench meets the supply-current row and both lock rows at tt and slow for B, and misses A at slow. At fast ngspice stopped 2.11 us into the run with a time step too small at Q1, so that run gave no value, and err_b_pct (-4.74 %, printed before the stop) is not judged. The printed base-current step is the share of the input step that Q1's base takes. Without it R would read that much high (review row R5).
+
+Mismatch
+--------
+
+Over the 40 samples the lock moves far beyond +-2 %, by +31 % for A in sample 1, because the integrator of the pretune loop has no offset cancellation. An offset V_os at the summing node shifts the lock by about 2 V_os/V_t, and the input pair and the small nMOS mirror load of the integrator give V_os of a few mV against V_t = 50 mV. Many samples also stop, in the transient's operating point or later with a time step too small at Q1, and give no value. The summary of the run is given in ``signoff/pending``, and the loop needs a chopped or auto-zeroed integrator before these rows can be met.
+
+Simulation settings
+-------------------
+
+The lock runs with a largest time step of 0.2 ns and the ac bench with 0.1 ns, both with KLU. A run of the lock bench simulates 120.5 cycles (2.41 us) and takes 12 to 15 minutes of one core while the other cores are busy, most of it in clockgen's 580 devices. The 43 runs of the lock rows therefore take most of the sign-off's time.
+
+The held V_GS of B after its window is the quantity that sets the lock. It was read from the lock bench at tt with several largest steps and tolerances (runs in a scratch folder on 2026-12-23, not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - held V_GS of B (V)
+     - time points per cycle
+   * - 0.05 ns
+     - 1.0532
+     - 413
+   * - 0.1 ns
+     - 1.0500
+     - 218
+   * - 0.2 ns
+     - 1.0498
+     - 131
+   * - 0.5 ns
+     - 1.0544
+     - 93
+   * - 2 ns
+     - 1.0542
+     - 79
+   * - 2 ns, reltol 1e-4
+     - 1.0529
+     - 198
+   * - 2 ns, chgtol 1e-16
+     - 1.0508
+     - 220
+
+One millivolt of V_GS is about 0.4 % of R at tt. The spread of 3.4 mV between 0.05 and 0.2 ns, and the 3 % by which B's error at tt moved when the deck only gained the register holds, show that the lock figures carry a numerical scatter of 1 to 3 %. 2 ns with trtol 10 and 0.2 ns in the ac bench at tt stopped with a time step too small.
+
+Hand checks
+-----------
+
+``tests/test_block_hand.py`` holds the ac bench's transimpedance at tt against R0 A/(1 + A) from the same run's R0 of B and amplifier gain (72.275 against 72.259 dBohm), and the lock bench's idd_ma at tt against a sum of the branch currents from the mirror ratios, Q1's collector current and the pretune and clockgen testbenches (3.036 against 3.042 mA). The worked figures are in ``tests/cases/block_hand_tt.yaml``, and a factor of two in R or in the sum fails both checks.

@@ -303,8 +303,15 @@ def block_compare(point, corners=None, values=SIGNOFF_VALUES, config=SIGNOFF_CON
     corners = corners or spice.corners()
 
     # read everything before the predictions start ngspice
-    measured = read_block_values(values, block_row_names(config), [corner.name for corner in corners])
-    locks, _ = lock_compare(point, corners, values, config, predict_lock)
+    names = [corner.name for corner in corners]
+    measured = read_block_values(values, block_row_names(config), names)
+    # signoff writes no value of a row one of whose runs failed, so the lock rows may have none
+    lock_names = lock_row_names(config)
+    found = read_values(values, dict.fromkeys(lock_names, "%"), names)
+    if any(values_at for by_corner in found.values() for values_at in by_corner.values()):
+        locks, _ = lock_compare(point, corners, values, config, predict_lock)
+    else:
+        locks = None
 
     predictions = predict(point, corners)
     if len(predictions) != len(corners):
@@ -322,5 +329,9 @@ def block_text(point, rows, locks):
              f"{'corner':<6} {'figure':<10} {'block':>9} {'predicted':>9} {'error':>9}  unit"]
     lines += [row_line(row) for row in rows]
     lines.append(miss_line(rows))
-    lines.append(lock_text(point, locks))
+    if locks is None:
+        lines.append("lock rows: no value in the sign-off's values.csv, because a run of each failed; "
+                     "not compared  MISS")
+    else:
+        lines.append(lock_text(point, locks))
     return "\n".join(lines)

@@ -168,3 +168,24 @@ def test_compare_block_command_fails_without_values(tmp_path, capsys):
 
     assert status == 1
     assert "values.csv" in capsys.readouterr().err
+
+
+def test_block_without_lock_values_lists_the_miss():
+    def predict_lock(point, corners):
+        raise AssertionError("no lock prediction without lock values")
+
+    def predict(point, corners):
+        return [SimpleNamespace(**WITHOUT_PHOTOCURRENT[corner.name]) for corner in corners]
+
+    rows, locks = compare.block_compare(POINT, BLOCK_CORNERS, CASES / "block_no_lock.csv", BLOCK_CONFIG, predict,
+                                        predict_lock)
+
+    assert locks is None
+    assert "lock rows: no value" in compare.block_text(POINT, rows, locks)
+    assert "MISS" in compare.block_text(POINT, rows, locks)
+
+
+def test_lock_compare_without_lock_values_fails():
+    with pytest.raises(compare.CompareError, match="no line of lock_error_a, lock_error_b"):
+        compare.lock_compare(POINT, BLOCK_CORNERS, CASES / "block_no_lock.csv", BLOCK_CONFIG,
+                             lambda point, corners: [])

@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from the repository root:
 | `make signoff` | installs what is missing, builds every netlist and layout from source into `build/` and runs the sign-off |
 | `make test` | installs what is missing and runs the tests |
 
-Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-block`, which sets the tool's bandwidth, noise, transimpedance and lock-error predictions beside the ac and lock figures of the block. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-22 a whole `.ci/run` on a fresh clone took 2043 s when held to 2 cores with `taskset -c 0,1` and 1127 s on 8 cores, against the 60 minute limit. The pretune_lock bench takes 460 to 510 s a corner, most of it in clockgen's 580 devices.
+Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-block`, which sets the tool's bandwidth, noise, transimpedance and lock-error predictions beside the ac and lock figures of the block. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-23 a whole `.ci/run` on a fresh clone of commit 7b3c5bb took 4159 s on 8 cores, over the 60 minute limit (listed in `signoff/pending`). The 43 runs of the lock bench take 11 to 15 minutes of a core each, most of it in clockgen's 580 devices. A run held to 2 cores was not made; from the same CPU time it would take about 4 hours.
 
 ## Sign-off
 

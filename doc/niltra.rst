@@ -210,6 +210,8 @@ TIA model
 
 ``niltra compare`` runs ``benches/core_ac.sp`` on cells rendered from the sizing point (``niltra.bench``, which sets ``.param f_c`` from the point) and prints every figure beside the prediction. The bar is 15 % on bandwidth and noise. A second sizing point, ``design/sr_tia_1k.yaml``, has R_F = 1 kohm with f_c kept at 50 MHz, so C_u is 20 pF. Its triode widths are 4.2 times larger at the same L, and ``niltra size`` gave it R_C of 1303 ohm and 5 units of C_F. It is simulated and never laid out.
 
+``niltra compare SIZING --block`` reads the ac bench's transimpedance, bandwidth and noise without photocurrent, and the lock bench's err_a_pct and err_b_pct, from the sign-off's ``build/signoff/sr_tia/spec/values.csv``, and sets ``niltra.tia``'s prediction and the lock-error prediction of ``niltra.pretune`` beside them with the same bars as above. signoff writes no value of a row one of whose runs failed. When neither lock row has a value the command says so, marks it as a miss and leaves the lock prediction out. A missing or garbled file stops it. CI runs it after the sign-off (``make compare-block``).
+
 ``niltra compare`` on 2026-12-22 gave the following errors of the prediction against the bench, without photocurrent. Both points meet the bar at every corner.
 
 .. list-table::

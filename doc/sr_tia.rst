@@ -240,17 +240,17 @@ The figures below come from the fresh-clone CI run of commit 7b3c5bb on 2026-12-
      - at most 4.0
      -
 
-The ac bench meets its rows at every corner. The lock bench meets the supply-current row and both lock rows at tt and slow for B, and misses A at slow. At fast ngspice stopped 2.11 us into the run with a time step too small at Q1, so that run gave no value, and err_b_pct (-4.74 %, printed before the stop) is not judged. The printed base-current step is the share of the input step that Q1's base takes. Without it R would read that much high (review row R5).
+The ac bench meets its rows at every corner. At tt the lock bench meets the supply-current row and both lock rows. At slow it meets them for B and misses by +2.50 % for A. At fast ngspice stopped 2.11 us into the run with a time step too small at Q1, so that run gives no value, and err_b_pct (-4.74 %, printed before the stop) is not judged. The printed base-current step is the share of the input step that Q1's base takes. Without it R would read that much high (review row R5).
 
 Mismatch
 --------
 
-Over the 40 samples the lock moves far beyond +-2 %, by +31 % for A in sample 1, because the integrator of the pretune loop has no offset cancellation. An offset V_os at the summing node shifts the lock by about 2 V_os/V_t, and the input pair and the small nMOS mirror load of the integrator give V_os of a few mV against V_t = 50 mV. Many samples also stop, in the transient's operating point or later with a time step too small at Q1, and give no value. The summary of the run is given in ``signoff/pending``, and the loop needs a chopped or auto-zeroed integrator before these rows can be met.
+Of the 40 samples of the same run, 20 ran through and 20 stopped, either in the transient's operating point or later with a time step too small at Q1, and gave no value. In the 20 that ran through, A lies between -31.9 and +59.4 % (mean +12.4 %, standard deviation 24.2 %) and B between -38.7 and +44.1 % (mean +6.8 %, standard deviation 21.3 %). One sample holds A within +-2 % and one holds B. The integrator of the pretune loop has no offset cancellation. An offset V_os at the summing node shifts the lock by about 2 V_os/V_t, and the input pair (20/2, 4 fingers) with its small nMOS mirror load (2/2) gives V_os of a few mV against V_t = 50 mV. The loop needs a chopped or auto-zeroed integrator before these rows can be met.
 
 Simulation settings
 -------------------
 
-The lock runs with a largest time step of 0.2 ns and the ac bench with 0.1 ns, both with KLU. A run of the lock bench simulates 120.5 cycles (2.41 us) and takes 12 to 15 minutes of one core while the other cores are busy, most of it in clockgen's 580 devices. The 43 runs of the lock rows therefore take most of the sign-off's time.
+The lock bench runs with a largest time step of 0.2 ns and the ac bench with 0.1 ns, both with KLU. The ac bench sets gmin to 1e-10, because with C_u scaled by 1.3 its transient's operating point did not converge at tt with the default. A run of the lock bench simulates 120.5 cycles (2.41 us) and takes 12 to 15 minutes of one core while the other cores are busy, most of it in clockgen's 580 devices. The 43 runs of the lock rows therefore take most of the sign-off's time.
 
 The held V_GS of B after its window is the quantity that sets the lock. It was read from the lock bench at tt with several largest steps and tolerances (runs in a scratch folder on 2026-12-23, not kept).
 

@@ -19,8 +19,7 @@
 * strobes, goes into the TIA at count 60 and is alone there from count 61. The run ends in count 64 (TP, SEL = 1)
 .param t_stop = {period * 56.75}
 .csparam t_stop = t_stop
-* gmin ten times the default: with C_u scaled by 1.3 the transient's operating point did not converge at tt
-.option rshunt = 1e12 klu gmin=1e-10
+.option rshunt = 1e12 klu
 
 VDD vdd 0 {vdd}
 IBIAS 0 ibias dc 50u

@@ -11,7 +11,7 @@
 .param max_step = 0.2n
 .csparam max_step = max_step
 * CLK starts low in the Z2 of count 7 with SEL = 0, so count c starts at (c - 7.5) periods and B's gate takes
-* 12 strobes. B goes into the TIA at count 60 and is alone there from count 61 (53.5 periods); A is tuned in
+* 12 strobes. B goes into the TIA at count 60 and is alone there from count 61 (53.5 periods). A is tuned in
 * the next period and is alone in the TIA from count 125 (117.5 periods)
 .param t_flip = {period * 56}
 .param t_back = {period * 119.25}
@@ -26,7 +26,7 @@ XDUT in out clk ibias vdd 0 sr_tia
 CSOURCE in 0 200f
 CLOAD out 0 100f
 
-* input current: -step/2, +step/2 while B is measured, -step/2 again while A is measured
+* input current steps up between B's two windows and back down between A's two
 IIN 0 in pwl(0 {-step / 2} {t_flip} {-step / 2} {t_flip + 1n} {step / 2} {t_back} {step / 2} {t_back + 1n} {-step / 2})
 
 * R against V_GS at 1.0 and 1.2 V for the start values, copies at V_REF, the level of IN

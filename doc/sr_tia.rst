@@ -250,7 +250,7 @@ Of the 40 samples of the same run, 20 ran through and 20 stopped, either in the 
 Simulation settings
 -------------------
 
-The lock bench runs with a largest time step of 0.2 ns and the ac bench with 0.1 ns, both with KLU. The ac bench sets gmin to 1e-10, because with C_u scaled by 1.3 its transient's operating point did not converge at tt with the default. A run of the lock bench simulates 120.5 cycles (2.41 us) and takes 12 to 15 minutes of one core while the other cores are busy, most of it in clockgen's 580 devices. The 43 runs of the lock rows therefore take most of the sign-off's time.
+The lock bench runs with a largest time step of 0.2 ns and the ac bench with 0.1 ns, both with KLU. With C_u scaled by 1.3 the ac bench's transient operating point does not converge at tt, so the fault cu_scaled ends in a crash, which is no catch. gmin of 1e-10 made it converge, but then the unfaulted ac run at slow stopped with a time step too small, so the default was kept. A run of the lock bench simulates 120.5 cycles (2.41 us) and takes 12 to 15 minutes of one core while the other cores are busy, most of it in clockgen's 580 devices. The 43 runs of the lock rows therefore take most of the sign-off's time.
 
 The held V_GS of B after its window is the quantity that sets the lock. It was read from the lock bench at tt with several largest steps and tolerances (runs in a scratch folder on 2026-12-23, not kept).
 

@@ -27,7 +27,8 @@ tables: $(VENV)/ready
 	$(PY) -m niltra hbt $(SIZING)
 	$(PY) -m niltra pretune $(SIZING)
 	$(PY) -m niltra pretune $(SIZING) --lock
-	$(PY) -m niltra hold $(SIZING)
+	$(PY) -m niltra hold $(SIZING) --divide 64,40
+	$(PY) -m niltra sidelobes --sizing $(SIZING) --divide 64,40
 	$(PY) -m niltra paper
 	$(PY) -m niltra compare $(SIZING)
 	$(PY) -m niltra compare design/sr_tia_1k.yaml

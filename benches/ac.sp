@@ -14,37 +14,23 @@
 .param vgs_b_in = 1.5
 .param vgs_b_out = 1.5
 .param vgs_hold = 1.0
-.param level_start = 0.85
-* CLK starts low in the Z2 of count 7 with SEL = 0; count c starts at (c - 7.5) periods. B is tuned with 12
-* strobes, goes into the TIA at count 60 and is alone there from count 61. The run ends in count 64 (TP, SEL = 1)
-.param t_stop = {period * 56.75}
+.param level = 0.85
+* 1: R(V_GS) copies for the start value, 2: lock transient, 3: op, ac and noise with the gates held
+.param stage = 1
+* cycle k starts at (k + 0.5) periods in count c = k + 7 of the period (Z2 of count frame 1, SEL = 0). B is
+* tuned with 7 strobes, goes into the TIA at k = 29 and is alone there from k = 30. The run ends in the TP of
+* the next period (k = 33, SEL = 1)
+.param t_stop = {period * 33.75}
 .csparam t_stop = t_stop
 .option rshunt = 1e12 klu
 
 VDD vdd 0 {vdd}
-IBIAS 0 ibias dc 50u
-VCLK clk 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
-XDUT in out clk ibias vdd 0 sr_tia
-CSOURCE in 0 {c_source}
-CLOAD out 0 {c_load}
-IIN 0 in dc 0 ac 1
 
-* held gates for op, ac and noise: V_GS above each device's own end, open above DC
-EAI eai 0 xdut.xa.s 0 1
-VAI vai eai dc {vgs_start}
-LAI vai xdut.xa.gi 1e6
-EAO eao 0 xdut.xa.d 0 1
-VAO vao eao dc {vgs_start}
-LAO vao xdut.xa.go 1e6
-EBI ebi 0 xdut.xb.s 0 1
-VBI vbi ebi dc {vgs_b_in}
-LBI vbi xdut.xb.gi 1e6
-EBO ebo 0 xdut.xb.d 0 1
-VBO vbo ebo dc {vgs_b_out}
-LBO vbo xdut.xb.go 1e6
+.if (stage == 1)
 
-* R against V_GS at 1.0 and 1.2 V for the start values, copies at V_REF, the level of IN
-ELEV lev 0 xdut.xpt.vref 0 1
+* R against V_GS at 1.0 and 1.2 V for the start values, copies at a replica V_REF
+IREF 0 lev dc 250u
+XQL lev lev 0 0 npn13G2 Nx=1
 VLU lu lev 1m
 VLD ld lev -1m
 XLU lu lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
@@ -60,7 +46,54 @@ XHD hd lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
 EHUI xhu.gi 0 vol='v(xhu.s) + 1.2'
 EHUO xhu.go 0 vol='v(xhu.d) + 1.2'
 EHDI xhd.gi 0 vol='v(xhd.s) + 1.2'
-EHDO xhd.go 0 vol='v(xhd.d) + 1.2
+EHDO xhd.go 0 vol='v(xhd.d) + 1.2'
+
+.else
+
+IBIAS 0 ibias dc 50u
+VCLK clk 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+XDUT in out clk ibias vdd 0 sr_tia
+CSOURCE in 0 {c_source}
+CLOAD out 0 {c_load}
+IIN 0 in dc 0 ac 1
+
+
+.endif
+
+.if (stage == 2)
+
+* Z1 of count frame 1 with CLK low: the frame slaves and the ring masters hold count 6, SEL = 0; gates and
+* integrator at the start value, C_u at the low rail
+.ic v(xdut.xclk.j1_n)=0 v(xdut.xclk.j0_n)=0
+.ic v(xdut.xclk.k0_m)={vdd} v(xdut.xclk.k1_m)=0 v(xdut.xclk.k2_m)=0 v(xdut.xclk.k3_m)=0 v(xdut.xclk.k4_m)=0
+.ic v(xdut.xclk.sel_n)={vdd}
+.ic v(xdut.xa.gi)={level + vgs_start} v(xdut.xa.go)={level + vgs_start}
+.ic v(xdut.xb.gi)={level + vgs_start} v(xdut.xb.go)={level + vgs_start}
+.ic v(xdut.xpt.o)={level + vgs_start} v(xdut.xpt.h)={level + vgs_start}
+.ic v(xdut.cu_t)={level - 0.05}
+* IN, OUT, the element ends and the test rails at V_REF and V_REF +- V_t, their levels in lock; with these
+* nodes free the operating point can start the self-heating model of the npn13G2 far from its rise and stop
+* in some mismatch samples
+.ic v(in)={level} v(out)={level} v(xdut.pti)={level} v(xdut.pto)={level}
+.ic v(xdut.xpt.hi)={level + 0.05} v(xdut.xpt.lo)={level - 0.05}
+
+.endif
+
+.if (stage == 3)
+
+* held gates: V_GS above each device's own end, open above DC
+EAI eai 0 xdut.xa.s 0 1
+VAI vai eai dc {vgs_start}
+LAI vai xdut.xa.gi 1e6
+EAO eao 0 xdut.xa.d 0 1
+VAO vao eao dc {vgs_start}
+LAO vao xdut.xa.go 1e6
+EBI ebi 0 xdut.xb.s 0 1
+VBI vbi ebi dc {vgs_b_in}
+LBI vbi xdut.xb.gi 1e6
+EBO ebo 0 xdut.xb.d 0 1
+VBO vbo ebo dc {vgs_b_out}
+LBO vbo xdut.xb.go 1e6
 
 * R0 of B at its held V_GS, from copies at V_DS = +-1 mV
 ERL rlev 0 in 0 1
@@ -74,57 +107,26 @@ ERUO xru.go 0 vol='v(xru.d) + v(hold)'
 ERDI xrd.gi 0 vol='v(xrd.s) + v(hold)'
 ERDO xrd.go 0 vol='v(xrd.d) + v(hold)'
 
-* clocks from count 7 (Z2 of frame 1), SEL = 0, A in the TIA and B in the pretune loop
-.ic v(xdut.xclk.clk_n)={vdd} v(xdut.xclk.clk_p)=0 v(xdut.xclk.ph1)=0 v(xdut.xclk.ph2)={vdd}
-.ic v(xdut.xclk.ck)=0 v(xdut.xclk.ckb)={vdd}
-.ic v(xdut.xclk.j1)={vdd} v(xdut.xclk.j1_n)=0 v(xdut.xclk.j0)=0 v(xdut.xclk.j0_n)={vdd}
-.ic v(xdut.xclk.u0)={vdd} v(xdut.xclk.u0_n)=0 v(xdut.xclk.u1)=0 v(xdut.xclk.u1_n)={vdd}
-.ic v(xdut.xclk.u2)=0 v(xdut.xclk.u2_n)={vdd} v(xdut.xclk.u3)=0 v(xdut.xclk.u3_n)={vdd}
-.ic v(xdut.xclk.sel)=0 v(xdut.xclk.sel_n)={vdd} v(xdut.xclk.freeze_r)=0 v(xdut.xclk.freeze_r_n)={vdd}
-.ic v(xdut.xclk.tra_r)={vdd} v(xdut.xclk.tra_r_n)=0 v(xdut.xclk.trb_r)=0 v(xdut.xclk.trb_r_n)={vdd}
-.ic v(xdut.xclk.pta_r)=0 v(xdut.xclk.pta_r_n)={vdd} v(xdut.xclk.ptb_r)={vdd} v(xdut.xclk.ptb_r_n)=0
-.ic v(xdut.xclk.gsa_r)=0 v(xdut.xclk.gsa_r_n)={vdd} v(xdut.xclk.gsb_r)={vdd} v(xdut.xclk.gsb_r_n)=0
-.ic v(xdut.xpt.o)={level_start + vgs_start} v(xdut.xpt.h)={level_start + vgs_start}
-.ic v(xdut.vg)={level_start + vgs_start}
+* state of the TP that ends the run (ring 10000, SEL = 1) with CLK low: floating frame slaves, ring slaves and
+* the masters that follow them, and SEL, each held through 1 MH
+VH_J1 h_j1 0 {vdd}
+LH_J1 h_j1 xdut.xclk.j1_n 1e6
+VH_J0 h_j0 0 {vdd}
+LH_J0 h_j0 xdut.xclk.j0_n 1e6
+VH_K0 h_k0 0 {vdd}
+LH_K0 h_k0 xdut.xclk.k0_n 1e6
+VH_K1 h_k1 0 {vdd}
+LH_K1 h_k1 xdut.xclk.k1_n 1e6
+VH_K2 h_k2 0 {vdd}
+LH_K2 h_k2 xdut.xclk.k2_n 1e6
+VH_K3 h_k3 0 {vdd}
+LH_K3 h_k3 xdut.xclk.k3_n 1e6
+VH_K4 h_k4 0 0
+LH_K4 h_k4 xdut.xclk.k4_n 1e6
+VH_SEL h_sel 0 0
+LH_SEL h_sel xdut.xclk.sel_n 1e6
 
-* register states for the operating points: count 7 with SEL = 0 before the transient, count 64 (TP, SEL = 1)
-* after it. Each register's slave node is held through 1 MH, which passes no current in the transient
-.param sel_hold = 0
-.param u0_hold = {vdd}
-.param j1_hold = {vdd}
-.param tra_hold = {vdd}
-.param trb_hold = 0
-.param pta_hold = 0
-.param ptb_hold = {vdd}
-.param gsb_hold = {vdd}
-VH_J1 h_j1 0 {j1_hold}
-LH_J1 h_j1 xdut.xclk.j1 1e6
-VH_J0 h_j0 0 0
-LH_J0 h_j0 xdut.xclk.j0 1e6
-VH_U0 h_u0 0 {u0_hold}
-LH_U0 h_u0 xdut.xclk.u0 1e6
-VH_U1 h_u1 0 0
-LH_U1 h_u1 xdut.xclk.u1 1e6
-VH_U2 h_u2 0 0
-LH_U2 h_u2 xdut.xclk.u2 1e6
-VH_U3 h_u3 0 0
-LH_U3 h_u3 xdut.xclk.u3 1e6
-VH_SEL h_sel 0 {sel_hold}
-LH_SEL h_sel xdut.xclk.sel 1e6
-VH_FREEZE_R h_freeze_r 0 0
-LH_FREEZE_R h_freeze_r xdut.xclk.freeze_r 1e6
-VH_TRA_R h_tra_r 0 {tra_hold}
-LH_TRA_R h_tra_r xdut.xclk.tra_r 1e6
-VH_TRB_R h_trb_r 0 {trb_hold}
-LH_TRB_R h_trb_r xdut.xclk.trb_r 1e6
-VH_PTA_R h_pta_r 0 {pta_hold}
-LH_PTA_R h_pta_r xdut.xclk.pta_r 1e6
-VH_PTB_R h_ptb_r 0 {ptb_hold}
-LH_PTB_R h_ptb_r xdut.xclk.ptb_r 1e6
-VH_GSA_R h_gsa_r 0 0
-LH_GSA_R h_gsa_r xdut.xclk.gsa_r 1e6
-VH_GSB_R h_gsb_r 0 {gsb_hold}
-LH_GSB_R h_gsb_r xdut.xclk.gsb_r 1e6
+.endif
 
 .control
 set noaskquit
@@ -132,7 +134,11 @@ set num_threads=1
 
 * V_REF, and R of the element at two V_GS for R = R_F1 / (V_GS - V_T)
 op
-let level = v(xdut.xpt.vref)
+if $sim_status <> 0
+  echo "ac: the operating point of the R(V_GS) copies failed"
+  quit 2
+end
+let level = v(lev)
 set level = "$&level"
 let low = 2m / (i(vld) - i(vlu))
 let high = 2m / (i(vhd) - i(vhu))
@@ -142,32 +148,28 @@ let v_t = ($low * 1.0 - $high * 1.2) / ($low - $high)
 let r_f1 = $low * (1.0 - v_t)
 let start = v_t + r_f1 / r_start
 alterparam vgs_start = $&start
-alterparam vgs_b_in = $&start
-alterparam vgs_b_out = $&start
-alterparam level_start = $level
+alterparam level = $level
+alterparam stage = 2
 reset
 
-* lock transient: the hold sources keep B's start value, and 1 MH passes no current in 1.2 us
+* lock transient
+save v(xdut.xb.gi) v(xdut.xb.s) v(xdut.xb.go) v(xdut.xb.d)
 tran 0.1n $&t_stop 0 0.1n
+if $sim_status <> 0
+  echo "ac: the transient stopped"
+  quit 2
+end
 let held_in = v(xdut.xb.gi) - v(xdut.xb.s)
 let held_out = v(xdut.xb.go) - v(xdut.xb.d)
 meas tran vgs_in find held_in at=$&t_stop
 meas tran vgs_out find held_out at=$&t_stop
 echo "vgs_in_v = $&vgs_in"
 echo "vgs_out_v = $&vgs_out"
-* a fresh operating point, since one started from the end of the transient does not converge
 let mean = (vgs_in + vgs_out) / 2
 alterparam vgs_b_in = $&vgs_in
 alterparam vgs_b_out = $&vgs_out
 alterparam vgs_hold = $&mean
-alterparam sel_hold = $&supply
-alterparam j1_hold = 0
-alterparam u0_hold = 0
-alterparam tra_hold = 0
-alterparam trb_hold = $&supply
-alterparam pta_hold = $&supply
-alterparam ptb_hold = 0
-alterparam gsb_hold = 0
+alterparam stage = 3
 reset
 * noise needs the sparse solver
 option sparse
@@ -176,6 +178,10 @@ option sparse
 foreach current 0 $&photocurrent
   alter iin dc = $current
   op
+  if $sim_status <> 0
+    echo "ac: the operating point with the held gates failed"
+    quit 2
+  end
   * every npn13G2 of the block at its operating point
   let vce_q1 = v(xdut.xcore.c1)
   let vce_q2 = v(xdut.xcore.x) - v(xdut.xcore.c1)

@@ -6,14 +6,16 @@ import re
 import sys
 from pathlib import Path
 
-OUTPUTS = ("test", "zero", "cu1", "cu2", "trk_n",
-           "tra", "trb", "pta", "ptb", "gsa", "gsa_n", "gsb", "gsb_n", "freeze")
+OUTPUTS = ("test", "zero", "cu1", "cu2", "trk_n", "az",
+           "tra", "trb", "pta", "ptb", "gsa", "gsa_n", "gsb", "gsb_n")
 STATE = ("j0", "j1", "sel")
+ELEMENTS = ("a", "b")
 TP, TN, Z1, Z2 = range(4)
 # levels are read late in each half cycle, after the dead time and the break-before-make delay
 SAMPLES = (0.45, 0.95)
-# Johnson code of the frame phase, (J1, J0)
+# frame phase from the frame ring, (J1, J0)
 PHASES = {(0, 0): TP, (0, 1): TN, (1, 1): Z1, (1, 0): Z2}
+TEST_CYCLES = 2
 
 # pairs that must never be active together, as (signal, active level)
 PAIRS = (
@@ -21,13 +23,13 @@ PAIRS = (
     (("cu1", 1), ("cu2", 1)),
     (("tra", 1), ("pta", 1)),
     (("trb", 1), ("ptb", 1)),
-) + tuple(pair for element in ("gsa", "gsb") for pair in (
-    ((element, 0), (element + "_n", 0)),
-    (("trk_n", 0), (element, 1)),
-    (("trk_n", 0), (element + "_n", 0)),
-    (("test", 1), (element, 1)),
-    (("test", 1), (element + "_n", 0)),
+) + tuple(pair for element in ELEMENTS for pair in (
+    (("trk_n", 0), (f"gs{element}_n", 0)),
+    (("trk_n", 0), (f"gs{element}", 1)),
+    (("test", 1), (f"gs{element}_n", 0)),
 ))
+# the dummy may still be off when TEST rises, because the open gate switch has already isolated the held node
+DUMMY_PAIRS = tuple((("test", 1), (f"gs{element}", 1)) for element in ELEMENTS)
 
 
 class BenchError(Exception):
@@ -63,16 +65,29 @@ def read(path):
     if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise BenchError(f"{path}: time does not increase")
     missing = [name for name in ("clk",) + OUTPUTS + STATE if name not in columns]
-    if missing or "u0" not in columns:
-        raise BenchError(f"{path}: no column for {', '.join(missing or ['u0'])}")
+    if missing:
+        raise BenchError(f"{path}: no column for {', '.join(missing)}")
+    ring_stages(columns, path)
     return columns
 
 
-def frame_bits(columns):
-    bits = 0
-    while f"u{bits}" in columns:
-        bits += 1
-    return bits
+def ring_stages(columns, path="data"):
+    """Stages of the period ring, from the columns k0 to kN, which must all be there."""
+    stages = sorted(int(name[1:]) for name in columns if re.fullmatch(r"k\d+", name))
+    if stages != list(range(len(stages))) or not stages:
+        gap = min(set(range(len(stages) + 1)) - set(stages))
+        raise BenchError(f"{path}: no column for k{gap}")
+    return len(stages)
+
+
+def ring_frame(bits):
+    """Frame of the period held by a Johnson ring, K0 first, or None for a code the ring never holds."""
+    stages, ones = len(bits), sum(bits)
+    if bits == [1] * ones + [0] * (stages - ones):
+        return ones
+    if bits == [0] * (stages - ones) + [1] * ones:
+        return 2 * stages - ones
+    return None
 
 
 def crossings(time, values, level):
@@ -104,7 +119,7 @@ def separation(first, second):
     return min(max(a[0], b[0]) - min(a[1], b[1]) for a in first for b in second)
 
 
-def least_gap(columns, vdd, pairs=PAIRS):
+def pair_gaps(columns, vdd, pairs):
     time, level = columns["time"], vdd / 2
     gaps = {}
     for (first, first_active), (second, second_active) in pairs:
@@ -113,8 +128,58 @@ def least_gap(columns, vdd, pairs=PAIRS):
         for name, found in zip((first, second), spans):
             if not found:
                 raise BenchError(f"{name} is never active, so its gaps cannot be measured")
-        gaps[(first, second)] = separation(*spans)
+        gaps[f"{first}/{second}"] = separation(*spans)
+    return gaps
+
+
+def turn_off_order(columns, vdd, element):
+    """Least time from a rise of GSx_N to the fall of GSx that ends the same window, negative if GSx falls first."""
+    time, level = columns["time"], vdd / 2
+    switch = crossings(time, columns[f"gs{element}_n"], level)
+    dummy_falls = [moment for moment, rising in crossings(time, columns[f"gs{element}"], level) if not rising]
+    orders = []
+    for index, (opens, rising) in enumerate(switch):
+        if not rising:
+            continue
+        closes = switch[index - 1][0] if index else time[0]
+        falls = [moment for moment in dummy_falls if moment > closes]
+        if not falls:
+            raise BenchError(f"gs{element} does not fall after gs{element}_n rises at {opens * 1e9:.2f} ns")
+        orders.append(falls[0] - opens)
+    if not orders:
+        raise BenchError(f"gs{element}_n never rises, so the turn-off order of gs{element} cannot be measured")
+    return min(orders)
+
+
+def least_gap(columns, vdd):
+    gaps = pair_gaps(columns, vdd, PAIRS)
+    for element in ELEMENTS:
+        gaps[f"gs{element}_n/gs{element} turn-off"] = turn_off_order(columns, vdd, element)
     return min(gaps.values()), gaps
+
+
+def clock(columns, vdd):
+    """Rising CLK edges and the mean period between them."""
+    edges = [moment for moment, rising in crossings(columns["time"], columns["clk"], vdd / 2) if rising]
+    if len(edges) < 3:
+        raise BenchError(f"{len(edges)} rising CLK edges; the run is too short")
+    return edges, (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def test_lengths(columns, vdd):
+    """Every whole TEST window and the one farthest from two clock periods."""
+    _, period = clock(columns, vdd)
+    lengths, rise = [], None
+    for moment, rising in crossings(columns["time"], columns["test"], vdd / 2):
+        if rising:
+            rise = moment
+        elif rise is not None:
+            lengths.append(moment - rise)
+            rise = None
+    if not lengths:
+        raise BenchError("no whole TEST window in the run")
+    farthest = max(lengths, key=lambda length: abs(length - TEST_CYCLES * period))
+    return farthest, farthest - TEST_CYCLES * period, lengths
 
 
 def value_at(time, values, moment):
@@ -134,40 +199,37 @@ def logic(value, vdd):
 
 
 def expected(count, select, half, divide):
-    """Every output in one half cycle (0 for PH1, 1 for PH2) of cycle count with SEL = select."""
+    """Every output in one half cycle (0 for PH1, 1 for PH2) of cycle count, with SEL as it is in that cycle."""
     phase = count % 4
-    freeze = count >= divide - 5
-    drive = phase in (TP, TN) and not freeze
+    step = count - (divide - 7)
+    drive = phase in (TP, TN) and step not in (3, 4)
     levels = {
         "test": drive,
         "zero": not drive,
         "cu1": drive and half == 0,
         "cu2": drive and half == 1,
         "trk_n": not (phase == Z1 and half == 1),
-        "freeze": freeze,
+        "az": phase == Z2 and half == 0 and step not in (2, 6),
     }
-    # the element in the TIA leaves it in steps 3 to 6, the tuned one enters
-    working, tuned = ("a", "b") if select == 0 else ("b", "a")
+
+    # SEL changes at step 3, and until then it names the element in the TIA
+    outgoing, incoming = ("a", "b") if select ^ (step >= 3) == 0 else ("b", "a")
     roles = {
-        working: (count < divide - 3, count >= divide - 2, count >= divide - 1),
-        tuned: (count >= divide - 4, count < divide - 5, count < divide - 6),
+        outgoing: (step < 4, step >= 5, step == 6),
+        incoming: (step >= 3, step < 2, phase == Z2 and step < 1),
     }
-    for element, (transfer, pretune, gate) in roles.items():
-        closed = gate and phase == Z2
+    for element, (transfer, pretune, closed) in roles.items():
         levels |= {f"tr{element}": transfer, f"pt{element}": pretune,
                    f"gs{element}": closed, f"gs{element}_n": not closed}
     return {name: int(value) for name, value in levels.items()}
 
 
 def check_steps(columns, vdd):
-    """Problems found with the counter and every output in every whole cycle; none means the steps are right."""
+    """Problems found with the rings and every output in every whole cycle; none means the steps are right."""
     time, level = columns["time"], vdd / 2
-    bits = frame_bits(columns)
-    divide = 4 << bits
-    edges = [moment for moment, rising in crossings(time, columns["clk"], level) if rising]
-    if len(edges) < 3:
-        raise BenchError(f"{len(edges)} rising CLK edges; the run is too short")
-    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    stages = ring_stages(columns)
+    divide = 8 * stages
+    edges, period = clock(columns, vdd)
     starts = [edge for edge in edges if edge + SAMPLES[1] * period <= time[-1]]
     problems, cycles, wanted = [], [], []
 
@@ -182,16 +244,26 @@ def check_steps(columns, vdd):
     for start in starts:
         moment = start + SAMPLES[0] * period
         state = {name: logic(value_at(time, columns[name], moment), vdd)
-                 for name in STATE + tuple(f"u{bit}" for bit in range(bits))}
+                 for name in STATE + tuple(f"k{stage}" for stage in range(stages))}
         if None in state.values():
-            problems.append(f"cycle at {start * 1e9:.1f} ns: counter state not at a rail")
+            problems.append(f"cycle at {start * 1e9:.1f} ns: ring state not at a rail")
             cycles.append(None)
             continue
-        frame = sum(state[f"u{bit}"] << bit for bit in range(bits))
-        count = 4 * frame + PHASES[(state["j1"], state["j0"])]
+        frame = ring_frame([state[f"k{stage}"] for stage in range(stages)])
+        if frame is None:
+            problems.append(f"cycle at {start * 1e9:.1f} ns: the period ring holds no Johnson code")
+            cycles.append(None)
+            continue
+
+        # the ring steps at the start of Z1, so TP and TN belong to the frame after the one it holds
+        phase = PHASES[(state["j1"], state["j0"])]
+        if phase in (TP, TN):
+            frame = (frame + 1) % (2 * stages)
+        count = 4 * frame + phase
         if not cycles and start - (1 - SAMPLES[1]) * period > time[0]:
-            # the preset cycle's PH2, so that edges early in the first cycle are counted too
-            compare(start - (1 - SAMPLES[1]) * period, (count - 1) % divide, state["sel"] ^ (count == 0), 1)
+            # PH2 of the preset cycle, so that edges early in the first cycle are counted too
+            compare(start - (1 - SAMPLES[1]) * period, (count - 1) % divide,
+                    state["sel"] ^ (count == divide - 4), 1)
         cycles.append((count, state["sel"]))
         for half in (0, 1):
             compare(start + SAMPLES[half] * period, count, state["sel"], half)
@@ -209,8 +281,8 @@ def check_steps(columns, vdd):
     for before, after in zip(cycles, cycles[1:]):
         if before is None or after is None:
             continue
-        wrap = before[0] == divide - 1
-        if after != ((before[0] + 1) % divide, before[1] ^ wrap):
+        count = (before[0] + 1) % divide
+        if after != (count, before[1] ^ (count == divide - 4)):
             problems.append(f"count {before} is followed by {after}")
     counts = [cycle[0] for cycle in cycles if cycle is not None]
     frame = [count for count in counts if count < divide - 6 and count % 4 == TP and
@@ -242,15 +314,22 @@ def main(argv=None):
             raise BenchError("needs the data file and the supply, as arguments or from signoff")
         columns = read(data)
         gap, gaps = least_gap(columns, vdd)
+        dummy = pair_gaps(columns, vdd, DUMMY_PAIRS)
+        length, deviation, lengths = test_lengths(columns, vdd)
         problems = check_steps(columns, vdd)
     except BenchError as error:
         print(f"clockgen.py: {error}", file=sys.stderr)
         return 1
-    for (first, second), value in sorted(gaps.items(), key=lambda item: item[1]):
-        print(f"# {first}/{second}: {value * 1e9:.3f} ns")
+    for name, value in sorted(gaps.items(), key=lambda item: item[1]):
+        print(f"# {name}: {value * 1e9:.3f} ns")
+    for name, value in dummy.items():
+        print(f"# {name}, not counted: {value * 1e9:.3f} ns")
+    print(f"# test windows: {', '.join(f'{value * 1e9:.3f}' for value in lengths)} ns")
     for problem in problems:
         print(f"# {problem}")
     print(f"gap_min_ns = {gap * 1e9:.4f}")
+    print(f"test_len_ns = {length * 1e9:.4f}")
+    print(f"test_err_ns = {deviation * 1e9:.4f}")
     print(f"steps_ok = {0 if problems else 1}")
     return 0
 

@@ -6,31 +6,27 @@
 .param edge = 100p
 .param start_above = 1.9
 .param start_below = 1.95
+.param level = 0.85
 .param step = 10u
 .csparam step = step
 .param max_step = 0.2n
 .csparam max_step = max_step
-* CLK starts low in the Z2 of count 7 with SEL = 0, so count c starts at (c - 7.5) periods and B's gate takes
-* 12 strobes. B goes into the TIA at count 60 and is alone there from count 61 (53.5 periods). A is tuned in
-* the next period and is alone in the TIA from count 125 (117.5 periods)
-.param t_flip = {period * 56}
-.param t_back = {period * 119.25}
-.param t_stop = {period * 120.5}
+.param fit = 1
+* cycle k starts at (k + 0.5) periods in count c = k + 7 of the period (Z2 of count frame 1, SEL = 0), so B
+* takes 7 strobes (k = 0 to 24). B is alone in the TIA from k = 30 and A, tuned with 8 strobes, from k = 70
+.param t_flip = {period * 34}
+.param t_back = {period * 74}
+.param t_stop = {period * 76.5}
 .csparam t_stop = t_stop
 .option rshunt = 1e12 klu
 
 VDD vdd 0 {vdd}
-IBIAS 0 ibias dc 50u
-VCLK clk 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
-XDUT in out clk ibias vdd 0 sr_tia
-CSOURCE in 0 200f
-CLOAD out 0 100f
+.if (fit == 1)
 
-* input current steps up between B's two windows and back down between A's two
-IIN 0 in pwl(0 {-step / 2} {t_flip} {-step / 2} {t_flip + 1n} {step / 2} {t_back} {step / 2} {t_back + 1n} {-step / 2})
-
-* R against V_GS at 1.0 and 1.2 V for the start values, copies at V_REF, the level of IN
-ELEV lev 0 xdut.xpt.vref 0 1
+* R against V_GS at 1.0 and 1.2 V for the start values, copies at a replica V_REF; they leave the deck before
+* the transient
+IREF 0 lev dc 250u
+XQL lev lev 0 0 npn13G2 Nx=1
 VLU lu lev 1m
 VLD ld lev -1m
 XLU lu lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
@@ -46,59 +42,43 @@ XHD hd lev 0 0 0 vdd 0 0 vdd vdd 0 sr_cell
 EHUI xhu.gi 0 vol='v(xhu.s) + 1.2'
 EHUO xhu.go 0 vol='v(xhu.d) + 1.2'
 EHDI xhd.gi 0 vol='v(xhd.s) + 1.2'
-EHDO xhd.go 0 vol='v(xhd.d) + 1.2
+EHDO xhd.go 0 vol='v(xhd.d) + 1.2'
 
-* C_u of the drawn array at this corner
+* C_u of the drawn array at this corner and sample
 XCM cm 0 cfm 0 0 cap_array
 VCM cm 0 dc 0 ac 1
 
-* clocks: count 7 (Z2 of frame 1), SEL = 0, A in the TIA and B in the pretune loop
-.ic v(xdut.xclk.clk_n)={vdd} v(xdut.xclk.clk_p)=0 v(xdut.xclk.ph1)=0 v(xdut.xclk.ph2)={vdd}
-.ic v(xdut.xclk.ck)=0 v(xdut.xclk.ckb)={vdd}
-.ic v(xdut.xclk.j1)={vdd} v(xdut.xclk.j1_n)=0 v(xdut.xclk.j0)=0 v(xdut.xclk.j0_n)={vdd}
-.ic v(xdut.xclk.u0)={vdd} v(xdut.xclk.u0_n)=0 v(xdut.xclk.u1)=0 v(xdut.xclk.u1_n)={vdd}
-.ic v(xdut.xclk.u2)=0 v(xdut.xclk.u2_n)={vdd} v(xdut.xclk.u3)=0 v(xdut.xclk.u3_n)={vdd}
-.ic v(xdut.xclk.sel)=0 v(xdut.xclk.sel_n)={vdd} v(xdut.xclk.freeze_r)=0 v(xdut.xclk.freeze_r_n)={vdd}
-.ic v(xdut.xclk.tra_r)={vdd} v(xdut.xclk.tra_r_n)=0 v(xdut.xclk.trb_r)=0 v(xdut.xclk.trb_r_n)={vdd}
-.ic v(xdut.xclk.pta_r)=0 v(xdut.xclk.pta_r_n)={vdd} v(xdut.xclk.ptb_r)={vdd} v(xdut.xclk.ptb_r_n)=0
-.ic v(xdut.xclk.gsa_r)=0 v(xdut.xclk.gsa_r_n)={vdd} v(xdut.xclk.gsb_r)={vdd} v(xdut.xclk.gsb_r_n)=0
+.else
 
-* register states for the operating points: each slave node is held at its preset through 1 MH, which passes
-* no current during the transient
-VH_J1 h_j1 0 {vdd}
-LH_J1 h_j1 xdut.xclk.j1 1e6
-VH_J0 h_j0 0 0
-LH_J0 h_j0 xdut.xclk.j0 1e6
-VH_U0 h_u0 0 {vdd}
-LH_U0 h_u0 xdut.xclk.u0 1e6
-VH_U1 h_u1 0 0
-LH_U1 h_u1 xdut.xclk.u1 1e6
-VH_U2 h_u2 0 0
-LH_U2 h_u2 xdut.xclk.u2 1e6
-VH_U3 h_u3 0 0
-LH_U3 h_u3 xdut.xclk.u3 1e6
-VH_SEL h_sel 0 0
-LH_SEL h_sel xdut.xclk.sel 1e6
-VH_FREEZE_R h_freeze_r 0 0
-LH_FREEZE_R h_freeze_r xdut.xclk.freeze_r 1e6
-VH_TRA_R h_tra_r 0 {vdd}
-LH_TRA_R h_tra_r xdut.xclk.tra_r 1e6
-VH_TRB_R h_trb_r 0 0
-LH_TRB_R h_trb_r xdut.xclk.trb_r 1e6
-VH_PTA_R h_pta_r 0 0
-LH_PTA_R h_pta_r xdut.xclk.pta_r 1e6
-VH_PTB_R h_ptb_r 0 {vdd}
-LH_PTB_R h_ptb_r xdut.xclk.ptb_r 1e6
-VH_GSA_R h_gsa_r 0 0
-LH_GSA_R h_gsa_r xdut.xclk.gsa_r 1e6
-VH_GSB_R h_gsb_r 0 {vdd}
-LH_GSB_R h_gsb_r xdut.xclk.gsb_r 1e6
+IBIAS 0 ibias dc 50u
+VCLK clk 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+XDUT in out clk ibias vdd 0 sr_tia
+CSOURCE in 0 200f
+CLOAD out 0 100f
 
-* A's gates and the integrator at R 10 % above lock, B's gates 10 % below; the loop's own nodes take their
-* operating point, since holding them as well made it fail in some mismatch samples
-.ic v(xdut.xa.gi)={start_above} v(xdut.xa.go)={start_above}
-.ic v(xdut.xb.gi)={start_below} v(xdut.xb.go)={start_below}
-.ic v(xdut.xpt.o)={start_above} v(xdut.xpt.h)={start_above} v(xdut.vg)={start_above}
+* input current steps up between B's two windows and back down between A's two
+IIN 0 in pwl(0 {-step / 2} {t_flip} {-step / 2} {t_flip + 1n} {step / 2} {t_back} {step / 2} {t_back + 1n} {-step / 2})
+
+* Z1 of count frame 1 with CLK low: the frame slaves and the ring masters hold count 6, SEL = 0
+.ic v(xdut.xclk.j1_n)=0 v(xdut.xclk.j0_n)=0
+.ic v(xdut.xclk.k0_m)={vdd} v(xdut.xclk.k1_m)=0 v(xdut.xclk.k2_m)=0 v(xdut.xclk.k3_m)=0 v(xdut.xclk.k4_m)=0
+.ic v(xdut.xclk.sel_n)={vdd}
+
+* A's gates and the integrator at R 10 % above lock, B's gates 10 % below; the track-and-hold tracks in this
+* half cycle
+.ic v(xdut.xa.gi)={level + start_above} v(xdut.xa.go)={level + start_above}
+.ic v(xdut.xb.gi)={level + start_below} v(xdut.xb.go)={level + start_below}
+.ic v(xdut.xpt.o)={level + start_above} v(xdut.xpt.h)={level + start_above}
+* C_u charged to the low rail, as it leaves the Z1 of every frame
+.ic v(xdut.cu_t)={level - 0.05}
+* IN, OUT, the element ends and the test rails at V_REF and V_REF +- V_t, their levels in lock; with these
+* nodes free the operating point can start the self-heating model of the npn13G2 far from its rise and stop
+* in some mismatch samples
+.ic v(in)={level} v(out)={level} v(xdut.pti)={level} v(xdut.pto)={level}
+.ic v(xdut.xpt.hi)={level + 0.05} v(xdut.xpt.lo)={level - 0.05}
+
+
+.endif
 
 .control
 set noaskquit
@@ -106,7 +86,11 @@ set num_threads=1
 
 * V_REF, and R of the element at two V_GS for R = R_F1 / (V_GS - V_T)
 op
-let level = v(xdut.xpt.vref)
+if $sim_status <> 0
+  echo "lock: the operating point of the R(V_GS) copies failed"
+  quit 2
+end
+let level = v(lev)
 set level = "$&level"
 let low = 2m / (i(vld) - i(vlu))
 let high = 2m / (i(vhd) - i(vhu))
@@ -115,40 +99,52 @@ set high = "$&high"
 
 * C_u and the target
 ac lin 1 1e6 1e6
+if $sim_status <> 0
+  echo "lock: the ac point of C_u failed"
+  quit 2
+end
 let c_u = imag(-i(vcm)) / (2 * pi * 1e6)
 let r_target = 1 / (f_c * c_u)
 set r_target = "$&r_target"
 let c_u_pf = c_u * 1e12
 echo "c_u_pf = $&c_u_pf"
 let v_t = ($low * 1.0 - $high * 1.2) / ($low - $high)
+set v_t = "$&v_t"
 let r_f1 = $low * (1.0 - v_t)
 
-* starts at R 10 % above and below the target
-let above = $level + v_t + r_f1 / (1.1 * $r_target)
-let below = $level + v_t + r_f1 / (0.9 * $r_target)
+* starts at R 10 % above and below the target, then the block alone
+let above = v_t + r_f1 / (1.1 * $r_target)
+let below = v_t + r_f1 / (0.9 * $r_target)
 alterparam start_above = $&above
 alterparam start_below = $&below
+alterparam level = $level
+alterparam fit = 0
 reset
-save all @q.xdut.xcore.xq1.qnpn13g2[ib]
+save v(in) v(out) i(vdd) v(xdut.xa.gi) v(xdut.xa.s) v(xdut.xb.gi) v(xdut.xb.s)
++ @q.xdut.xcore.xq1.qnpn13g2[ib]
 tran 0.1n $&t_stop 0 $&max_step
+if $sim_status <> 0
+  echo "lock: the transient stopped"
+  quit 2
+end
 
 * element R in the TIA: V(OUT) - V(IN) over the input step less Q1's base-current step, averaged over a cycle
 let element = v(out) - v(in)
 let base = @q.xdut.xcore.xq1.qnpn13g2[ib]
-let from = 54.5 * period
-let to = 55.5 * period
+let from = 32.5 * period
+let to = 33.5 * period
 meas tran v_b1 avg element from=$&from to=$&to
 meas tran i_b1 avg base from=$&from to=$&to
-let from = 56.5 * period
-let to = 57.5 * period
+let from = 35.5 * period
+let to = 36.5 * period
 meas tran v_b2 avg element from=$&from to=$&to
 meas tran i_b2 avg base from=$&from to=$&to
-let from = 118 * period
-let to = 119 * period
+let from = 72.5 * period
+let to = 73.5 * period
 meas tran v_a1 avg element from=$&from to=$&to
 meas tran i_a1 avg base from=$&from to=$&to
-let from = 119.5 * period
-let to = 120.5 * period
+let from = 75.5 * period
+let to = 76.5 * period
 meas tran v_a2 avg element from=$&from to=$&to
 meas tran i_a2 avg base from=$&from to=$&to
 * a rising input current lowers V(OUT) - V(IN)
@@ -163,9 +159,72 @@ let base_step_b = (i_b2 - i_b1) / step * 100
 echo "base_step_a_pct = $&base_step_a"
 echo "base_step_b_pct = $&base_step_b"
 
+* held V_GS after each write of the gate, read in PH1 of the next Z1 with both ends near V_REF: B from the
+* integrator's start value (k = 0), A from the integrator's value at the end of B's window (swap step 6, k = 32)
+let held_b = v(xdut.xb.gi) - v(xdut.xb.s)
+let held_a = v(xdut.xa.gi) - v(xdut.xa.s)
+let vgs_b = vector(7)
+let vgs_a = vector(9)
+let write = 0
+while write < 7
+  let at = (4 * write + 3.75) * period
+  meas tran sample find held_b at=$&at
+  let vgs_b[write] = sample
+  let write = write + 1
+end
+let write = 0
+while write < 9
+  let at = (32 + 4 * write + 3.75) * period
+  meas tran sample find held_a at=$&at
+  let vgs_a[write] = sample
+  let write = write + 1
+end
+
+* gain per strobe g from the successive changes d of B's writes, d(k + 1) = (1 - g) d(k) in the least-squares
+* sense, and the strobes after which every later write stays within 0.1 % of R (0.001 V_ov) of the last one
+let product = 0
+let square = 0
+let write = 1
+while write < 6
+  let change = vgs_b[write] - vgs_b[write - 1]
+  let product = product + change * (vgs_b[write + 1] - vgs_b[write])
+  let square = square + change * change
+  let write = write + 1
+end
+if square = 0
+  echo "lock: B's writes do not move, so the gain per strobe cannot be read"
+  quit 2
+end
+let g = 1 - product / square
+let overdrive_b = vgs_b[6] - $v_t
+let overdrive_a = vgs_a[8] - $v_t
+let settle_b = 1
+let write = 6
+while write > 0
+  if abs(vgs_b[write - 1] - vgs_b[6]) >= 0.001 * overdrive_b
+    let settle_b = write + 1
+    break
+  end
+  let write = write - 1
+end
+let settle_a = 0
+let write = 8
+while write > 0
+  if abs(vgs_a[write - 1] - vgs_a[8]) >= 0.001 * overdrive_a
+    let settle_a = write
+    break
+  end
+  let write = write - 1
+end
+echo "g_b = $&g"
+echo "settle_b = $&settle_b"
+echo "settle_a = $&settle_a"
+echo "vov_b_v = $&overdrive_b"
+echo "vov_a_v = $&overdrive_a"
+
 * mean supply current over one whole swap period
-let from = 56.5 * period
-let to = 120.5 * period
+let from = 36.5 * period
+let to = 76.5 * period
 meas tran supply avg i(vdd) from=$&from to=$&to
 let idd = -supply * 1000
 echo "idd_ma = $&idd"

@@ -1,22 +1,24 @@
 clockgen
 ========
 
-clockgen derives every switch control of sr_tia from the 50 MHz input clock CLK. It splits each cycle into two non-overlapping phases, counts cycles in a frame of four and in a period of ``clockgen.divide`` cycles (64 in ``design/sr_tia.yaml``), and decodes the six steps in which the two sr_cell elements A and B exchange places at the end of every period. The cell is drawn in static CMOS with sg13_hv_nmos and sg13_hv_pmos devices only, and every output is driven full swing from VDD to VSS.
+clockgen derives every switch control of sr_tia from the 50 MHz input clock CLK. It splits each cycle into two non-overlapping phases, counts cycles in frames of four and frames in a period of ``clockgen.divide`` cycles (40 in ``design/sr_tia.yaml``), and decodes the six steps in which the two sr_cell elements A and B exchange places at the end of every period. The cell is drawn in static and dynamic CMOS with sg13_hv_nmos and sg13_hv_pmos devices only, and every output swings from VDD to VSS.
 
 Circuit
 -------
 
-Two cross-coupled NOR gates make the phases from CLK. PH1 is high while CLK is high and PH2 while CLK is low, and each waits for the other to have been low for ``phase_stages`` delay inverters, which sets the dead time between them.
+Two cross-coupled NAND gates make the active-low phases. PH1_N is low while CLK is high and PH2_N while CLK is low. Their pull-downs are slow (delay devices), so each phase opens well after the other has closed, and the frame ring has settled before the first phase-gated output moves. ``phase_stages`` is 0, and the NANDs need no delay chain of their own.
 
-All flip-flops are positive-edge master-slave flip-flops with transmission gates and clocked feedback inverters. They share one register clock CK, which is the inverse of PH2, so every register changes just after PH2 falls. With ``phase_stages`` at 2 the dead time ends at about the same moment, and J1 can change up to 0.1 ns after PH1 has risen. Only CU1 is gated with PH1. A late J1 at the start of TP only delays its window, and at the start of Z1 it leaves a pulse shorter than 0.1 ns inside the CU1 gate that does not reach the output (CU1 stays below 1 mV). Outputs gated with PH2 see settled registers.
+The frame ring holds the frame phase in two flip-flops. At every rising CLK edge J1 takes J0 and J0 takes the inverse of J1. It runs through TP (J1 J0 = 00), TN (01), Z1 (11) and Z2 (10), so exactly one bit changes in every cycle and every decode of the phase is free of hazards. The period ring K0 to K4 is a five-stage Johnson counter clocked by the rising edge of J1, which is the start of Z1. K0 takes the inverse of K4 and each other stage takes the one before it. Its ten states s0 to s9 make a period of ten frames, so the divide is 8 times the number of stages.
 
-The frame phase is held in two flip-flops J1 and J0 in Johnson code, so exactly one of them changes in every cycle and any decode of the phase is free of hazards. A synchronous binary counter U advances at the end of each Z2 cycle and counts the frames of the period. SEL toggles after the last cycle of the period. The count c of a cycle is 4 U plus the frame phase.
+The ring steps at the start of Z1, so the frame it counts is shifted by half a frame against the frame phase. Count frame n is Z1 and Z2 of frame n followed by TP and TN of frame n + 1, and the ring holds s_n throughout. The count c of a cycle is 4 m plus its frame phase (TP, TN, Z1, Z2 = 0 to 3), where m = 0 to 9 is the frame, and c = 0 is the TP that follows the Z2 of count frame 9. Two decodes of the ring drive the swap. F2 is s8 (K3 and not K2), which covers c = 34 to 37, and PAIR is s8 or s9 (K4 and not K2), which covers c = 34 to 39.
 
-The swap controls must never glitch, so they are registered. A decoder computes FREEZE and the transfer, pretune and gate-switch enables of A and B for the next count, and seven flip-flops take them at the same edge as the counter. Because the enables of the next cycle depend on SEL, they are selected by the next value of SEL before the registers, not after them.
+SEL says which element is in the TIA (0 for A, with B tuned). It is a toggle flip-flop clocked by the decode of TP in F2 (swap step 3), so it changes just after the incoming element's transfer switch has closed.
 
-TEST and ZERO are decoded from J1 and the FREEZE register. Their enable is high in the TP and TN cycles outside FREEZE, as one window over both cycles. TEST is this enable delayed on both edges by ``break_stages`` inverters, so it stays high for the length of the two test cycles, against which the pretune loop balances the C_u charge. ZERO is low while either the enable or a copy delayed by twice ``break_stages`` inverters is high. It therefore falls before TEST rises and rises after TEST falls (break before make), and in the gaps neither switch drives the element. CU1, CU2 and TRK_N are the AND of the frame phase with PH1 or PH2.
+TEST is high in TP and TN outside F2, as one window over both cycles. The NAND of J1_N and F2_N passes two delay inverters and a driver sized for the TEST load. ZERO is a complex gate that falls on the enable itself, ahead of TEST, and rises through slow pull-ups only after TEST has fallen, so the two never drive the element together (break before make). TEST stays high for the length of the two test cycles, against which the pretune loop balances the C_u charge, so R follows the window length and 0.08 ns of error is 0.2 % of lock error. The window is started and ended by the same path (see the hand check below).
 
-The gate-switch window of each element is the output of its enable register and spans a whole Z2 cycle, from just after the edge that starts it to just after the edge that ends it. GSx is the OR of this window and a copy delayed by ``gate_stages`` inverters, and GSx_N is the inverse of their AND. GSx therefore rises before GSx_N falls and falls after GSx_N rises, so the half-size dummy in sr_cell never conducts while its gate switch does. TEST rises one break-before-make delay into TP, which is later than GSx falls, so the gate switch is open whenever the element is driven.
+CU1, CU2, TRK_N and AZ are decodes of the frame phase with one phase. CU1 and CU2 are the test enable with PH1 and PH2. TRK_N is low in PH2 of Z1, and AZ, the integrator's auto-zero window, is high in PH1 of Z2 outside PAIR. The gate switch of the tuned element closes in every Z2 outside F2. GSx_N is a NAND of the phase, F2_N and SEL (or SEL_N) with slow pull-downs, and GSx is GSx_N through a weak inverter. GSx therefore rises after GSx_N falls and falls after GSx_N rises. At turn-off the dummy thus takes its charge after the switch has opened, which is the order the charge cancellation needs. At turn-on the switch and the dummy overlap briefly, which is harmless because the switch is on and VG takes the dummy's charge.
+
+The transfer and pretune switches are decodes of SEL, F2 and the frame phase, with their own driver stages. Apart from SEL no swap control is registered. Their inputs change only at a frame-phase edge, where one bit of J1 J0 changes, or at the ring's step, which follows the rise of J1 and also changes one bit.
 
 Ports
 -----
@@ -31,43 +33,45 @@ Ports
      - input, 50 MHz, 50 % duty, 2.5 V CMOS
      -
    * - TEST
-     - TP or TN cycle, not FREEZE
+     - TP and TN, except c = 36 and 37
      - four nMOS gates, W 40 um (8 fingers), L 0.45 um, and one W 10 um, L 0.45 um
    * - ZERO
-     - not TEST (Z1, Z2 and FREEZE)
+     - not TEST, with break-before-make gaps
      - one nMOS gate, W 4 um, L 0.45 um
    * - CU1
-     - TP or TN cycle, PH1, not FREEZE
+     - PH1 of TP and TN, except c = 36 and 37
      - one nMOS gate, W 20 um (4 fingers), L 0.45 um
    * - CU2
-     - TP or TN cycle, PH2, not FREEZE
+     - PH2 of TP and TN, except c = 36 and 37
      - as CU1
    * - TRK_N
-     - low (track) in PH2 of Z1
+     - low (track) in PH2 of every Z1
      - one pMOS gate, W 2 um, L 0.4 um
+   * - AZ
+     - PH1 of every Z2, except c = 35 and 39 (integrator auto-zero)
+     - two nMOS gates, W 4 um, L 0.45 um
    * - TRA, TRB
-     - transfer switches of A, B closed
+     - transfer switch of A, B closed
      - two nMOS gates, W 20 um (4 fingers), L 0.45 um
    * - PTA, PTB
-     - pretune switches of A, B closed
+     - pretune switch of A, B closed
      - as TRA
-   * - GSA, GSB
-     - gate switch of A, B closed (dummy gates)
-     - two pMOS gates, W 1 um, L 0.4 um
    * - GSA_N, GSB_N
      - low while the gate switch of A, B is closed
      - two pMOS gates, W 2 um, L 0.4 um
-   * - FREEZE
-     - swap steps 2 to 6
-     - four nMOS gates, W 10 um, L 0.45 um
+   * - GSA, GSB
+     - dummy gates of A, B (GSx_N through a slow inverter)
+     - two pMOS gates, W 1 um, L 0.4 um
    * - VDD, VSS
      - supply, 2.5 V (2.375 to 2.625 V), and ground
      -
 
+The freeze of the pretune loop during a swap has no port. It reaches the loop through TEST, CU1, CU2 and AZ.
+
 Frame
 -----
 
-Every cycle starts at a rising edge of CLK. PH1 is its first half and PH2 its second. The frame phase is c mod 4.
+Every cycle starts at a rising edge of CLK. PH1 is its first half and PH2 its second.
 
 .. list-table::
    :header-rows: 1
@@ -91,14 +95,62 @@ Every cycle starts at a rising edge of CLK. PH1 is its first half and PH2 its se
    * - 3
      - Z2
      - 1 0
-     - ZERO, gate switch of the tuned element closed
+     - ZERO, AZ in PH1, gate switch of the tuned element closed
 
-Outputs change only at the edges of their windows. The cycle-level outputs change at a rising CLK edge and the phase-gated ones at either edge, each later by the delays given in the results. TEST does not fall between TP and TN, because both cycles have J1 low.
+TEST does not fall between TP and TN, because both cycles have J1 low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring state
+     - K4 to K0
+     - cycles c
+     - decode
+   * - s0
+     - 00000
+     - 2 to 5
+     -
+   * - s1
+     - 00001
+     - 6 to 9
+     -
+   * - s2
+     - 00011
+     - 10 to 13
+     -
+   * - s3
+     - 00111
+     - 14 to 17
+     -
+   * - s4
+     - 01111
+     - 18 to 21
+     -
+   * - s5
+     - 11111
+     - 22 to 25
+     -
+   * - s6
+     - 11110
+     - 26 to 29
+     -
+   * - s7
+     - 11100
+     - 30 to 33
+     -
+   * - s8
+     - 11000
+     - 34 to 37
+     - F2, PAIR
+   * - s9
+     - 10000
+     - 38, 39, 0, 1
+     - PAIR
 
 Swap
 ----
 
-With SEL = 0, A is in the TIA and B is tuned. TRA and PTB are high, TRB, PTA and GSA are low, and GSB is high in every Z2 cycle. The last six cycles of the period (P = ``clockgen.divide``) are the swap steps.
+With SEL = 0, A is in the TIA and B is tuned. TRA and PTB are high, TRB and PTA are low, and the gate switch of B closes in every Z2, which is c = 3, 7 and so on to 31. The last six cycles of the period are the swap steps.
 
 .. list-table::
    :header-rows: 1
@@ -108,65 +160,71 @@ With SEL = 0, A is in the TIA and B is tuned. TRA and PTB are high, TRB, PTA and
      - frame phase
      - change at the start of the cycle
    * - 1
-     - P - 6
+     - 34
      - Z1
-     - GSB is held low from here on
+     - the ring reaches s8, and F2 and PAIR rise
    * - 2
-     - P - 5
+     - 35
      - Z2
-     - FREEZE rises, PTB falls
+     - PTB falls, and neither AZ nor a gate switch closes
    * - 3
-     - P - 4
+     - 36
      - TP
-     - TRB rises, both elements are in the TIA
+     - TRB rises and then SEL becomes 1, with both elements in the TIA, and TEST, CU1 and CU2 stay low
    * - 4
-     - P - 3
+     - 37
      - TN
-     - TRA falls
+     - TRA falls, and TEST, CU1 and CU2 stay low
    * - 5
-     - P - 2
+     - 38
      - Z1
-     - PTA rises
+     - PTA rises, and the ring reaches s9
    * - 6
-     - P - 1
+     - 39
      - Z2
-     - GSA closes for this cycle
+     - the gate switch of A closes for this cycle, and AZ stays low
    * -
      - 0
      - TP
-     - FREEZE falls, SEL = 1
+     - TEST, CU1 and CU2 resume, now tuning A
 
-The next swap mirrors this one with A and B exchanged. FREEZE holds TEST, CU1 and CU2 low and ZERO high, so no C_u transfer reaches the integrator while an element is moved. TRK_N keeps running. The transfer switches are make before break (TRB closes a whole cycle before TRA opens), and each pretune switch opens a cycle before its transfer switch closes.
+Because SEL has changed at step 3, the strobe of step 6 goes to the outgoing element, which takes the integrator's value for the element just tuned. In the next period A is strobed at c = 3 to 31. The next swap mirrors this one with A and B exchanged. The transfer switches are make before break (TRB closes a whole cycle before TRA opens), and the pretune switch of the incoming element opens a cycle before its transfer switch closes, while that of the outgoing element closes a cycle after its transfer switch opens. TRK_N keeps running through the swap.
 
-Flip-flops and preset
----------------------
+Registers and preset
+--------------------
 
-Each flip-flop X has four storage nodes: X_M and X_MN in the master latch, which follows D while CK is low, and X (the stored value) and X_N (its complement) in the slave latch.
+Every register is a master-slave flip-flop of eight devices with transmission gates and no clocked feedback. The master node X_M follows D while the clock is low and holds while it is high. The slave node X_N takes the inverse of X_M through its transmission gate while the clock is high, and X is X_N through an inverter. Both storage nodes are dynamic.
 
 .. list-table::
    :header-rows: 1
 
-   * - flip-flop
-     - holds in cycle c
+   * - register
+     - clock
+     - holds
+     - longest hold
+     - preset node
    * - J1, J0
-     - frame phase, as in the frame table
-   * - U0 to U(k-1)
-     - c div 4, with k = log2(P) - 2 bits (U0 to U3 at P = 64)
+     - CLK
+     - frame phase
+     - half a cycle
+     - J1_N, J0_N (slave)
+   * - K0 to K4
+     - J1
+     - ring state
+     - two cycles
+     - K0_M to K4_M (master)
    * - SEL
+     - TP of step 3
      - 0 while A is in the TIA
-   * - FREEZE_R
-     - FREEZE
-   * - TRA_R, TRB_R, PTA_R, PTB_R
-     - TRA, TRB, PTA, PTB
-   * - GSA_R, GSB_R
-     - 1 in a Z2 cycle in which the gate switch of A, B is closed
+     - one period
+     - SEL_N (slave)
 
-A testbench can start the counter anywhere in the period with ``.ic`` on the slave nodes, for example ``.ic v(xclk.u2)={vdd} v(xclk.u2_n)=0`` for an instance named XCLK. CLK must start low, so that CK is low and only the slave latches hold state. The bench also sets CLK_N, CLK_P, PH1, PH2, CK and CKB to their levels for CLK low, which lets the operating point converge without source stepping. Every flip-flop of the table must be set, since an unset latch can settle at its metastable point.
+SEL holds for a whole period, so its slave node SEL_N, which is also its D input, has a weak keeper inverter from SEL. A testbench sets the state with ``.ic`` while CLK is low and J1 is high, when the frame ring's slaves and the period ring's masters hold it. For an instance named XCLK in Z1 of count frame 6 with SEL = 0, that is ``.ic v(xclk.j1_n)=0 v(xclk.j0_n)=0``, ``v(xclk.k0_m)=0``, ``v(xclk.k1_m)`` to ``v(xclk.k4_m)`` at VDD and ``v(xclk.sel_n)`` at VDD. The other nodes follow from these in the operating point.
 
 Sizes
 -----
 
-The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/clockgen.spice.j2`` with the ``clockgen`` section of ``design/sr_tia.yaml``. ``design/sr_tia_1k.yaml`` has the same section except for ``phase_stages``, which is 6 there. The sizing reader accepts a divide that is a power of two of at least 16, even stage counts, and only sg13_hv_nmos for the ``_n`` devices and sg13_hv_pmos for the ``_p`` devices. At a divide of 64 the cell contains 580 devices. The 14 flip-flops take 224 of them, the other gates 302, the delay chains 32 and the output drivers 22.
+The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/clockgen.spice.j2`` with the ``clockgen`` section of ``design/sr_tia.yaml`` by ``.venv/bin/python -m niltra render design/sr_tia.yaml build/cells``. ``design/sr_tia_1k.yaml`` has the same section. The sizing reader accepts a divide that is a multiple of 8 of at least 40, even stage counts, and only sg13_hv_nmos for the ``_n`` devices and sg13_hv_pmos for the ``_p`` devices.
 
 .. list-table::
    :header-rows: 1
@@ -175,33 +233,36 @@ The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/c
      - value
      - use
    * - divide
-     - 64
-     - cycles in a period, P
+     - 40
+     - cycles in a period, 8 per ring stage
    * - phase_stages
-     - 2
-     - delay inverters of the dead time between PH1 and PH2
+     - 0
+     - delay inverters in the phase loop
    * - break_stages
-     - 4
-     - delay inverters of break before make on TEST and ZERO
-   * - gate_stages
      - 2
-     - delay inverters between GSx and GSx_N
+     - delay inverters on the TEST path
    * - logic_n, logic_p
-     - W 0.6 um L 0.45 um, W 1.2 um L 0.4 um
-     - gates, flip-flops and transmission gates (263 of each)
+     - W 0.6 um L 0.45 um, W 2.4 um L 0.4 um
+     - registers, gates and transmission gates (57 and 68)
    * - delay_n, delay_p
      - W 0.6 um L 1.3 um, W 1.2 um L 1.3 um
-     - delay inverters (16 of each)
+     - slow pull-downs of the phase and gate-switch NANDs, TEST delay inverters, ZERO pull-ups (14 and 5)
    * - driver_n, driver_p
      - W 4 um L 0.45 um, W 8 um L 0.4 um, 2 fingers each
-     - output inverters of TEST, ZERO, CU1, CU2, TRA to PTB and FREEZE, and the CK and CKB buffers (11 of each)
+     - CLK_N, the TEST NAND, ZERO's pull-down, CU1, CU2, TRA, TRB, PTA and PTB (17 and 15)
+   * - weak_n, weak_p
+     - W 0.6 um L 3 um, W 0.6 um L 3 um
+     - SEL keeper and the GSA and GSB inverters (3 and 3)
+   * - test_n, test_p
+     - W 9 um L 0.45 um, W 8 um L 0.4 um, 2 fingers each
+     - TEST driver (1 and 1)
 
-GSA, GSA_N, GSB, GSB_N and TRK_N drive small gates and come from logic inverters.
+At a divide of 40 the cell contains 184 devices. The eight registers take 64 of them, the ring and clock inverters 10, the phase NANDs 8, the ring decodes 8 and the output logic and drivers the remaining 94. Each further ring stage adds one register of 8 devices. The plan's budget for clockgen is 150 devices, and this cell misses it by 34. Besides the 64 devices of the registers, each of the fourteen outputs needs a driver stage and most of them a decode of their own, and the TEST path carries a delay pair and its own sized driver to hold the window to two cycles. The miss is listed in ``signoff/pending``.
 
 Testbench
 ---------
 
-``benches/clockgen.sp`` drives CLK from a pulse source with 100 ps edges and loads every output as in the port table, with the nMOS loads at 0.85 V on source and drain (the level of IN and the pretune loop) and the pMOS loads at 1.1 V. It presets count 51 of 64 with SEL = 0 (Z2) and runs 13 cycles from count 52. That is one whole frame before the swap, two more cycles, the six steps and the first cycle of the next period. The deck prints idd_ua and writes the waveforms, which ``benches/clockgen.py`` reads after each run.
+``benches/clockgen.sp`` drives CLK from a pulse source with 100 ps edges and loads every output as in the port table, with the nMOS loads at 0.85 V on source and drain (the level of IN and the pretune loop) and the pMOS loads at 1.1 V. It presets Z1 of count frame 6 (ring s6, SEL = 0) with CLK low and runs 17 cycles. Cycle 0 is the Z2 of count frame 6 (c = 27), cycles 1 to 4 are a whole frame (c = 28 to 31), cycles 7 to 12 are steps 1 to 6 and cycles 13 to 16 are the first frame of the next period (c = 0 to 3). The transient uses a 200 ps step with no largest step set, and KLU. The deck prints idd_ua and writes the waveforms to ``clockgen.txt``, which ``benches/clockgen.py`` reads after each run. The script takes the ring length from the columns k0 to kN that the file holds and the divide as 8 times that length. A missing, garbled or ragged file, or a missing column, stops it with an error, and signoff then has no value for the rows.
 
 .. list-table::
    :header-rows: 1
@@ -209,18 +270,24 @@ Testbench
    * - figure
      - definition
    * - gap_min_ns
-     - least gap at the VDD/2 crossings between two controls that must never be active together: TEST and ZERO, CU1 and CU2, TRK_N low and GSx high or GSx_N low, TEST and GSx high or GSx_N low, GSx low and GSx_N low, TRA and PTA, TRB and PTB. An overlap counts as a negative gap.
+     - the least of two kinds of margin, at VDD/2 crossings. The first is the gap between two controls that must never be active together: TEST and ZERO, CU1 and CU2, TRA and PTA, TRB and PTB, TRK_N low and GSx_N low, TRK_N low and GSx high, TEST high and GSx_N low. The second is the time from each rise of GSx_N to the fall of GSx that ends the same window. An overlap, or a dummy that turns on before its switch has opened, counts as negative.
+   * - test_len_ns
+     - length at the VDD/2 crossings of the TEST window that is farthest from two clock periods, over every whole window of the run
+   * - test_err_ns
+     - test_len_ns less two clock periods
    * - steps_ok
-     - 1 when every output is at a rail and at its level from the frame and swap tables at 45 % and 95 % of each cycle, no output crosses VDD/2 more often than its windows change, the count advances by one each cycle with SEL toggling after P - 1, the run contains a whole frame before step 1 and every step, and TRA opens after TRB closes; else 0
+     - 1 when every output is at a rail and at its level from the frame and swap tables at 45 % (PH1) and 95 % (PH2) of each cycle, no output crosses VDD/2 more often than its windows change, the count read from J1, J0 and K0 to K4 at 45 % advances by one each cycle with SEL toggling at step 3, the run contains a whole frame before step 1, every step and c = 0, and TRB closes before TRA opens, else 0
    * - idd_ua
-     - mean VDD current over the 13 cycles
+     - mean VDD current over the 17 cycles
 
-The rows clockgen_gap (at least 0.3 ns) and clockgen_steps (at least 1) of ``signoff/sr_tia.toml`` hold these figures for cell clockgen. They are judged on the schematic until clockgen is laid out and stand in ``signoff/pending`` until then. ``tests/test_clockgen.py`` checks the template and the sizing reader, and runs ``benches/clockgen.py`` on waveforms rebuilt from the crossing times of a tt run (``tests/cases/clockgen_swap.yaml``) with single edges moved.
+Two overlaps are left out of gap_min_ns on purpose. At turn-on GSx may rise after GSx_N has fallen, because the switch is then on and VG absorbs the dummy's charge. TEST high and GSx high may also overlap at the start of TP, provided GSx_N has already risen. Once the gate switch is open the held node is isolated, and the charge that the dummy takes from it when it turns on is the same whether or not the test voltage has started (to first order, since V_t is 50 mV). Only the order of GSx_N's rise before TEST's rise therefore matters for the element, and that pair is counted. The script prints the TEST/GSx high gap as a comment line, not counted.
+
+The rows clockgen_gap (at least 0.3 ns), clockgen_steps (at least 1) and clockgen_test_length (39.92 to 40.08 ns) of ``signoff/sr_tia.toml`` hold these figures for cell clockgen. They are judged on the schematic until clockgen is laid out and stand in ``signoff/pending`` until then. ``tests/test_clockgen.py`` checks the template and the sizing reader, and runs ``benches/clockgen.py`` on waveforms rebuilt from the crossing times of a tt run (``tests/cases/clockgen_swap.yaml``, written by the test file's ``write_case``) with single edges moved.
 
 Results
 -------
 
-``signoff sim signoff/sr_tia.toml clockgen --corner CORNER --schematic`` gave the following on the schematic. The run time is ngspice's elapsed time for one run on one thread. It varies with the load of the machine, and these runs shared it with other simulations. About 80 % of it is spent evaluating the device models (50 of 61 s at tt), so it follows the device count.
+The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml clockgen --corner CORNER --schematic --out /tmp/cgh_CORNER -j 1`` on the schematic rendered from the template and sizing point above. The run time is ngspice's elapsed time for one run on one thread.
 
 .. list-table::
    :header-rows: 1
@@ -229,39 +296,51 @@ Results
      - gap_min_ns
      - TEST/ZERO gap (ns)
      - CU1/CU2 gap (ns)
+     - TEST windows (ns)
+     - test_len_ns
      - steps_ok
      - idd_ua
      - run time (s)
    * - tt
-     - 0.837 (GSB/GSB_N)
-     - 1.474
-     - 1.272
+     - 0.452 (GSA_N/GSA turn-off)
+     - 0.578
+     - 1.480
+     - 39.988, 40.004, 39.985
+     - 39.985
      - 1
-     - 79.1
-     - 61.1
+     - 44.2
+     - 8.9
    * - slow
-     - 1.134 (GSB/GSB_N)
-     - 2.086
-     - 1.752
+     - 0.613 (GSA_N/GSA turn-off)
+     - 0.806
+     - 2.048
+     - 39.941, 39.938, 39.945
+     - 39.938
      - 1
-     - 70.7
-     - 43.4
+     - 39.1
+     - 10.4
    * - fast
-     - 0.572 (GSA/GSA_N)
-     - 0.973
-     - 0.878
+     - 0.300 (GSA_N/GSA turn-off)
+     - 0.425
+     - 0.968
+     - 40.063, 40.050, 40.065
+     - 40.065
      - 1
-     - 89.6
-     - 61.0
+     - 49.9
+     - 9.4
    * - limit
      - at least 0.3
      -
      -
+     -
+     - 39.92 to 40.08
      - at least 1
      -
      -
 
-The windows of the first frame after the preset were as follows, in ns after the rising CLK edge that starts the cycle named in the heading. An end past 20 ns lies in the next cycle. CU1 closes before TEST rises, which is harmless because C_u is charged from its own rail.
+At fast gap_min_ns meets its limit by 0.0004 ns. The TEST/GSx high gap, which is not counted, was 0.750 ns at tt, 1.030 ns at slow and 0.480 ns at fast, so in these runs every dummy had turned on before TEST rose.
+
+The windows of the first frame after the preset were as follows, in ns after the rising CLK edge that starts the cycle named in the heading. An end past 20 ns lies in the next cycle. CU1 closes slightly before TEST rises, which is harmless because C_u is charged from its own rail.
 
 .. list-table::
    :header-rows: 1
@@ -274,80 +353,209 @@ The windows of the first frame after the preset were as follows, in ns after the
      - CU1 high (TP)
      - CU2 high (TP)
      - TRK_N low (Z1)
+     - AZ high (Z2)
      - GSB_N low (Z2)
+     - GSB high (Z2)
    * - tt
+     - 1.19
      - 2.22
-     - 4.44
-     - 4.42
-     - 5.91
-     - 2.04 to 10.66
-     - 12.07 to 20.77
-     - 11.73 to 20.61
-     - 2.52 to 21.58
+     - 2.21
+     - 2.87
+     - 2.05 to 10.31
+     - 11.85 to 20.37
+     - 11.93 to 20.39
+     - 1.99 to 10.48
+     - 1.74 to 20.99
+     - 3.41 to 21.46
    * - slow
-     - 2.98
-     - 6.02
-     - 5.96
-     - 8.04
-     - 2.77 to 10.89
-     - 12.81 to 21.02
-     - 12.40 to 20.84
-     - 3.43 to 22.14
+     - 1.59
+     - 3.02
+     - 2.96
+     - 3.87
+     - 2.76 to 10.42
+     - 12.54 to 20.48
+     - 12.69 to 20.50
+     - 2.77 to 10.62
+     - 2.56 to 21.33
+     - 4.89 to 21.96
    * - fast
-     - 1.64
-     - 3.19
-     - 3.21
-     - 4.25
-     - 1.47 to 10.49
-     - 11.49 to 20.58
-     - 11.22 to 20.46
-     - 1.80 to 21.16
+     - 0.85
+     - 1.54
+     - 1.61
+     - 2.08
+     - 1.48 to 10.24
+     - 11.24 to 20.28
+     - 11.25 to 20.28
+     - 1.34 to 10.36
+     - 1.09 to 20.72
+     - 2.21 to 21.05
 
-TEST is high for 39.98 ns at tt, 39.93 ns at slow and 40.02 ns at fast, against the 40 ns of the two test cycles. The slow corner (ss, 2.375 V, 85 C) has the longest delays and therefore the widest gaps. GSB_N is low for 18.7 ns there, which is the time the gate switch has to charge the hold capacitors.
-
-Delay chains
-------------
-
-The same bench was run at fast and slow with other stage counts. The least gap stays with the gate-switch pair, which ``gate_stages`` sets and which is already at its least value of 2, until ``break_stages`` is cut. The last column is the least time by which J1 settles before PH1 rises at fast, where a negative value means after.
+The swap edges came at the following times after the start of their cycle, in ns.
 
 .. list-table::
    :header-rows: 1
 
-   * - phase_stages, break_stages
-     - devices
-     - TEST/ZERO gap, fast and slow (ns)
-     - CU1/CU2 gap, fast and slow (ns)
-     - gap_min_ns at fast
-     - J1 before PH1 at fast (ns)
-   * - 6, 4
-     - 596
-     - 0.996, 2.070
-     - 2.234, 4.347
-     - 0.581 (GSA/GSA_N)
-     - 1.24
-   * - 4, 4
-     - 588
-     - 1.027, 2.071
-     - 1.548, 3.045
-     - 0.578 (GSA/GSA_N)
-     - 0.57
-   * - 2, 4
-     - 580
-     - 0.973, 2.086
-     - 0.878, 1.752
-     - 0.572 (GSA/GSA_N)
-     - -0.09
-   * - 6, 2
-     - 588
-     - 0.354, 0.804
-     - 2.234, 4.347
-     - 0.354 (TEST/ZERO)
-     -
-   * - 2, 2
-     - 572
-     - 0.348, 0.799
-     - 0.878, 1.752
-     - 0.348 (TEST/ZERO)
-     -
+   * - corner
+     - PTB falls (step 2)
+     - TRB rises (step 3)
+     - SEL rises (step 3)
+     - TRA falls (step 4)
+     - PTA rises (step 5)
+   * - tt
+     - 1.16
+     - 1.62
+     - 2.37
+     - 1.16
+     - 1.59
+   * - slow
+     - 1.58
+     - 2.19
+     - 3.17
+     - 1.57
+     - 2.14
+   * - fast
+     - 0.85
+     - 1.19
+     - 1.72
+     - 0.86
+     - 1.15
 
-Every run gave steps_ok = 1. With ``break_stages`` at 2 the TEST/ZERO gap at fast is within 0.06 ns of the limit. The delay chains hold only 32 to 48 of the devices, so cutting them shortens a run by a few percent at most.
+Time step
+---------
+
+The three TEST windows of one run should be equal, since the circuit repeats every frame, yet at tt they spread over 0.019 ns. That spread is the numerical error of the bench's 200 ps step. The deck that signoff wrote for each run (``run.sp`` in its run folder) was run again with ngspice 45 directly in a copy of the run folder with the kit's ``.spiceinit``, with its ``tran`` line given a largest step (``tran 200p $&stop 0 20p`` for 20 ps) and nothing else changed. Runs marked as two at a time shared the machine with one other such run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, largest step
+     - gap_min_ns
+     - TEST windows (ns)
+     - test_len_ns
+     - steps_ok
+     - analysis time (s)
+   * - tt, bench (none)
+     - 0.452
+     - 39.988, 40.004, 39.985
+     - 39.985
+     - 1
+     - 8.4
+   * - tt, 20 ps
+     - 0.436
+     - 40.015 (all three)
+     - 40.015
+     - 1
+     - 54 (two at a time)
+   * - slow, bench (none)
+     - 0.613
+     - 39.941, 39.938, 39.945
+     - 39.938
+     - 1
+     - 9.6
+   * - slow, 20 ps
+     - 0.599
+     - 39.958 (all three)
+     - 39.958
+     - 1
+     - 46 (two at a time)
+   * - slow, 10 ps
+     - 0.599
+     - 39.958 (all three)
+     - 39.958
+     - 1
+     - 98 (two at a time)
+   * - fast, bench (none)
+     - 0.300
+     - 40.063, 40.050, 40.065
+     - 40.065
+     - 1
+     - 8.9
+   * - fast, 50 ps
+     - 0.297
+     - 40.074, 40.075, 40.076
+     - 40.076
+     - 1
+     - 19 (two at a time)
+   * - fast, 20 ps
+     - 0.292
+     - 40.077, 40.077, 40.078
+     - 40.078
+     - 1
+     - 48 (two at a time)
+   * - fast, 10 ps
+     - 0.291
+     - 40.077, 40.077, 40.078
+     - 40.078
+     - 1
+     - 80 (two at a time)
+
+At 20 ps and below the figures agree within 1 ps. The bench's own step reads TEST 0.01 to 0.03 ns short and the gate-switch turn-off order up to 0.016 ns long. With a step that has converged, the fast corner misses clockgen_gap (GSA falls 0.291 ns after GSA_N rises, against 0.3 ns) and meets clockgen_test_length by 0.002 ns. ``tests/cases/clockgen_fast_20ps.yaml`` holds the crossings of the 20 ps run at fast, and its gap test stands in ``tests/test_clockgen.py`` as an expected failure.
+
+Hand check of the TEST length
+-----------------------------
+
+Both edges of a TEST window start at a rising CLK edge and pass the same six stages: CLK_N (driver inverter), the slave transmission gate of J1 onto J1_N, the NAND TEST_X of J1_N and F2_N, the two delay inverters TEST_D1 and TEST_D, and the TEST driver. F2_N is steady at both edges. At the start of TP, J1_N rises and TEST rises, and at the start of Z1, two cycles later, J1_N falls and TEST falls. The window is therefore two periods plus the delay of the falling path less that of the rising path. Only the rise and fall times of each stage enter, and one stage more on either path would add a whole gate delay of about 0.1 to 0.3 ns, beyond the 0.08 ns bound. ``test_test_edges_pass_the_same_stages`` checks this path in the rendered netlist.
+
+The tt run above (``tests/cases/clockgen_swap.yaml``) gives the crossings of CLK, J1 (v(xclk.j1), J1_N through J1's own inverter) and TEST for the three windows, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - window
+     - edge
+     - CLK
+     - J1
+     - TEST
+     - CLK to J1
+     - J1 to TEST
+     - CLK to TEST
+   * - 1
+     - rise (TP)
+     - 30.050
+     - 30.816
+     - 32.274
+     - 0.766
+     - 1.458
+     - 2.224
+   * - 1
+     - fall (Z1)
+     - 70.050
+     - 70.783
+     - 72.262
+     - 0.733
+     - 1.479
+     - 2.212
+   * - 2
+     - rise (TP)
+     - 110.050
+     - 110.803
+     - 112.267
+     - 0.753
+     - 1.464
+     - 2.217
+   * - 2
+     - fall (Z1)
+     - 150.050
+     - 150.769
+     - 152.271
+     - 0.719
+     - 1.502
+     - 2.221
+   * - 3
+     - rise (TP)
+     - 270.050
+     - 270.775
+     - 272.269
+     - 0.725
+     - 1.494
+     - 2.219
+   * - 3
+     - fall (Z1)
+     - 310.050
+     - 310.736
+     - 312.254
+     - 0.686
+     - 1.518
+     - 2.204
+
+The windows come out as 40 + 2.212 - 2.224 = 39.988 ns, 40 + 2.221 - 2.217 = 40.004 ns and 40 + 2.204 - 2.219 = 39.985 ns, which are the lengths measured directly. CLK to J1 covers three stages (CLK_N, the transmission gate and J1's inverter) in 0.69 to 0.77 ns, about 0.25 ns a stage. The two edges differ by at most 0.039 ns in that segment and 0.038 ns in J1 to TEST, so both paths have the same number of stages. ``test_test_length_by_hand`` repeats this comparison on the case file.

@@ -156,7 +156,9 @@ Pretune loop and hold capacitor
 
 ``niltra.pretune`` holds equations (1) to (4) of the switched-resistor paper and the switched-capacitor lock condition R = 1/(f_c C_u). For the chopped loop it gives the net charge over two cycles, 2 V_t (C_u - T/R) with demodulation, which vanishes only at lock. The loop gain per strobe is C_u V_t |dR/dV_G| / (R C_int) for each of the two cycles of a chop period, with |dR/dV_G| = R^2/R_F1 from the element fit at each corner. With the track-and-hold's one strobe of delay the error follows x[k+1] = x[k] - g x[k-1], whose poles are real up to g = 0.25 and leave the unit circle at g = 1. The check uses the limit of 0.5. An offset and the even-order part leave g/(2+g) of their unbalanced error on R when the track-and-hold is strobed every cycle, and nothing when it is strobed once per chop period in a fixed phase.
 
-``niltra.hold`` takes the leakage of the off gate switch and its dummy from an ngspice operating point at each corner and the feedthrough from the model's own gate capacitance, with the dummy's charge taken off. The hold node is the drawn cap_cmim, whose capacitance at each corner is read from the deck. A transient of the gate switch and dummy opening onto it at tt gave switch and dummy edges within a factor 1.4 of the hand values (``tests/test_hold.py``).
+``niltra.hold`` takes the leakage of the off gate switch and its dummy from an ngspice operating point at each corner and the feedthrough from the model's own gate capacitance, with the dummy's charge taken off. The hold node is the drawn cap_cmim, whose capacitance at each corner is read from the deck. The droop is counted over one swap period of ``clockgen.divide`` cycles of f_c, the time an element spends in the TIA. A sizing point without a clockgen section is refused, and so is a divide that is not a whole number of four-cycle frames longer than the six swap cycles. A transient of the gate switch and dummy opening onto it at tt gave switch and dummy edges within a factor 1.4 of the hand values (``tests/test_hold.py``).
+
+``niltra hold SIZING --divide 64,40`` prints one table for each divide given and for the sizing point's own divide, which is marked. Each table gives the droop, the switch, dummy and net steps, dR/R against the share of the lock error and the smallest C_H at every corner. One closing line per divide says whether it passes at every corner, and the command exits 1 when any printed divide fails. ``--divide`` takes a comma list and can be repeated, and without it only the sizing point's own divide is printed.
 
 ``python -m niltra pretune design/sr_tia.yaml`` and ``python -m niltra hold design/sr_tia.yaml`` on 2026-12-22 (V_t 100 mV, offset 5 mV) gave:
 
@@ -194,10 +196,76 @@ Pretune loop and hold capacitor
 
 C_int must be at least 13.0 pF, set by the fast corner (7.8 pF at a test voltage of 60 mV). At the 0.5 limit the loop still overshoots by 25 % at fast, so the monotonic settling that the lock bench's long form expects needs g at or under 0.25, about 26 pF. The 2 pF hold capacitor keeps droop and feedthrough under 0.4 % of R at every corner only because the dummy cancels most of the switch's charge. Without the dummy it would need 5.3 pF. With the kit's mismatch models over 40 seeds the worst net step still keeps dR/R at 0.035 % (fast), 11.6 times inside the share (study/hold_mismatch). The C_int figures above belong to the planned chopped loop at 100 mV; the drawn loop of doc/pretune.rst uses 3 pF at 50 mV.
 
+``python -m niltra hold design/sr_tia.yaml --divide 64,40`` on 2026-12-23 gave the same feedthrough at both divides, so only the droop moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - I_leak (fA)
+     - droop at 64 (uV)
+     - droop at 40 (uV)
+     - dR/R at 64 and 40
+   * - tt
+     - 0.9
+     - 0.001
+     - under 0.001
+     - 0.010 %
+   * - slow
+     - 214.7
+     - 0.125
+     - 0.078
+     - 0.005 %
+   * - fast
+     - 0.2
+     - under 0.001
+     - under 0.001
+     - 0.018 %
+
+Both divides pass at every corner, and the smallest C_H stays 0.088 pF, set by fast. The droop is under 1 % of the net feedthrough step of 19 to 26 uV, so the hold capacitor does not limit the divide.
+
 Sidelobes and the reference figures
 -----------------------------------
 
-``niltra.sidelobes`` gives the Fourier coefficients of the element's time-varying conductance (equations (16) and (17) of the switched-resistor paper, in closed form and by numerical integration), the sidelobe ratios of equations (21) and (22) and the time-domain error bound of equation (23). A point past the gate time at which the device turns off is refused. ``niltra sidelobes FILE`` reads a point from a YAML file (``tests/cases/sidelobes_design_point.yaml`` is the paper's design point).
+``niltra.sidelobes`` gives the Fourier coefficients of the element's time-varying conductance (equations (16) and (17) of the switched-resistor paper, in closed form and by numerical integration), the sidelobe ratios of equations (21) and (22) and the time-domain error bound of equation (23). A point past the gate time at which the device turns off is refused. ``niltra sidelobes FILE`` reads a point from a YAML file (``tests/cases/sidelobes_design_point.yaml`` is the paper's design point) and prints C_0, the first ``--harmonics`` sidelobes and the bound.
+
+``niltra sidelobes --sizing SIZING --divide 64,40`` applies the same model to the sizing point at every corner. The period T is ``clockgen.divide``/f_c, so the first sidelobe lies at f_in +- f_sw. T_G is C_H V_GS/|I_leak|, which gives the decay of equation (7) the initial slope of the leakage, theta is V_T/V_ov from the element fit, and T_F is R_F C_F = C_F/(C_u f_c). C_H, I_leak, V_T and V_ov come from the same runs as ``niltra hold``. For each divide given and for the sizing point's own, the command prints theta, T_G, T/T_G, the first sidelobe by equations (21) and (22) and the bound of equation (23) at each corner. The first sidelobe by equation (21) must be at or under the ``switching_spur`` limit of ``signoff/sr_tia.limits.toml`` at every corner. Only the first is checked, because gamma_k falls with k. One closing line per divide says whether it passes, and the command exits 1 when any divide fails or any corner is refused.
+
+``python -m niltra sidelobes --sizing design/sr_tia.yaml --divide 64,40`` on 2026-12-23 gave T_F = 0.333 ns and:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - theta
+     - T_G (s)
+     - first sidelobe at 64 (dBc)
+     - first sidelobe at 40 (dBc)
+     - bound (23) at 64
+     - bound (23) at 40
+   * - tt
+     - 3.75
+     - 2270
+     - -131.7
+     - -139.9
+     - 2.7e-9
+     - 1.7e-9
+   * - slow
+     - 2.31
+     - 11.9
+     - -89.2
+     - -97.4
+     - 3.5e-7
+     - 2.2e-7
+   * - fast
+     - 5.65
+     - 11100
+     - -142.5
+     - -150.7
+     - 7.7e-10
+     - 4.8e-10
+
+Both divides pass against -40 dBc. The sidelobe at 40 is 8.2 dB under that at 64, because gamma_1 follows T squared while T is far under T_G. The model holds the gate droop only. The tone at f_in +- f_sw/2 that a difference between A and B gives and the feedthrough step at each swap are not in it, and are left to the spur bench (pending niltra:bench:spur). Equation (21) is applied as printed, and whether its assumptions hold with T_F at 0.33 ns against a T of 0.8 to 1.28 us was not checked.
 
 ``niltra paper`` recomputes the worked figures of both reference papers and prints each with the paper's value, the recomputed value and the difference. A figure passes within half a unit of its last printed digit. It runs in CI, where on 2026-12-22 it gave 13 misses of 37 figures. They fall into three groups. Four Table I entries and the section V error claim of the switched-resistor paper disagree with the table's other columns, and one Table III pretune frequency reads as 0.76 Hz where the scaling of its neighbours gives about 725 Hz. The self-tuned filter paper's Q step count (38.6) and both Q step errors leave out the 3/4 ratio of nominal to total array resistance that its W_o count uses. Its four voltage figures follow from sines of angles already rounded to 0.01 degree. The Table III theoretical column cannot be recomputed because the paper does not print the measured phase and capacitance behind it, so its consistency with the experimental column and the stated error is checked instead.
 

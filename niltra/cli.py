@@ -89,12 +89,21 @@ def command_pretune(args):
 
 def command_hold(args):
     from niltra import hold
-    print(hold.main_text(sizing.load(args.sizing), share=args.share, source=args.source))
+    extra = hold.parse_divides(args.divide or [])
+    print(hold.main_text(sizing.load(args.sizing), share=args.share, source=args.source, extra=extra))
 
 
 def command_sidelobes(args):
-    from niltra import sidelobes
-    print(sidelobes.main_text(sidelobes.load(args.point), args.harmonics))
+    from niltra import hold, sidelobes
+    if (args.point is None) == (args.sizing is None):
+        raise sidelobes.SidelobeError("give either a point file or --sizing")
+    if args.sizing is None:
+        if args.divide:
+            raise sidelobes.SidelobeError("--divide needs --sizing")
+        print(sidelobes.main_text(sidelobes.load(args.point), args.harmonics))
+        return
+    extra = hold.parse_divides(args.divide or [])
+    print(sidelobes.sizing_text(sizing.load(args.sizing), extra=extra))
 
 
 def command_paper(args):
@@ -172,11 +181,17 @@ def main(argv=None):
     hold.add_argument("sizing")
     hold.add_argument("--share", type=float, default=0.2, help="share of the lock error (default 0.2)")
     hold.add_argument("--source", type=float, default=2.0, help="gate switch source voltage, V")
+    hold.add_argument("--divide", action="append", metavar="N",
+                      help="cycles per swap period to check beside the sizing point's own, comma list or repeated")
     hold.set_defaults(run=command_hold)
 
     side = commands.add_parser("sidelobes", help="switching sidelobes and error bound of an SR element")
-    side.add_argument("point", help="YAML with point: period, gate_tau, filter_tau (s), theta")
-    side.add_argument("--harmonics", type=int, default=5)
+    side.add_argument("point", nargs="?", help="YAML with point: period, gate_tau, filter_tau (s), theta")
+    side.add_argument("--sizing", default=None,
+                      help="sizing point instead of a point file, with T = divide/f_c at every corner")
+    side.add_argument("--divide", action="append", metavar="N",
+                      help="cycles per swap period beside the sizing point's own, comma list or repeated")
+    side.add_argument("--harmonics", type=int, default=5, help="sidelobe orders of a point file (default 5)")
     side.set_defaults(run=command_sidelobes)
 
     paper = commands.add_parser("paper", help="recompute the worked figures of the two reference papers")

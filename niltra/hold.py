@@ -1,11 +1,13 @@
 import math
+import re
 from dataclasses import dataclass
 
 from niltra import spice, triode
+from niltra.pretune import CYCLES_PER_FRAME
 from niltra.sizing import KITS, check_number
 
 LOCK_ERROR = 0.02
-SWAP_CYCLES = 64
+SWAP_STEPS = 6
 SOURCE = 2.0
 EDGE = 100e-12
 STEP_TOLERANCE = 1.4
@@ -36,6 +38,7 @@ class Node:
     dummy_vgt: float
     dummy_cox: float
     dummy_cov: float
+    threshold: float = None
 
     @property
     def switch_charge(self):
@@ -87,8 +90,51 @@ def worst(nodes, hold_time):
     return max(nodes, key=lambda node: sum(errors(node, hold_time)))
 
 
-def hold_time(point):
-    return SWAP_CYCLES / (point.pretune.f_c * 1e6)
+def check_divide(divide, where="divide"):
+    if isinstance(divide, bool) or not isinstance(divide, int):
+        raise HoldError(f"{where}: not a whole number of cycles ({divide!r})")
+    if divide % CYCLES_PER_FRAME or divide <= SWAP_STEPS:
+        raise HoldError(f"{where}: must be a whole number of {CYCLES_PER_FRAME}-cycle frames, longer than the "
+                        f"{SWAP_STEPS} swap cycles ({divide})")
+    return divide
+
+
+def point_divide(point):
+    if point.clockgen is None:
+        raise HoldError(f"{point.path}: clockgen: missing, so the swap period is not known")
+    return check_divide(point.clockgen.divide, "clockgen.divide")
+
+
+def hold_time(point, divide=None):
+    # droop over one swap period, the time an element spends in the TIA
+    cycles = point_divide(point) if divide is None else check_divide(divide)
+    return cycles / (point.pretune.f_c * 1e6)
+
+
+def parse_divides(texts):
+    found = []
+    for text in texts:
+        for field in str(text).split(","):
+            field = field.strip()
+            if not re.fullmatch(r"[0-9]+", field):
+                raise HoldError(f"--divide: {field!r} is not a whole number of cycles")
+            divide = check_divide(int(field), "--divide")
+            if divide not in found:
+                found.append(divide)
+    return found
+
+
+def divides(point, extra=()):
+    # the sizing point's own divide is always printed, first unless it is given
+    own = point_divide(point)
+    order = [check_divide(divide) for divide in extra]
+    if own not in order:
+        order.insert(0, own)
+    return own, list(dict.fromkeys(order))
+
+
+def failing(nodes, hold_for, share):
+    return [node.corner.name for node in nodes if not ok(node, hold_for, share)]
 
 
 def expected_cap(kit, cap, factor):
@@ -101,7 +147,7 @@ def expected_cap(kit, cap, factor):
     return (entry["cspec"] * cap.side ** 2 * factor + entry["cperimeter"] * 4 * cap.side) * 1e-12
 
 
-def read(corner, figures, held, overdrive, expected):
+def read(corner, figures, held, overdrive, expected, threshold=None):
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise HoldError(f"{corner.name}: {', '.join(missing)} not read")
@@ -115,7 +161,7 @@ def read(corner, figures, held, overdrive, expected):
         raise HoldError(f"{corner.name}: C_H {figures['c_h'] * 1e12:.4f} pF is not within "
                         f"{CAP_TOLERANCE * 100:g} % of the plate's {expected * 1e12:.4f} pF")
     return Node(corner, held, _positive("overdrive", overdrive), figures["c_h"], figures["i_leak"],
-                *(figures[name] for name in FIGURES[2:]))
+                *(figures[name] for name in FIGURES[2:]), threshold)
 
 
 def libraries(corner, mismatch=False):
@@ -136,12 +182,12 @@ def nodes(point, corners, source=SOURCE):
     for table in triode.tables(point, corners):
         target = point.pretune.r_target / factors[table.corner.cap]
         fitted = triode.fit(table.vgs, table.resistance, target)
-        lock.append((table.vref + fitted.vgs_for(target), fitted.r_f1 / target))
+        lock.append((table.vref + fitted.vgs_for(target), fitted.r_f1 / target, fitted.v_t))
     jobs = [(deck(point, corner, held, source), f"hold_{corner.name}", list(FIGURES))
-            for corner, (held, _) in zip(corners, lock)]
+            for corner, (held, _, _) in zip(corners, lock)]
     cap = point.sr_cell["hold_cap"]
-    return [read(corner, figures, held, overdrive, expected_cap(point.kit, cap, factors[corner.cap]))
-            for corner, figures, (held, overdrive) in zip(corners, spice.run_many(jobs), lock)]
+    return [read(corner, figures, held, overdrive, expected_cap(point.kit, cap, factors[corner.cap]), threshold)
+            for corner, figures, (held, overdrive, threshold) in zip(corners, spice.run_many(jobs), lock)]
 
 
 def step_deck(point, node, edge=EDGE, seed=None):
@@ -164,34 +210,54 @@ def within(measured, predicted, tolerance=STEP_TOLERANCE):
     return 1 / tolerance <= ratio <= tolerance
 
 
-def report(point, corners, share=0.2, source=SOURCE):
-    found = nodes(point, corners, source)
-    held_for = hold_time(point)
+def own_label(divide, own):
+    return " (the sizing point's)" if divide == own else ""
+
+
+def divide_table(point, found, divide, own, share=0.2):
+    held_for = hold_time(point, divide)
     cap = point.sr_cell["hold_cap"]
     bound = limit(share)
-    lines = [f"hold node: {cap.model} {cap.side:g} x {cap.side:g} um ({cap.c:g} pF drawn), hold "
-             f"{held_for * 1e6:.2f} us ({SWAP_CYCLES} cycles), switch source {source:g} V in hold, "
-             f"share {share:g} of the +-{LOCK_ERROR * 100:g} % lock error",
-             f"{'corner':<8} {'V_G':>6} {'V_ov':>6} {'C_H':>7} {'I_leak':>8} {'droop':>8} {'switch':>8} "
+    lines = [f"divide {divide}{own_label(divide, own)}: hold {held_for * 1e6:.2f} us",
+             f"{'corner':<8} {'V_G':>6} {'V_ov':>6} {'C_H':>7} {'I_leak':>8} {'droop':>9} {'switch':>8} "
              f"{'dummy':>8} {'net':>8} {'dR/R':>7} {'margin':>7} {'no dummy':>8} {'C_H min':>8}  ok"]
-    failures = []
     for node in found:
         total = sum(errors(node, held_for))
-        passed = ok(node, held_for, share)
-        if not passed:
-            failures.append(node.corner.name)
         margin = f"{bound / total:6.1f}x" if total > 0 else f"{'-':>7}"
         lines.append(f"{node.corner.name:<8} {node.held:6.3f} {node.overdrive:6.3f} {node.c_h * 1e12:6.3f}p "
-                     f"{node.leak * 1e15:6.1f}fA {droop(node.leak, held_for, node.c_h) * 1e6:6.2f}uV "
+                     f"{node.leak * 1e15:6.1f}fA {droop(node.leak, held_for, node.c_h) * 1e6:7.3f}uV "
                      f"{node.switch_charge / node.c_h * 1e3:6.3f}mV {node.dummy_charge / node.c_h * 1e3:6.3f}mV "
                      f"{node.charge / node.c_h * 1e6:6.1f}uV {total * 100:6.3f}% {margin} "
                      f"{abs(node.switch_charge / node.c_h) / node.overdrive * 100:7.2f}% "
-                     f"{total / bound * cap.c:7.3f}p  {'yes' if passed else 'NO'}")
+                     f"{total / bound * cap.c:7.3f}p  {'yes' if ok(node, held_for, share) else 'NO'}")
     governing = worst(found, held_for)
     drawn = sum(errors(governing, held_for)) / bound * cap.c
     bare = max(abs(node.switch_charge / node.c_h) / node.overdrive for node in found) / bound * cap.c
     lines.append(f"smallest C_H {drawn:.3f} pF drawn, set by {governing.corner.name}, "
                  f"or {bare:.2f} pF if the dummy cancelled nothing")
+    return lines, failing(found, held_for, share)
+
+
+def verdict(divide, own, names):
+    result = "passes at every corner" if not names else "fails at " + ", ".join(names)
+    return f"divide {divide}{own_label(divide, own)} {result}"
+
+
+def report(point, corners, share=0.2, source=SOURCE, extra=()):
+    own, order = divides(point, extra)
+    found = nodes(point, corners, source)
+    cap = point.sr_cell["hold_cap"]
+    lines = [f"hold node: {cap.model} {cap.side:g} x {cap.side:g} um ({cap.c:g} pF drawn), "
+             f"f_c {point.pretune.f_c:g} MHz, switch source {source:g} V in hold, "
+             f"share {share:g} of the +-{LOCK_ERROR * 100:g} % lock error, the sizing point uses divide {own}"]
+    failures = {}
+    for divide in order:
+        table, names = divide_table(point, found, divide, own, share)
+        lines += [""] + table
+        if names:
+            failures[divide] = names
+    lines.append("")
+    lines += [verdict(divide, own, failures.get(divide, [])) for divide in order]
     return "\n".join(lines), failures, found
 
 
@@ -199,5 +265,6 @@ def main_text(point, corners=None, **options):
     corners = corners or spice.corners()
     text, failures, _ = report(point, corners, **options)
     if failures:
-        raise HoldError("hold node fails at " + ", ".join(failures) + "\n" + text)
+        places = "; ".join(f"divide {divide}: {', '.join(names)}" for divide, names in failures.items())
+        raise HoldError(f"hold node fails at {places}\n{text}")
     return text

@@ -504,7 +504,7 @@ def lock_decks(point, corner, vgs, gate):
         from niltra import netlist
         period = 1 / (point.pretune.f_c * 1e6)
         clock = spice.render("pretune_clock.sp.j2", corner=corner, clockgen=netlist.render(point, "clockgen"),
-                             period=f"{period:.6g}", period_value=period, bits=point.clockgen.bits - 2)
+                             period=f"{period:.6g}", period_value=period, bits=point.clockgen.bits)
         jobs.append((clock, f"pretune_clock_{corner.name}", list(CLOCK)))
     return jobs
 

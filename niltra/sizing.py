@@ -57,8 +57,12 @@ PRETUNE_MIRRORS = (("bias_diode", "bias_feed"), ("bias_diode", "rail_sink"), ("b
                    ("bias_pdiode", "replica_source"), ("bias_pdiode", "rail_source"), ("bias_pdiode", "amp_tail"),
                    ("bias_pdiode", "amp_source"))
 CLOCKGEN_MOS = {"logic_n": "sg13_hv_nmos", "logic_p": "sg13_hv_pmos", "delay_n": "sg13_hv_nmos",
-                "delay_p": "sg13_hv_pmos", "driver_n": "sg13_hv_nmos", "driver_p": "sg13_hv_pmos"}
-CLOCKGEN_STAGES = ("phase_stages", "break_stages", "gate_stages")
+                "delay_p": "sg13_hv_pmos", "driver_n": "sg13_hv_nmos", "driver_p": "sg13_hv_pmos",
+                "weak_n": "sg13_hv_nmos", "weak_p": "sg13_hv_pmos", "test_n": "sg13_hv_nmos",
+                "test_p": "sg13_hv_pmos"}
+CLOCKGEN_STAGES = ("phase_stages", "break_stages")
+# a period of 2 n frames needs an n-stage ring; 10 frames leave 8 strobes a window
+CLOCKGEN_LEAST_DIVIDE = 40
 # the block's bias split: one reference into copies for tia_core and pretune
 SR_TIA_MOS = ("bias_diode", "bias_sink", "bias_pdiode", "core_source", "pretune_source")
 SR_TIA_MIRRORS = (("bias_diode", "bias_sink"), ("bias_pdiode", "core_source"), ("bias_pdiode", "pretune_source"))
@@ -187,12 +191,11 @@ class Clockgen:
     divide: int
     phase_stages: int
     break_stages: int
-    gate_stages: int
     devices: dict
 
     @property
     def bits(self):
-        return self.divide.bit_length() - 1
+        return self.divide // 8
 
     def __getitem__(self, role):
         return self.devices[role]
@@ -438,11 +441,12 @@ def _read_clockgen(node, kit):
     if "divide" not in node:
         raise SizingError("clockgen.divide", "missing")
     divide = node["divide"]
-    if isinstance(divide, bool) or not isinstance(divide, int) or divide < 16 or divide & (divide - 1):
-        raise SizingError("clockgen.divide", f"must be a power of two of at least 16 ({divide!r})")
+    if isinstance(divide, bool) or not isinstance(divide, int) or divide < CLOCKGEN_LEAST_DIVIDE or divide % 8:
+        raise SizingError("clockgen.divide",
+                          f"must be a multiple of 8 of at least {CLOCKGEN_LEAST_DIVIDE} ({divide!r})")
     stages = {}
     for key in CLOCKGEN_STAGES:
-        stages[key] = _whole(node, "clockgen", key, 2)
+        stages[key] = _whole(node, "clockgen", key, 0)
         # the delayed copy must keep the polarity of its source
         if stages[key] % 2:
             raise SizingError(f"clockgen.{key}", f"must be even ({stages[key]})")
@@ -451,7 +455,7 @@ def _read_clockgen(node, kit):
         devices[role] = _read_mos(_mapping(node, "clockgen", role), f"clockgen.{role}", role, kit)
         if devices[role].model != model:
             raise SizingError(f"clockgen.{role}.model", f"must be {model} ({devices[role].model!r})")
-    return Clockgen(divide, stages["phase_stages"], stages["break_stages"], stages["gate_stages"], devices)
+    return Clockgen(divide, stages["phase_stages"], stages["break_stages"], devices)
 
 
 def _read_sr_tia(node, kit):

@@ -15,7 +15,28 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = Path(__file__).parent / "templates" / "decks"
 LIMITS = ROOT / "signoff" / "sr_tia.limits.toml"
 KIT = "ihp-sg13g2"
-RUN_LIMIT = 600
+# A run is bounded by counts, not seconds, so that a slow machine stops where a fast one does.
+# Newton iterations per solve: ngspice's NIiter raises any limit under 100 to 100, so these are
+# ngspice's defaults and each acts as 100; ngspice 45 ignores itl3 and itl5. The present decks take
+# 2.2 to 3.4 iterations a time point and 5 to 11 a sweep point on average, and an operating point
+# takes at most 1744 over all its gmin steps (hbt_gm). The line goes right after the title, so a deck's own
+# .option line comes later and wins (tia_devices.sp.j2 sets itl1=500). gminsteps=1 and srcsteps=1
+# keep the adaptive gmin and source stepping that present decks use; each gives up at a least step
+# factor, so a failing operating point ends after a count too (36 k iterations in all for a deck
+# with no solution, with the transient op that ngspice 45 tries last).
+ITERATIONS = {"itl1": 100, "itl2": 50, "itl4": 10, "gminsteps": 1, "srcsteps": 1}
+# Points of one analysis: time points, sweep points, frequencies. ngspice 45 has no option for a
+# number of time points, and its least time step is 1e-11 of the largest, not an option, so
+# 'stop after' bounds them: it pauses an analysis at that many points, which run() reads as a
+# failure. The largest present analysis, the transient of the pretune_lock study, takes 12.2 k
+# points (pretune_clock 10.1 k, the largest sweep 1001), so 125 k leaves ten times that.
+POINTS = 125_000
+STOP = "stop after {points}"
+CONTROL = re.compile(r"^[ \t]*\.control[ \t]*$", re.I | re.M)
+# reset builds the circuit again and drops its stop, so the stop follows every reset
+RESET = re.compile(r"^[ \t]*reset[ \t]*$", re.I | re.M)
+# ngspice ends a paused or failed analysis with one of these on stderr and goes on with the deck
+HALTED = re.compile(r"condition met: stop|simulation\(?s?\)? (interrupted|aborted)|timestep too small", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
@@ -98,6 +119,20 @@ def render(template, **values):
     return environment().get_template(template).render(**values)
 
 
+def limited(deck_text, points=None):
+    # the deck with the count limits of a run: an .option line after the title, a stop at the top
+    # of every .control section and after every reset
+    points = POINTS if points is None else points
+    title, newline, body = deck_text.partition("\n")
+    if not CONTROL.search(body):
+        raise SpiceError(f"{title.strip()!r}: no .control section, so no point limit can be set")
+    stop = STOP.format(points=points)
+    body = CONTROL.sub(lambda match: f"{match.group(0)}\n{stop}", body)
+    body = RESET.sub(lambda match: f"{match.group(0)}\n{stop}", body)
+    options = " ".join(f"{key}={value}" for key, value in ITERATIONS.items())
+    return f"{title}{newline}.option {options}\n{body}"
+
+
 def kit_files():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -132,7 +167,7 @@ def parse(text, deck, expected, series=False):
     return figures
 
 
-def run(deck_text, name, expected, keep=None, ngspice="ngspice", series=False):
+def run(deck_text, name, expected, keep=None, ngspice="ngspice", series=False, points=None):
     root, spiceinit = kit_files()
     if shutil.which(ngspice) is None:
         raise SpiceError(f"{name}: {ngspice} is not on PATH")
@@ -140,15 +175,16 @@ def run(deck_text, name, expected, keep=None, ngspice="ngspice", series=False):
     try:
         # ngspice evaluates OSDI models on several threads unless told otherwise
         (folder / ".spiceinit").write_text(Path(spiceinit).read_text() + "\nset num_threads=1\n")
-        (folder / f"{name}.sp").write_text(deck_text)
+        points = POINTS if points is None else points
+        (folder / f"{name}.sp").write_text(limited(deck_text, points))
         env = dict(os.environ, PDK_ROOT=root, PDK=KIT, OMP_NUM_THREADS="1")
-        try:
-            result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=env,
-                                    capture_output=True, text=True, timeout=RUN_LIMIT)
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"{name}: ngspice did not finish in {RUN_LIMIT} s") from None
-        errors = [line for line in result.stderr.splitlines()
-                  if "error" in line.lower() and not line.lower().startswith("warning")]
+        # no time-out: the counts above end the run; stdin is closed so that no prompt can wait
+        result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True)
+        if "condition met: stop" in result.stderr:
+            raise SpiceError(f"{name}: ngspice stopped an analysis at its limit of {points} points")
+        errors = [line.strip() for line in result.stderr.splitlines() if HALTED.search(line)
+                  or ("error" in line.lower() and not line.lower().startswith("warning"))]
         if result.returncode != 0 or errors:
             detail = errors[0] if errors else f"exit {result.returncode}"
             raise SpiceError(f"{name}: ngspice failed: {detail}")

@@ -1,8 +1,9 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from niltra import hold, sizing, spice, triode
+from niltra import cli, hold, sizing, spice, triode
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -162,8 +163,13 @@ def test_mismatch_deck_is_seeded(point, typical):
 
 def test_design_point_table(point):
     corners = spice.corners()
-    text, failures, found = hold.report(point, corners)
+    text, failures, found = hold.report(point, corners, extra=[64, 40])
     assert "smallest C_H" in text and not failures
+    own = point.clockgen.divide
+    assert f"the sizing point uses divide {own}" in text and text.count("(the sizing point's)") == 2
+    for divide in (64, 40):
+        assert f"divide {divide}: hold" in text or f"divide {divide} (the sizing point's): hold" in text
+        assert f"divide {divide}{hold.own_label(divide, own)} passes at every corner" in text
     # C_H as simulated at each corner's cap section against the plate's hand value
     factors = triode.cap_factors()
     plate = point.sr_cell["hold_cap"]
@@ -172,3 +178,80 @@ def test_design_point_table(point):
     assert max(reading.c_h for reading in found) / min(reading.c_h for reading in found) > 1.2
     with pytest.raises(hold.HoldError, match="fails at"):
         hold.main_text(point, share=0.001)
+
+
+def stub(divide=40, f_c=50.0, clockgen=True):
+    return SimpleNamespace(path="stub.yaml", pretune=SimpleNamespace(f_c=f_c),
+                           clockgen=SimpleNamespace(divide=divide) if clockgen else None,
+                           sr_cell={"hold_cap": PLATE})
+
+
+def test_hold_time_follows_divide(point):
+    # 40 / 50 MHz = 0.8 us, 64 / 50 MHz = 1.28 us
+    assert hold.hold_time(stub(40)) == pytest.approx(0.8e-6)
+    assert hold.hold_time(stub(64)) == pytest.approx(1.28e-6)
+    assert hold.hold_time(stub(40), 64) == pytest.approx(1.28e-6)
+    assert hold.hold_time(stub(64), 40) == pytest.approx(0.8e-6)
+    assert hold.hold_time(point) == pytest.approx(point.clockgen.divide / 50e6)
+    sample = node(leak=1e-10)
+    # 1e-10 A x 0.8 us / 2 pF = 40 uV, over 0.2 V
+    assert hold.errors(sample, hold.hold_time(stub(40)))[0] == pytest.approx(2e-4)
+    assert hold.errors(sample, hold.hold_time(stub(64)))[0] == pytest.approx(3.2e-4)
+
+
+def test_divide_just_past_droop_bound_fails():
+    # the share puts the bound at 2e-4, exactly the droop at 40 cycles
+    sample = node("hot", leak=1e-10)
+    _, inside = hold.divide_table(stub(40), [sample], 40, 40, share=0.01)
+    _, past = hold.divide_table(stub(40), [sample], 44, 40, share=0.01)
+    assert inside == [] and past == ["hot"]
+    lines, _ = hold.divide_table(stub(40), [sample], 44, 40, share=0.01)
+    assert lines[0] == "divide 44: hold 0.88 us" and lines[2].endswith("NO")
+    lines, _ = hold.divide_table(stub(40), [sample], 40, 40, share=0.01)
+    assert lines[0] == "divide 40 (the sizing point's): hold 0.80 us" and lines[2].endswith("yes")
+
+
+def test_worst_corner_changes_with_divide_in_both_orders():
+    # fixed feedthrough of 0.8 fC / 2 pF / 0.2 V = 2e-3 against a droop of 1.6e-3 at 40 and 2.56e-3 at 64
+    charged, leaky = node("fast", leak=0.0, dummy_cox=1.0e-15), node("hot", leak=8e-10)
+    for divide, name in ((40, "fast"), (64, "hot")):
+        held_for = hold.hold_time(stub(), divide)
+        assert hold.worst([charged, leaky], held_for).corner.name == name
+        assert hold.worst([leaky, charged], held_for).corner.name == name
+
+
+def test_divides_keep_the_sizing_point_own():
+    assert hold.divides(stub(64), [64, 40]) == (64, [64, 40])
+    assert hold.divides(stub(40), [64, 40]) == (40, [64, 40])
+    assert hold.divides(stub(40), [64]) == (40, [40, 64])
+    assert hold.divides(stub(40)) == (40, [40])
+    assert hold.parse_divides(["64,40"]) == [64, 40]
+    assert hold.parse_divides(["64", " 40 ,64"]) == [64, 40]
+
+
+def test_missing_clockgen_fails(edit_design):
+    with pytest.raises(hold.HoldError, match="clockgen: missing"):
+        hold.hold_time(stub(clockgen=False))
+    with pytest.raises(hold.HoldError, match="clockgen: missing"):
+        hold.divides(stub(clockgen=False), [64])
+    bare = sizing.load(edit_design(drop=["clockgen"]))
+    with pytest.raises(hold.HoldError, match="clockgen: missing"):
+        hold.report(bare, [TT])
+    assert cli.main(["hold", str(edit_design(drop=["clockgen"])), "--divide", "64"]) == 1
+
+
+@pytest.mark.parametrize("divide", ["64", 64.0, True, None, 42, 4, 0, -40])
+def test_garbled_divide_of_point_fails(divide):
+    with pytest.raises(hold.HoldError, match="clockgen.divide"):
+        hold.hold_time(stub(divide))
+    if divide is not None:
+        with pytest.raises(hold.HoldError, match="divide"):
+            hold.hold_time(stub(40), divide)
+
+
+@pytest.mark.parametrize("text", ["64,forty", "64,,40", "6 4", "64.0", "-40", "+40", "", "0x40", "4_0",
+                                  "\u0664\u0660", "42", "4"])
+def test_garbled_divide_option_fails(text):
+    with pytest.raises(hold.HoldError, match="--divide"):
+        hold.parse_divides([text])
+    assert cli.main(["hold", str(ROOT / "design" / "sr_tia.yaml"), "--divide", text]) == 1

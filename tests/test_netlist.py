@@ -205,8 +205,8 @@ def test_sr_tia_ports_and_instances():
     assert cells["XB"][1:-1] == ["OUT", "IN", "PTO", "PTI", "VG", "TRB", "PTB", "GSB", "GSB_N", "VDD", "VSS"]
     assert cells["XPT"][1:-1] == ["PTO", "PTI", "VG", "CU_T", "BIAS_PT", "TEST", "ZERO", "CU1", "CU2", "TRK_N",
                                   "VDD", "VSS"]
-    assert cells["XCLK"][1:-1] == ["CLK", "TEST", "ZERO", "CU1", "CU2", "TRK_N", "TRA", "TRB", "PTA", "PTB",
-                                   "GSA", "GSA_N", "GSB", "GSB_N", "FREEZE", "VDD", "VSS"]
+    assert cells["XCLK"][1:-1] == ["CLK", "TEST", "ZERO", "CU1", "CU2", "TRK_N", "AZ", "TRA", "TRB", "PTA", "PTB",
+                                   "GSA", "GSA_N", "GSB", "GSB_N", "VDD", "VSS"]
     assert sorted(devices) == ["XMB0", "XMB1", "XMB2", "XMB3", "XMB4"]
     assert devices["XMB3"]["nodes"] == ["BIAS_CORE", "PB", "VDD", "VDD"]
     assert devices["XMB4"]["nodes"] == ["BIAS_PT", "PB", "VDD", "VDD"]

@@ -1,11 +1,14 @@
 import math
+from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 import yaml
 
-from niltra import sidelobes
+from niltra import cli, hold, sidelobes, sizing, spice
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 DERIVED = ["sidelobes_half_droop.yaml", "sidelobes_design_point.yaml",
            "sidelobes_theta_quarter.yaml", "sidelobes_near_limit.yaml"]
@@ -119,3 +122,134 @@ def test_main_text():
     assert "outside its assumption" not in sidelobes.main_text(point)
     slow = sidelobes.Point(period=2.0, gate_tau=1.0, filter_tau=1.0, theta=0.0)
     assert "outside its assumption" in sidelobes.main_text(slow)
+
+
+# sizing point at each divide
+
+HAND = yaml.safe_load((CASES / "sidelobes_sizing_hand.yaml").read_text())
+PLATE = sizing.Cap("hold_cap", "cap_cmim", "cmim", 2.0, 36.51)
+
+
+def stub(divide=40, cap_array=True, clockgen=True):
+    figures = HAND["sizing"]
+    return SimpleNamespace(path="stub.yaml", pretune=SimpleNamespace(f_c=figures["f_c"], c_u=figures["c_u"]),
+                           cap_array=SimpleNamespace(c_f=figures["c_f"]) if cap_array else None,
+                           clockgen=SimpleNamespace(divide=divide) if clockgen else None,
+                           sr_cell={"hold_cap": PLATE})
+
+
+def held(name="tt", **changes):
+    figures = dict(HAND["node"], **changes)
+    return hold.Node(spice.Corner(name=name), 1.9, figures["overdrive"], figures["c_h"], figures["leak"],
+                     1.0, 3.6e-15, 3.5e-16, 1.0, 1.8e-15, 1.75e-16, figures["threshold"])
+
+
+def test_sizing_point_hand_values():
+    expect, tolerance = HAND["expect"], HAND["tolerance"]
+    tau = sidelobes.filter_tau(stub())
+    assert tau == pytest.approx(expect["filter_tau"], rel=tolerance)
+    for divide in (40, 64):
+        period = hold.hold_time(stub(), divide)
+        assert period == pytest.approx(expect[divide]["period"], rel=1e-12)
+        point = sidelobes.element(held(), period, tau)
+        assert point.gate_tau == pytest.approx(expect["gate_tau"], rel=1e-12)
+        assert point.theta == pytest.approx(expect["theta"], rel=1e-12)
+        row = sidelobes.rows([held()], period, tau)[0]
+        assert row.gamma == pytest.approx(expect[divide]["sidelobe"], rel=tolerance)
+        assert sidelobes.decibels(row.gamma) == pytest.approx(expect[divide]["decibels"], abs=0.005)
+        assert row.bound == pytest.approx(expect[divide]["error_bound"], rel=tolerance)
+    # a gate that leaks upward gives the same figures
+    assert sidelobes.element(held(leak=-2e-12), 0.8e-6, tau) == sidelobes.element(held(), 0.8e-6, tau)
+
+
+def test_divide_just_past_spur_limit_fails():
+    limit = sidelobes.decibels(sidelobes.rows([held()], 0.8e-6, sidelobes.filter_tau(stub()))[0].gamma)
+    _, inside, _ = sidelobes.divide_table(stub(), [held("hot")], 40, 40, limit)
+    _, past, _ = sidelobes.divide_table(stub(), [held("hot")], 44, 40, limit)
+    assert inside == [] and past == ["hot"]
+    text, failures = sidelobes.sizing_report(stub(), [held("hot")], [64, 40], limit=-70.0)
+    assert failures == {64: ["hot"]}
+    assert "divide 64 fails at hot" in text
+    assert "divide 40 (the sizing point's) passes, largest first sidelobe -72.3 dBc at hot against -70 dBc" in text
+
+
+def test_divide_just_past_turn_off_is_refused():
+    # theta = 4 turns the device off past T/T_G = ln(5/4) = 0.2231; T_G = 2 pF x 1 V / 0.54 uA = 3.704 us,
+    # so 40 cycles give 0.216 and 44 cycles 0.238
+    leaky = held("hot", leak=5.4e-7)
+    inside, = sidelobes.rows([leaky], 0.8e-6, 1e-9)
+    past, = sidelobes.rows([leaky], 0.88e-6, 1e-9)
+    assert inside.point is not None and past.point is None and "turns off" in past.refused
+    lines, failures, _ = sidelobes.divide_table(stub(), [leaky, held("cold")], 44, 40, 0.0)
+    assert failures == ["hot"] and any(line.startswith("hot      refused: period/gate_tau") for line in lines)
+
+
+def test_worst_corner_in_both_orders():
+    tau = sidelobes.filter_tau(stub())
+    quiet, leaky = sidelobes.rows([held("cold", leak=1e-15), held("hot", leak=1e-12)], 0.8e-6, tau)
+    assert sidelobes.worst([quiet, leaky]).corner == "hot"
+    assert sidelobes.worst([leaky, quiet]).corner == "hot"
+    # same leakage, so the smaller overdrive moves R most
+    wide, narrow = sidelobes.rows([held("slow", overdrive=0.35), held("fast", overdrive=0.15)], 0.8e-6, tau)
+    assert sidelobes.worst([wide, narrow]).corner == "fast"
+    assert sidelobes.worst([narrow, wide]).corner == "fast"
+    refused = sidelobes.Row("ss", refused="turns off")
+    assert sidelobes.worst([refused, quiet]).corner == "cold"
+    with pytest.raises(sidelobes.SidelobeError, match="no corner"):
+        sidelobes.worst([refused])
+
+
+def test_missing_sizing_input_fails():
+    with pytest.raises(hold.HoldError, match="clockgen: missing"):
+        sidelobes.sizing_text(stub(clockgen=False), limit=-40.0)
+    with pytest.raises(hold.HoldError, match="clockgen.divide"):
+        sidelobes.sizing_text(stub(divide="40"), limit=-40.0)
+    with pytest.raises(sidelobes.SidelobeError, match="cap_array: missing"):
+        sidelobes.sizing_text(stub(cap_array=False), limit=-40.0)
+    with pytest.raises(sidelobes.SidelobeError, match="V_T"):
+        sidelobes.element(replace(held(), threshold=None), 0.8e-6, 1e-9)
+    for leak in (0.0, float("nan")):
+        with pytest.raises(sidelobes.SidelobeError, match="gives no T_G"):
+            sidelobes.element(held(leak=leak), 0.8e-6, 1e-9)
+    with pytest.raises(sidelobes.SidelobeError, match="theta must not be negative"):
+        sidelobes.element(held(threshold=-0.1), 0.8e-6, 1e-9)
+
+
+def test_spur_limit():
+    assert sidelobes.spur_limit() == -40.0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]]\nname = \"thd\"\nmax = 1.0\nunit = \"%\"\n", "switching_spur: missing"),
+    ("[[spec]]\nname = \"switching_spur\"\nmax = \"-40 dBc\"\nunit = \"dBc\"\n", "not a level"),
+    ("[[spec]]\nname = \"switching_spur\"\nmax = 40\nunit = \"dBc\"\n", "not a level"),
+    ("[[spec]]\nname = \"switching_spur\"\nunit = \"dBc\"\n", "not a level"),
+    ("[[spec]]\nname = \"switching_spur\"\nmax = -40\nunit = \"dB\"\n", "not dBc"),
+    ("[[spec]]\nname = \"switching_spur\"\nmax = -40\nunit = \"dBc\"\n" * 2, "more than once"),
+    ("[[spec]\nname = \"switching_spur\"\n", "switching_spur.toml"),
+])
+def test_garbled_spur_limit_fails(tmp_path, text, message):
+    path = tmp_path / "switching_spur.toml"
+    path.write_text(text)
+    with pytest.raises(sidelobes.SidelobeError, match=message):
+        sidelobes.spur_limit(path)
+    with pytest.raises(sidelobes.SidelobeError, match="No such file"):
+        sidelobes.spur_limit(tmp_path / "none.toml")
+
+
+def test_command_forms():
+    assert cli.main(["sidelobes", str(CASES / "sidelobes_design_point.yaml"), "--harmonics", "2"]) == 0
+    assert cli.main(["sidelobes", str(CASES / "sidelobes_design_point.yaml"), "--divide", "40"]) == 1
+    assert cli.main(["sidelobes"]) == 1
+    design = str(ROOT / "design" / "sr_tia.yaml")
+    assert cli.main(["sidelobes", str(CASES / "sidelobes_design_point.yaml"), "--sizing", design]) == 1
+    assert cli.main(["sidelobes", "--sizing", design, "--divide", "64,forty"]) == 1
+
+
+def test_design_point_both_divides():
+    point = sizing.load(ROOT / "design" / "sr_tia.yaml")
+    text = sidelobes.sizing_text(point, extra=[64, 40])
+    own = point.clockgen.divide
+    assert f"the sizing point uses divide {own}" in text
+    for divide in (64, 40):
+        assert f"divide {divide}{hold.own_label(divide, own)} passes, largest first sidelobe" in text

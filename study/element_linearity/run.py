@@ -84,8 +84,8 @@ def simulate(corner, temperature, params):
         folder = Path(folder)
         shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
         (folder / DECK.name).write_text(build_deck(corner, temperature, params))
-        result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=300)
+        result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True)
         log = result.stdout + result.stderr
 
         # an error inside .control leaves the exit code at 0, so the log is scanned as well

@@ -7,10 +7,10 @@
 .param start_above = 1.9
 .param start_below = 1.95
 .param vref_start = 0.82
-* the first rising CLK edge starts count 4; count c starts at (c - 3.5) periods and step 1 is count 58
-.param t_hold = {period * 55}
+* the first rising CLK edge starts count 4; count c starts at (c - 3.5) periods and step 1 is count 34
+.param t_hold = {period * 31}
 .csparam t_hold = t_hold
-.param t_stop = {period * 55.25}
+.param t_stop = {period * 31.25}
 .csparam t_stop = t_stop
 .param band = 0.005
 .csparam band = band
@@ -23,7 +23,7 @@ VDDP vddp 0 {vdd}
 IB1 0 ib1 dc 50u
 IB2 0 ib2 dc 50u
 VCLK clk 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
-XCLK clk test zero cu1 cu2 trk_n tra trb pta ptb gsa gsa_n gsb gsb_n freeze vddc 0 clockgen
+XCLK clk test zero cu1 cu2 trk_n az tra trb pta ptb gsa gsa_n gsb gsb_n vddc 0 clockgen
 
 * element B is tuned, A would be in the TIA
 XLOADA 0 0 0 0 0 tra pta gsa gsa_n vdd 0 sr_cell
@@ -72,15 +72,11 @@ EFDO xfd.go 0 vol='v(xfd.d) + v(fit)'
 XCM cm 0 cfm 0 0 cap_array
 VCM cm 0 dc 0 ac 1
 
-* clocks: CLK starts low in the Z2 of frame 0, SEL = 0, so the next cycle is the TP of frame 1
-.ic v(xclk.clk_n)={vdd} v(xclk.clk_p)=0 v(xclk.ph1)=0 v(xclk.ph2)={vdd} v(xclk.ck)=0 v(xclk.ckb)={vdd}
-.ic v(xclk.j1)={vdd} v(xclk.j1_n)=0 v(xclk.j0)=0 v(xclk.j0_n)={vdd}
-.ic v(xclk.u0)=0 v(xclk.u0_n)={vdd} v(xclk.u1)=0 v(xclk.u1_n)={vdd}
-.ic v(xclk.u2)=0 v(xclk.u2_n)={vdd} v(xclk.u3)=0 v(xclk.u3_n)={vdd}
-.ic v(xclk.sel)=0 v(xclk.sel_n)={vdd} v(xclk.freeze_r)=0 v(xclk.freeze_r_n)={vdd}
-.ic v(xclk.tra_r)={vdd} v(xclk.tra_r_n)=0 v(xclk.trb_r)=0 v(xclk.trb_r_n)={vdd}
-.ic v(xclk.pta_r)=0 v(xclk.pta_r_n)={vdd} v(xclk.ptb_r)={vdd} v(xclk.ptb_r_n)=0
-.ic v(xclk.gsa_r)=0 v(xclk.gsa_r_n)={vdd} v(xclk.gsb_r)={vdd} v(xclk.gsb_r_n)=0
+* clocks: CLK starts low in the Z2 of count frame 0, SEL = 0, so the next cycle is the TP of frame 1; the frame
+* slaves and the ring masters hold the state
+.ic v(xclk.j1_n)=0 v(xclk.j0_n)={vdd}
+.ic v(xclk.k0_m)=0 v(xclk.k1_m)=0 v(xclk.k2_m)=0 v(xclk.k3_m)=0 v(xclk.k4_m)=0
+.ic v(xclk.sel_n)={vdd}
 
 * held gates, integrator and track-and-hold start off lock; the summing node and C_u start at V_REF
 .ic v(xs1.gi)={start_above} v(xs1.go)={start_above} v(xp1.h)={start_above} v(vg1)={start_above}
@@ -165,7 +161,7 @@ meas tran last2 find held2 at=$&t_hold
 let settled1 = 0
 let settled2 = 0
 let strobe = 1
-while strobe < 14
+while strobe < 8
   let when = (4 * strobe - 1) * period
   meas tran sample1 find held1 at=$&when
   meas tran sample2 find held2 at=$&when

@@ -8,23 +8,19 @@
 
 VDD vdd 0 {vdd}
 VCLK clk 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100p} {period})
-XCLK clk test zero cu1 cu2 trk_n tra trb pta ptb gsa gsa_n gsb gsb_n freeze vdd 0 clockgen
+XCLK clk test zero cu1 cu2 trk_n az tra trb pta ptb gsa gsa_n gsb gsb_n vdd 0 clockgen
 * gate loads of the pretune cell and one sr_cell
 CTEST test 0 0.25p
 CZERO zero 0 0.02p
 CCU1 cu1 0 0.1p
 CCU2 cu2 0 0.1p
 
-* Z2 of frame 0, SEL = 0
-.ic v(xclk.clk_n)={vdd} v(xclk.clk_p)=0 v(xclk.ph1)=0 v(xclk.ph2)={vdd} v(xclk.ck)=0 v(xclk.ckb)={vdd}
-.ic v(xclk.j1)={vdd} v(xclk.j1_n)=0 v(xclk.j0)=0 v(xclk.j0_n)={vdd}
+* Z2 of count frame 0, SEL = 0, CLK low: the frame slaves and the ring masters hold the state
+.ic v(xclk.j1_n)=0 v(xclk.j0_n)={vdd}
 {%- for bit in range(bits) %}
-.ic v(xclk.u{{ bit }})=0 v(xclk.u{{ bit }}_n)={vdd}
+.ic v(xclk.k{{ bit }}_m)=0
 {%- endfor %}
-.ic v(xclk.sel)=0 v(xclk.sel_n)={vdd} v(xclk.freeze_r)=0 v(xclk.freeze_r_n)={vdd}
-.ic v(xclk.tra_r)={vdd} v(xclk.tra_r_n)=0 v(xclk.trb_r)=0 v(xclk.trb_r_n)={vdd}
-.ic v(xclk.pta_r)=0 v(xclk.pta_r_n)={vdd} v(xclk.ptb_r)={vdd} v(xclk.ptb_r_n)=0
-.ic v(xclk.gsa_r)=0 v(xclk.gsa_r_n)={vdd} v(xclk.gsb_r)={vdd} v(xclk.gsb_r_n)=0
+.ic v(xclk.sel_n)={vdd}
 
 .control
 set num_threads=1

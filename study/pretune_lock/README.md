@@ -6,4 +6,4 @@
 PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python study/pretune_lock/run.py
 ```
 
-The three corners run side by side, one ngspice thread each, and take about 8 minutes on a free machine. niltra.spice stops a run after 600 s.
+The three corners run side by side, one ngspice thread each, and take about 8 minutes on a free machine. niltra.spice bounds a run by counts, not by time: ngspice's iteration limits and at most `spice.POINTS` points per analysis.

@@ -18,7 +18,9 @@
 .param t_back = {period * 74}
 .param t_stop = {period * 76.5}
 .csparam t_stop = t_stop
-.option rshunt = 1e12 klu
+* chgtol 1e-16 brings the lock figures within about 0.1 % of R of a tight reference (study/convergence), and
+* without it the time step stalled at Q1 in one mismatch sample when B joins the TIA (tt sample 18, step 3)
+.option rshunt = 1e12 klu chgtol=1e-16
 
 VDD vdd 0 {vdd}
 .if (fit == 1)

@@ -251,10 +251,10 @@ The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/c
      - W 4 um L 0.45 um, W 8 um L 0.4 um, 2 fingers each
      - CLK_N, the TEST NAND, ZERO's pull-down, CU1, CU2, TRA, TRB, PTA and PTB (17 and 15)
    * - weak_n, weak_p
-     - W 0.6 um L 3 um, W 0.6 um L 3 um
+     - W 0.6 um L 4 um, W 0.6 um L 4 um
      - SEL keeper and the GSA and GSB inverters (3 and 3)
    * - test_n, test_p
-     - W 9 um L 0.45 um, W 8 um L 0.4 um, 2 fingers each
+     - W 9 um L 0.45 um, W 7.8 um L 0.4 um, 2 fingers each
      - TEST driver (1 and 1)
 
 At a divide of 40 the cell contains 184 devices. The eight registers take 64 of them, the ring and clock inverters 10, the phase NANDs 8, the ring decodes 8 and the output logic and drivers the remaining 94. Each further ring stage adds one register of 8 devices. The plan's budget for clockgen is 150 devices, and this cell misses it by 34. Besides the 64 devices of the registers, each of the fourteen outputs needs a driver stage and most of them a decode of their own, and the TEST path carries a delay pair and its own sized driver to hold the window to two cycles. The miss is listed in ``signoff/pending``.
@@ -287,14 +287,14 @@ The rows clockgen_gap (at least 0.3 ns), clockgen_steps (at least 1) and clockge
 Results
 -------
 
-The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml clockgen --corner CORNER --schematic --out /tmp/cgh_CORNER -j 1`` on the schematic rendered from the template and sizing point above. The run time is ngspice's elapsed time for one run on one thread.
+The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml clockgen --corner CORNER --schematic --out /tmp/cg3_CORNER`` on the schematic rendered from the template and sizing point above, with the bench's largest step of 20 ps. The run time is ngspice's elapsed time for one run on one thread, with other simulations sharing the machine.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - gap_min_ns
-     - TEST/ZERO gap (ns)
+     - GSx turn-off order (ns)
      - CU1/CU2 gap (ns)
      - TEST windows (ns)
      - test_len_ns
@@ -302,32 +302,32 @@ The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml cl
      - idd_ua
      - run time (s)
    * - tt
-     - 0.452 (GSA_N/GSA turn-off)
-     - 0.578
-     - 1.480
-     - 39.988, 40.004, 39.985
-     - 39.985
+     - 0.576 (TEST/ZERO)
+     - 0.653
+     - 1.462
+     - 40.001 (all three)
+     - 40.001
      - 1
-     - 44.2
-     - 8.9
+     - 44.0
+     - 55
    * - slow
-     - 0.613 (GSA_N/GSA turn-off)
-     - 0.806
-     - 2.048
-     - 39.941, 39.938, 39.945
-     - 39.938
+     - 0.799 (TEST/ZERO)
+     - 0.879
+     - 2.051
+     - 39.939 (all three)
+     - 39.939
      - 1
      - 39.1
-     - 10.4
+     - 46
    * - fast
-     - 0.300 (GSA_N/GSA turn-off)
-     - 0.425
-     - 0.968
-     - 40.063, 40.050, 40.065
-     - 40.065
+     - 0.404 (TEST/ZERO)
+     - 0.446
+     - 0.954
+     - 40.067 (all three)
+     - 40.067
      - 1
-     - 49.9
-     - 9.4
+     - 49.7
+     - 45
    * - limit
      - at least 0.3
      -
@@ -338,7 +338,7 @@ The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml cl
      -
      -
 
-At fast gap_min_ns meets its limit by 0.0004 ns. The TEST/GSx high gap, which is not counted, was 0.750 ns at tt, 1.030 ns at slow and 0.480 ns at fast, so in these runs every dummy had turned on before TEST rose.
+The TEST/GSx high gap, which is not counted, was at least 0.52 ns at tt, 0.75 ns at slow and 0.33 ns at fast, so every dummy had turned on before TEST rose. The TEST window stays within 0.067 ns of two cycles, so the row has 0.013 ns left at fast and 0.019 ns at slow.
 
 The windows of the first frame after the preset were as follows, in ns after the rising CLK edge that starts the cycle named in the heading. An end past 20 ns lies in the next cycle. CU1 closes slightly before TEST rises, which is harmless because C_u is charged from its own rail.
 
@@ -423,7 +423,7 @@ The swap edges came at the following times after the start of their cycle, in ns
 Time step
 ---------
 
-The three TEST windows of one run should be equal, since the circuit repeats every frame, yet at tt they spread over 0.019 ns. That spread is the numerical error of the bench's 200 ps step. The deck that signoff wrote for each run (``run.sp`` in its run folder) was run again with ngspice 45 directly in a copy of the run folder with the kit's ``.spiceinit``, with its ``tran`` line given a largest step (``tran 200p $&stop 0 20p`` for 20 ps) and nothing else changed. Runs marked as two at a time shared the machine with one other such run.
+The tables of this section are from the sizing before the GSx inverters were slowed to L 4 um and test_p was cut to W 7.8 um (weak_n and weak_p at L 3 um, test_p at W 9 um), with the bench's earlier default step. The three TEST windows of one run should be equal, since the circuit repeats every frame, yet at tt they spread over 0.019 ns. That spread is the numerical error of the bench's 200 ps step. The deck that signoff wrote for each run (``run.sp`` in its run folder) was run again with ngspice 45 directly in a copy of the run folder with the kit's ``.spiceinit``, with its ``tran`` line given a largest step (``tran 200p $&stop 0 20p`` for 20 ps) and nothing else changed. Runs marked as two at a time shared the machine with one other such run.
 
 .. list-table::
    :header-rows: 1
@@ -489,7 +489,7 @@ The three TEST windows of one run should be equal, since the circuit repeats eve
      - 1
      - 80 (two at a time)
 
-At 20 ps and below the figures agree within 1 ps. The bench's own step reads TEST 0.01 to 0.03 ns short and the gate-switch turn-off order up to 0.016 ns long. With a step that has converged, the fast corner misses clockgen_gap (GSA falls 0.291 ns after GSA_N rises, against 0.3 ns) and meets clockgen_test_length by 0.002 ns. ``tests/cases/clockgen_fast_20ps.yaml`` holds the crossings of the 20 ps run at fast, and its gap test stands in ``tests/test_clockgen.py`` as an expected failure.
+At 20 ps and below the figures agree within 1 ps. The bench's own step reads TEST 0.01 to 0.03 ns short and the gate-switch turn-off order up to 0.016 ns long. With a step that has converged, that sizing missed clockgen_gap at fast (GSA fell 0.291 ns after GSA_N rose, against 0.3 ns) and met clockgen_test_length by 0.002 ns. The bench therefore runs with a largest step of 20 ps, and the GSx inverters and the TEST driver were resized to the values of the sizes table. ``tests/cases/clockgen_fast_weak3.yaml`` keeps the crossings of the 20 ps run of the earlier sizing, which the checker must report under the gap limit, and ``tests/cases/clockgen_fast_20ps.yaml`` those of the present sizing at fast.
 
 Hand check of the TEST length
 -----------------------------

@@ -47,7 +47,7 @@ Z1           PTO on V_REF                 track-and-hold samples O in PH2
 Z2           PTO on V_REF, gates closed   VG onto both hold capacitors
 ============ ============================ ===================================
 
-A frame is four f_c cycles (80 ns), and there is one strobe per frame. With the divide ratio of 64 an element has 13 strobes before swap step 1. The loop is frozen in swap steps 2 to 6, where TEST, CU1 and CU2 stay low.
+A frame is four f_c cycles (80 ns), and there is one strobe per frame. With the divide ratio of 40 an element has 8 strobes before swap step 1. The loop is frozen in swap steps 2 to 6, where TEST, CU1, CU2 and the auto-zero window AZ stay low.
 
 Sizes
 -----
@@ -63,11 +63,12 @@ drive switch        nMOS 40/0.45 um ng 8       PTO to HI
 low rail switch     nMOS 20/0.45 um ng 4       always on, tracks the drive switch
 C_u switches        nMOS 20/0.45 um ng 4       CU_T to LO and to X
 summing capacitor   5 x pMOS 50/20 um ng 5     about 22 pF on X
-C_int               cap_cmim 2.0 pF            loop gain about 0.3 (slow) to 0.8 (fast) per strobe
+C_int               cap_cmim 3.0 pF            integrating capacitor
 amplifier           pMOS pair 20/2 um ng 4,    20 uA and 60 uA, C_c 0.25 pF, R_z 2.1 kohm
                     nMOS gain stage 12/2 um
 track-and-hold      pMOS 2/0.4 um, 1 pF        sampled in Z1
-buffer              nMOS pair 4/1 um, 25 uA    drives VG with 2 pF on it
+buffer              nMOS pair 32/1 um ng 8,    drives VG with 2 pF on it and both hold
+                    200 uA                     capacitors of sr_cell (1 pF each) in Z2
 =================== ========================== ===================================
 
 Testbench
@@ -94,7 +95,7 @@ The row ``pretune_lock_error`` held lock_err_pct to the specification's +-2 % fo
 Results
 -------
 
-The fresh-clone CI run of 2026-12-22 (``signoff run signoff/sr_tia.toml``, schematic netlists) gave the figures below, one per start (above, below).
+The fresh-clone CI run of 2026-12-22 (``signoff run signoff/sr_tia.toml``, schematic netlists) gave the figures below, one per start (above, below). They are from the clockgen of that run (divide 64, 13 strobes) and the earlier buffer (25 uA) and hold capacitors (2 pF), and the study deck was not rerun after those changes.
 
 ============== ===================== ===================== =====================
 figure         tt                    slow                  fast
@@ -108,7 +109,7 @@ idd_pretune_ma 0.51                  0.50                  0.51
 run time       456 s                 457 s                 501 s
 ============== ===================== ===================== =====================
 
-The loop meets the +-2 % row at tt and fast and misses it at slow. The gate ripple is the step that each Z2 closure and opening leaves on the held gate, about 1 % of R at tt, and it is inside the measured lock error because the loop measures the held state. The two held V_GS stay within 0.35 mV of each other, so the R11 mismatch is gone. Most of the run time is clockgen's 580 devices.
+The loop meets the +-2 % row at tt and fast and misses it at slow. The gate ripple is the step that each Z2 closure and opening leaves on the held gate, about 1 % of R at tt, and it is inside the measured lock error because the loop measures the held state. The two held V_GS stay within 0.35 mV of each other, so the R11 mismatch is gone. Most of the run time was the earlier clockgen's 580 devices.
 
 Attempts at the slow corner
 ---------------------------

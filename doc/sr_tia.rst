@@ -1,7 +1,7 @@
 sr_tia
 ======
 
-sr_tia is a shunt-feedback transimpedance amplifier whose feedback resistor is one of two switched-resistor elements, A and B. While one element sits between OUT and IN, the other is tuned by the pretune loop until its resistance is 1/(f_c C_u), and every 64 cycles of CLK the two change places in six make-before-break steps. The transimpedance therefore follows a capacitor and a clock rather than a sheet resistance. The netlist ``build/cells/sr_tia.spice`` is rendered by ``niltra render`` from ``niltra/templates/sr_tia.spice.j2`` and the sizing point ``design/sr_tia.yaml``.
+sr_tia is a shunt-feedback transimpedance amplifier whose feedback resistor is one of two switched-resistor elements, A and B. While one element sits between OUT and IN, the other is tuned by the pretune loop until its resistance is 1/(f_c C_u), and every 40 cycles of CLK the two change places in six make-before-break steps. The transimpedance therefore follows a capacitor and a clock rather than a sheet resistance. The netlist ``build/cells/sr_tia.spice`` is rendered by ``niltra render`` from ``niltra/templates/sr_tia.spice.j2`` and the sizing point ``design/sr_tia.yaml``.
 
 Circuit
 -------
@@ -30,7 +30,7 @@ The block joins six cells, each described in its own document.
      - clockgen
      - phases, frame counter and swap decoder (doc/clockgen.rst)
 
-The one reference current at IBIAS enters an nMOS diode. An nMOS copy feeds a pMOS diode, and two pMOS copies of it give 50 uA each to the IBIAS ports of tia_core and pretune. The five devices are the ``sr_tia`` section of the sizing point. FREEZE of clockgen is left unconnected, because the freeze reaches the loop through TEST, CU1 and CU2.
+The one reference current at IBIAS enters an nMOS diode. An nMOS copy feeds a pMOS diode, and two pMOS copies of it give 50 uA each to the IBIAS ports of tia_core and pretune. The five devices are the ``sr_tia`` section of the sizing point. clockgen's AZ output, the auto-zero window of the integrator, is left unconnected until the pretune cell has an auto-zeroed integrator.
 
 Ports
 -----
@@ -81,12 +81,12 @@ clockgen splits each CLK cycle into PH1 (CLK high) and PH2 (CLK low) and counts 
      - both ends at V_REF, gate switches closed
      - VG is copied onto both hold capacitors
 
-A period is 64 cycles (1.28 us at 50 MHz). The element under tune has 13 strobes before the swap, and the element in the TIA holds its gates on its own hold capacitors.
+A period is 40 cycles (0.8 us at 50 MHz), ten frames. The element under tune has 8 strobes before the swap, and the element in the TIA holds its gates on its own hold capacitors.
 
 Swap sequence
 -------------
 
-With SEL = 0, A is in the TIA and B is tuned. The last six cycles of each period (counts 58 to 63) are the swap steps, one step a cycle.
+With SEL = 0, A is in the TIA and B is tuned. The last six cycles of each period (counts 34 to 39) are the swap steps, one step a cycle.
 
 .. list-table::
    :header-rows: 1
@@ -95,32 +95,34 @@ With SEL = 0, A is in the TIA and B is tuned. The last six cycles of each period
      - count
      - change
    * - 1
-     - 58
+     - 34
      - B's gate switches stay open from here on (its gate is held)
    * - 2
-     - 59
-     - FREEZE: TEST, CU1 and CU2 stay low, and B leaves the pretune loop (PTB low)
+     - 35
+     - TEST, CU1, CU2 and AZ stay low, and B leaves the pretune loop (PTB low)
    * - 3
-     - 60
-     - B joins the TIA (TRB high), so both elements are in parallel for one cycle
+     - 36
+     - B joins the TIA (TRB high), so both elements are in parallel for one cycle, and SEL becomes 1
    * - 4
-     - 61
+     - 37
      - A leaves the TIA (TRA low)
    * - 5
-     - 62
+     - 38
      - A joins the pretune loop (PTA high)
    * - 6
-     - 63
+     - 39
      - A's gate switches close for this cycle and take VG, and the loop is released at count 0
 
-At count 0 SEL becomes 1, and the next swap repeats the sequence with A and B exchanged. The outgoing element takes the integrator's held value at step 6, which is the lock voltage of the element just tuned, so it starts its own window within the mismatch of the two elements.
+The next swap repeats the sequence with A and B exchanged. SEL changes in step 3, where both elements are in the TIA and every control of A equals its twin of B, so the change cannot glitch an output. The outgoing element takes the integrator's held value at step 6, which is the lock voltage of the element just tuned, so it starts its own window within the mismatch of the two elements.
 
 Testbenches
 -----------
 
-Both testbenches hold the whole block with 200 fF at IN and 100 fF at OUT, a 50 MHz CLK with 100 ps edges and 50 uA into IBIAS. The counter is preset through ``.ic`` to the Z2 cycle of count 7 with SEL = 0, so that A is in the TIA and B's gate takes 12 strobes before the swap. Count c then starts at (c - 7.5) periods. Every start value comes from an operating point of the deck itself, never from the sizing tool.
+Both testbenches hold the whole block with 200 fF at IN and 100 fF at OUT, a 50 MHz CLK with 100 ps edges and 50 uA into IBIAS. CLK starts low in the Z1 cycle of count 6 with SEL = 0, set through ``.ic`` on the dynamic nodes of clockgen's registers, so that A is in the TIA and B's gate takes 7 strobes before the swap. Cycle k then starts at (k + 0.5) periods and is count k + 7. Every start value comes from an operating point of the deck itself, never from the sizing tool.
 
-``benches/lock.sp`` starts A's gates and the integrator at a gate voltage for R 10 % above 1/(f_c C_u) and B's gates 10 % below, from a two-point fit of R(V_GS) on copies of sr_cell at V_REF and C_u of a drawn array at the corner. B is tuned in the first period, joins the TIA at count 60 and is alone there from count 61. A is tuned in the second period and is alone in the TIA from count 125. The input current steps from -5 uA to +5 uA while B is alone in the TIA and back while A is, and each element's resistance is the change of V(OUT) - V(IN), averaged over one cycle before and after the step, over the change of the element current. The element current is the input step less the change of Q1's base current, read from Q1's model.
+Each deck runs in passes selected by ``.if``. The first holds only the helper copies: two pairs of sr_cell copies at V_DS = +-1 mV with V_GS of 1.0 and 1.2 V on a replica V_REF (an npn13G2 at 250 uA), which give R = R_F1/(V_GS - V_T), and, in the lock bench, a drawn cap_array whose C_u is read from an ac point. After ``alterparam`` and ``reset`` the copies leave the deck, so the transient holds the block alone. The transient's operating point is solved with the register nodes, the gates, the integrator and the track-and-hold, C_u's top plate, IN, OUT, both element ends and the two test rails set through ``.ic`` at their levels in lock. With IN and OUT free, the operating point started the self-heating model of the npn13G2 far from its temperature rise and did not converge in some mismatch samples. A ``.nodeset`` on the thermal nodes at their rise in a tt operating point made the slow corner fail instead, so it is not used. After every operating point and transient the deck stops with a message naming the analysis and exit status 2 when ngspice reports a failure (``sim_status``).
+
+``benches/lock.sp`` starts A's gates and the integrator at a gate voltage for R 10 % above 1/(f_c C_u) and B's gates 10 % below. The track-and-hold tracks the integrator in the first half cycle, so B's first strobe writes the integrator's start value. B is tuned in the first period, joins the TIA at k = 29 and is alone there from k = 30. A takes the integrator's value in swap step 6 (k = 32), is tuned in the second period with 8 strobes and is alone in the TIA from k = 70. The run ends at 76.5 periods (1.53 us). The input current steps from -5 uA to +5 uA while B is alone in the TIA and back while A is, and each element's resistance is the change of V(OUT) - V(IN), averaged over one cycle before and after the step, over the change of the element current. The element current is the input step less the change of Q1's base current, read from Q1's model. The held V_GS of each element is read after each write of its gate, in the first half of the next Z1.
 
 .. list-table::
    :header-rows: 1
@@ -132,11 +134,17 @@ Both testbenches hold the whole block with 200 fF at IN and 100 fF at OUT, a 50 
    * - base_step_a_pct, base_step_b_pct
      - Q1's base-current change as a share of the input step
    * - idd_ma
-     - mean VDD current over one whole period (counts 64 to 127), both clocks running
+     - mean VDD current over one whole period (k = 36 to 76), both clocks running
+   * - g_b
+     - gain per strobe from B's writes V_k: 1 - g is the least-squares ratio of the changes V_(k+1) - V_k over V_k - V_(k-1), k = 1 to 5
+   * - settle_b, settle_a
+     - strobes after which every later write stays within 0.1 % of R (0.001 V_ov) of the last one; A's count leaves out its first write
+   * - vov_b_v, vov_a_v
+     - V_GS of the last write less V_T of the fit
    * - c_u_pf
      - C_u of the drawn array at the corner
 
-``benches/ac.sp`` runs B's window and the swap from a start 10 % above the plan's R_F (4620 ohm), with the integrator and the gates there. The start is a fixed resistance, so a changed C_u moves only the lock that the loop finds. At the end of count 63 the deck reads B's two held V_GS. It then holds each gate at its V_GS above its own end through a controlled source and a 1 MH inductor, holds the 14 registers of clockgen at count 64 (SEL = 1) in the same way, and runs an operating point, an ac analysis from 100 kHz to 10 GHz and a noise analysis at 10 MHz, without and with 50 uA of DC photocurrent. The inductors carry no current over the 1.1 us of the transient and are open at every frequency of the ac analysis. These ideal parts are in the testbench only.
+``benches/ac.sp`` runs B's window and the swap from a start 10 % above the plan's R_F (4620 ohm), with the integrator and the gates there. The start is a fixed resistance, so a changed C_u moves only the lock that the loop finds. It has the same preset as the lock bench. At k = 33 (the TP after the swap, SEL = 1) the deck reads B's two held V_GS. A third pass then holds each gate at its V_GS above its own end through a controlled source and a 1 MH inductor, holds the floating register nodes of clockgen at that count in the same way, adds the two copies of sr_cell that read R0 of B, and runs an operating point, an ac analysis from 100 kHz to 10 GHz and a noise analysis at 10 MHz, without and with 50 uA of DC photocurrent. The inductors are open at every frequency of the ac analysis. These ideal parts are in the testbench only.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +168,7 @@ Both testbenches hold the whole block with 200 fF at IN and 100 fF at OUT, a 50 
    * - ic_q1_ma
      - Q1's collector current
 
-The rows of the specification hold zt_dbohm, bw_mhz, peaking_db, inoise_pa and vce_max_v of the ac bench and err_a_pct, err_b_pct and idd_ma of the lock bench, each value printed without and with photocurrent. lock_error_a_mc and lock_error_b_mc run the lock bench over 40 mismatch samples at tt. The fault ``cu_scaled`` (``tests/faults/cu_scaled.patch``) scales C_u by 1.3 in a copy of the sizing point, keeps the unit and C_F, rebuilds the netlists and must fail the transimpedance row.
+The rows of the specification hold zt_dbohm, bw_mhz, peaking_db, inoise_pa and vce_max_v of the ac bench, each printed without and with photocurrent, and err_a_pct, err_b_pct and idd_ma of the lock bench. The project's row lock_gain holds g_b between 0.5 and 1.5 at the corners. lock_error_a_mc and lock_error_b_mc run the lock bench over 40 mismatch samples at tt. The fault ``cu_scaled`` (``tests/faults/cu_scaled.patch``) scales C_u by 1.3 in a copy of the sizing point, keeps the unit and C_F, rebuilds the netlists and must fail the transimpedance row.
 
 Results
 -------

@@ -252,12 +252,18 @@ def test_fast_case_at_a_fine_step_holds_the_window(fast_fine, tmp_path, capsys):
     assert row["min"] <= figures["test_len_ns"] <= row["max"]
 
 
-@pytest.mark.xfail(strict=True, reason="at fast with a 20 ps step GSA falls 0.292 ns after GSA_N rises, under the "
-                                       "0.3 ns of clockgen_gap; the bench's own step gives 0.300 ns")
 def test_fast_case_at_a_fine_step_meets_the_gap(fast_fine, tmp_path, capsys):
     figures, _ = measure(fast_fine, tmp_path, capsys)
 
     assert figures["gap_min_ns"] >= ROWS["clockgen_gap"]["min"]
+
+
+def test_earlier_sizing_misses_the_turn_off_order(tmp_path, capsys):
+    # the GSx inverters at L 3 um let GSA fall 0.292 ns after GSA_N rises at fast with a 20 ps step
+    case = yaml.safe_load((CASES / "clockgen_fast_weak3.yaml").read_text())
+    figures, _ = measure(case, tmp_path, capsys)
+
+    assert figures["gap_min_ns"] < ROWS["clockgen_gap"]["min"]
 
 
 def cu2_after_cu1(case, gap):

@@ -9,7 +9,8 @@ from niltra import bench, sizing, spice
 ROOT = Path(__file__).resolve().parents[2]
 LOCK = ROOT / "benches" / "lock.sp"
 FIGURES = ("err_a_pct", "err_b_pct", "g_b", "idd_ma")
-# name: largest step, reltol, chgtol; the sign-off setting is the deck's own
+# name: largest step, reltol, chgtol; the sign-off setting is the deck's own, and the tight ones replace
+# the deck's chgtol with their own
 SETTINGS = {
     "signoff": (None, None, None),
     "reference": ("0.05n", 1e-4, 1e-16),
@@ -20,6 +21,8 @@ POINTS = 400_000
 # lock error agreement that lets the sign-off setting count, % of R
 AGREEMENT = 0.1
 MAX_STEP = re.compile(r"^\.param max_step = \S+$", re.M)
+CHGTOL = re.compile(r" chgtol=\S+")
+TIGHT = ("reference", "tighter")
 # kit library sections that carry mismatch under another name
 MISMATCH = ("mos_", "res_", "cap_", "hbt_")
 
@@ -56,6 +59,10 @@ def deck(point, corner, setting, seed=None):
         lines.append(f".option seed={seed}")
     if reltol is not None:
         lines.append(f".option reltol={reltol:g} chgtol={chgtol:g}")
+    if setting in TIGHT:
+        body, count = CHGTOL.subn("", body)
+        if count != 1:
+            raise StudyError(f"{LOCK}: needs exactly one chgtol option, found {count}")
     return title + newline + "\n".join(lines + [body])
 
 
@@ -78,12 +85,14 @@ def one(point, corners, case, setting):
     corner_name, seed = case
     corner = corners[corner_name]
     name = f"convergence_{corner_name}{'' if seed is None else f'_{seed}'}_{setting}"
-    figures = spice.run(deck(point, corner, setting, seed), name, list(FIGURES), points=POINTS)
+    figures = spice.run(deck(point, corner, setting, seed), name, list(FIGURES), series=True, points=POINTS)
     values = {}
     for key in FIGURES:
         if len(figures[key]) != 1:
             raise StudyError(f"{name}: {key} printed {len(figures[key])} times, not once")
         values[key] = figures[key][0]
+    # each run as it ends, so that a later failure keeps the finished ones
+    print(f"{name} " + " ".join(f"{key}={value:.5g}" for key, value in values.items()), file=sys.stderr, flush=True)
     return values
 
 

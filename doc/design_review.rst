@@ -49,9 +49,9 @@ First review
    * - R6
      - 43 lock runs of four swap periods need over 300 CPU minutes against a 20 minute share.
      - high
-     - The lock bench starts from ``.ic`` about 10 % off lock, presets the counter so that B has 12 strobes, and runs B's window, a swap, A's window and a swap (2.41 us). Each run's time is printed in the CI log. A run takes 9 to 12 minutes of a core, so the 43 runs alone exceed the share (pending niltra:ci:time).
+     - The lock bench starts from ``.ic`` about 10 % off lock, presets the counter so that B has 7 strobes, and runs B's window, a swap, A's window and a swap (1.53 us at a divide of 40). The helper copies leave the deck before the transient, and clockgen has 184 devices. Each run's time is printed in the CI log. A run takes 48 to 52 s of one core alone (farm-bench, 2026-12-23, before chgtol 1e-16 was set).
      - whole sign-off within 60 minutes on 2 cores, with the time of one lock run in the CI log
-     - times printed; limit missed
+     - times printed; see niltra:ci:time
    * - R7
      - Without C_F the hand models give under 0.06 dB of peaking, so the C_F fault might never fail spec:peaking.
      - high
@@ -151,6 +151,52 @@ Rows R11 to R14 are those of the second round of the plan's review, which worked
    * - R14
      - A lock run of 2 to 3 us costs 162 to 243 s on one core, and B needs about 12 strobes.
      - high
-     - The lock run is 2.41 us with 12 strobes for B. ngspice runs with a largest step of 0.2 ns, checked against 0.05, 0.1 and 0.15 ns (pending niltra:sim:lock_numerics). The samples spread over the CI machine's cores through signoff.
+     - The lock run is 1.53 us with 7 strobes for B and 8 for A. ngspice runs with a largest step of 0.2 ns and chgtol 1e-16, checked against a reference setting per corner in study/convergence (R17). The samples spread over the CI machine's cores through signoff.
      - CI log (bench runs)
-     - yes; the 60 minute limit is missed
+     - yes
+
+Fourth review
+-------------
+
+Rows R15 to R19 are those of the third round of the plan's review, made on the schematic of the whole block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 20 7
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - R15
+     - An auto-zero in Z1 writes a held V_GS near 0 V in every Z2, and a chopper inside the amplifier cancels the lock signal.
+     - high
+     - clockgen gives an auto-zero window AZ in PH1 of Z2, low in swap steps 2 and 6 (doc/clockgen.rst). The pretune cell has no auto-zeroed integrator yet, so AZ is left unconnected in sr_tia.
+     - clockgen.steps_ok checks AZ in every cycle of the swap; the integrator and its study over the 40 samples are not built
+     - window only
+   * - R16
+     - With clockgen at 200 devices and divide 64, a lock run costs 4.2 to 5.7 CPU-minutes, so 43 runs need 60 to 122 minutes on 2 cores.
+     - high
+     - clockgen on a Johnson frame ring and a five-stage Johnson period ring with SEL (184 devices, listed against the 150 of the plan), divide 40 with 8 strobes a window, helper copies out of the transient.
+     - one lock run 48 to 52 CPU-s alone (farm-bench); .ci/run on a clean clone held to 2 cores, 1653 s at commit 48863eb (doc/sr_tia.rst)
+     - yes
+   * - R17
+     - Halving the largest step accepts a lock figure 1.4 % from the 0.05 ns run, and reltol and chgtol move it further.
+     - high
+     - A reference setting per corner (0.05 ns, reltol 1e-4, chgtol 1e-16) checked by a tighter one (0.025 ns, reltol 3e-5, chgtol 1e-17), and the sign-off setting of 0.2 ns with chgtol 1e-16.
+     - study/convergence at tt, slow, fast and seeds 1 to 3 (doc/sr_tia.rst): the reference holds within 0.015 % of R of the tighter run, and the sign-off setting within 0.1 % of R except B at fast and at seed 2 (0.115 %)
+     - yes; two items listed
+   * - R18
+     - The lock budget adds to exactly 2 %, and the TEST length moves R 2.5 % per ns with no row.
+     - high
+     - clockgen_test_length holds TEST within 0.08 ns of two cycles at every corner. The budget and the window-shift study belong to the rework of the loop.
+     - clockgen_test_length at tt, slow and fast with a 20 ps step (39.939 to 40.067 ns); the window-shift study is not run
+     - row only
+   * - R19
+     - The C_F fault relies on peaking that only the slow case with photocurrent shows, and the cu_scaled fault run stopped in its operating point.
+     - high
+     - The amplifier is not slowed. The faulted cu_scaled ac runs now reach their operating points.
+     - a scratch run of the faulted copy at tt gives 70.55 and 70.95 dBohm, over the 70.5 limit, so tt alone would not catch it; signoff cannot show a catch while the row fails for the missing layout (pending sr_tia:faults:cu_scaled); cf_open needs the cap_array layout
+     - listed

@@ -2,7 +2,7 @@
 
 Niltra sizes and builds a wideband transimpedance amplifier on IHP SG13G2 whose feedback resistor is a switched resistor. Two sg13_hv_nmos triode elements take turns in the feedback path while the idle one is retuned by a switched-capacitor pretune loop until C_u R_FET = 1/f_c, so the transimpedance follows a capacitor and a clock instead of a sheet resistance. The repository holds the sizing tool (`niltra`, Python) and the block (`sr_tia`), from the sizing point in `design/sr_tia.yaml` to netlists, layout and sign-off.
 
-`sr_cell`, one switched-resistor element, is built to layout and signed off as a cell. `tia_core`, the amplifier around it, and `cap_array`, C_u and C_F as equal units, are built as schematics and held by the core bench (`benches/core_ac.sp`) at the specification's corners. `clockgen`, the phase generator, cycle counter and swap decoder, is built as a schematic and held by its own bench (`benches/clockgen.sp`, described in `doc/clockgen.rst`). `pretune`, the loop that tunes an element, is built as a schematic (`doc/pretune.rst`). The block `sr_tia` joins them on its six ports and is held as a schematic by the ac and lock benches (`benches/ac.sp`, `benches/lock.sp`, described in `doc/sr_tia.rst`) at the corners and, for the lock rows, over 40 mismatch samples. What is not built or not met yet is listed in `signoff/pending`.
+`sr_cell`, one switched-resistor element, is built to layout and signed off as a cell. `tia_core`, the amplifier around it, and `cap_array`, C_u and C_F as equal units, are built as schematics and held by the core bench (`benches/core_ac.sp`) at the specification's corners. `clockgen`, the phase generator, frame and period rings and swap decoder, is built as a schematic and held by its own bench (`benches/clockgen.sp`, described in `doc/clockgen.rst`). `pretune`, the loop that tunes an element, is built as a schematic (`doc/pretune.rst`). The block `sr_tia` joins them on its six ports and is held as a schematic by the ac and lock benches (`benches/ac.sp`, `benches/lock.sp`, described in `doc/sr_tia.rst`) at the corners and, for the lock rows, over 40 mismatch samples. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from the repository root:
 | `make signoff` | installs what is missing, builds every netlist and layout from source into `build/` and runs the sign-off |
 | `make test` | installs what is missing and runs the tests |
 
-Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-block`, which sets the tool's bandwidth, noise, transimpedance and lock-error predictions beside the ac and lock figures of the block. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-23 a whole `.ci/run` on a fresh clone of commit 7b3c5bb took 4159 s on 8 cores, over the 60 minute limit (listed in `signoff/pending`). The 43 runs of the lock bench take 11 to 15 minutes of a core each, most of it in clockgen's 580 devices. A run held to 2 cores was not made; from the same CPU time it would take about 4 hours.
+Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-block`, which sets the tool's bandwidth, noise, transimpedance and lock-error predictions beside the ac and lock figures of the block. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-23 a whole `.ci/run` on a clean clone of commit 48863eb held to 2 cores (`taskset -c 0,1`) took 1653 s, and one of commit 59b95b1 took 2237 s. A run of the lock bench takes 48 to 52 s of one core alone at the three corners (clockgen has 184 devices), and its 43 runs are most of the sign-off's time.
 
 ## Sign-off
 

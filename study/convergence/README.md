@@ -1,0 +1,34 @@
+# Convergence of the lock bench
+
+`run.py` builds `benches/lock.sp` for a corner, or for the tt corner with the kit's mismatch sections and a seed, with the project's cells, and runs it at three settings of ngspice. The sign-off setting is the deck's own. The reference and the tighter setting replace the deck's chgtol with their own.
+
+| setting | largest step | reltol | chgtol |
+| --- | --- | --- | --- |
+| signoff | 0.2 ns | 1e-3 | 1e-16 |
+| reference | 0.05 ns | 1e-4 | 1e-16 |
+| tighter | 0.025 ns | 3e-5 | 1e-17 |
+
+The reference counts where it agrees with the tighter setting within 0.1 % of R, and the sign-off setting where it agrees with the reference within 0.1 % of R, on err_a_pct and err_b_pct.
+
+```
+PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python study/convergence/run.py [--cases tt,slow,fast,tt:1,tt:2,tt:3] [--settings signoff,reference,tighter] [--jobs N]
+```
+
+Each run prints its figures on standard error as it ends. The runs are bounded by count (a limit of 400,000 time points), one ngspice thread each.
+
+## Results
+
+The reference and tighter runs were made on 2026-12-23 at commit 48863eb, whose lock bench had the default chgtol; they are in `runs_first.txt`. The sign-off runs of that file are of the deck without chgtol 1e-16. The sign-off runs of `runs_signoff.txt` are of the present deck (chgtol 1e-16), made the same day with `--settings signoff`. The netlists were the same in both.
+
+| case | signoff A, B (%) | reference A, B (%) | tighter A, B (%) | signoff against reference | reference against tighter |
+| --- | --- | --- | --- | --- | --- |
+| tt | +2.281, +1.889 | +2.338, +1.867 | +2.340, +1.868 | 0.057, counts | 0.002 |
+| slow | +4.905, +6.073 | +4.920, +5.978 | +4.922, +5.983 | 0.095, counts | 0.005 |
+| fast | +1.600, +1.466 | +1.643, +1.581 | +1.656, +1.595 | 0.115, miss | 0.015 |
+| tt seed 1 | -4.522, -4.303 | -4.507, -4.262 | -4.504, -4.258 | 0.041, counts | 0.004 |
+| tt seed 2 | +22.507, +16.989 | +22.549, +17.104 | +22.554, +17.108 | 0.115, miss | 0.005 |
+| tt seed 3 | -7.772, -7.876 | -7.758, -7.797 | -7.755, -7.795 | 0.079, counts | 0.003 |
+
+The reference is checked at every case. The sign-off setting counts at tt, slow and seeds 1 and 3 and misses by 0.015 % of R for B at fast and at seed 2. The deck's default chgtol (1e-14) gave errors of 0.1 to 0.8 % against the reference (`runs_first.txt`), which is why the deck now sets 1e-16. Candidates at 0.2 ns with reltol 1e-4, at 0.1 ns with chgtol 1e-16 and with a damped trapezoidal rule (xmu 0.49) were run at fast, tt and seed 1 and did no better than 0.12 % at any of them (scratch runs, not kept). The switch events that carry the rest of B's error at fast and at seed 2 were not traced.
+
+A run of the sign-off setting took about 80 s with five others on the machine, a reference run a few minutes and a tighter run about seven.

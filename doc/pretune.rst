@@ -114,7 +114,7 @@ The loop meets the +-2 % row at tt and fast and misses it at slow. The gate ripp
 Loop gain and settling
 ----------------------
 
-The loop does not move the held V_GS geometrically. The gate takes only part of VG in one Z2 (eta about 0.3 at slow and 0.5 at tt and fast with the earlier 25 uA buffer), so the gate is a second state of the loop, and the IN-side hold capacitor, whose lower plate stays on the summing node in Z2, puts part of every gate update back into the integrator. The loop therefore rings over about ten strobes. ``study/loop_gain`` (ideal clocks, 2026-12-23) measured this and tried C_int of 2 and 4 pF and stronger buffers. A smaller C_int, the lever of the plan's rule, rings longer. A 200 uA buffer with 1 pF hold capacitors settled a 10 % start within 0.1 % of R in 6, 5 and 5 strobes (tt, slow, fast) there, and both are in the sizing point now (sr_cell.hold_cap 1 pF). In the block the lock bench prints the gain per strobe g_b, the least-squares ratio of the successive changes of B's writes, and the strobes to settle (doc/sr_tia.rst). The fresh-clone CI run gives g_b of 0.46 at tt, under the 0.5 of the lock_gain row, 0.97 at slow and 0.72 at fast, and B and A are not within 0.1 % of R of their last write before the last strobe or two, so seven strobes do not yet settle the loop (pending niltra:design:lock_settling).
+The loop does not move the held V_GS geometrically. The gate takes only part of VG in one Z2 (eta about 0.3 at slow and 0.5 at tt and fast with the earlier 25 uA buffer), so the gate is a second state of the loop, and the IN-side hold capacitor, whose lower plate stays on the summing node in Z2, puts part of every gate update back into the integrator. The loop therefore rings over about ten strobes. ``study/loop_gain`` (ideal clocks, 2026-12-23) measured this and tried C_int of 2 and 4 pF and stronger buffers. A smaller C_int, the lever of the plan's rule, rings longer. A 200 uA buffer with 1 pF hold capacitors settled a 10 % start within 0.1 % of R in 6, 5 and 5 strobes (tt, slow, fast) there, and both are in the sizing point now (sr_cell.hold_cap 1 pF). In the block the lock bench prints the gain per strobe g_b, the least-squares ratio of the successive changes of B's writes, and the strobes to settle (doc/sr_tia.rst). The fresh-clone CI run of commit 59b95b1 held to 2 cores gives g_b of 0.54 at tt, 0.98 at slow and 0.71 at fast, and B and A are not within 0.1 % of R of their last write before the last strobe or two, so seven strobes do not yet settle the loop (pending niltra:design:lock_settling).
 
 Attempts at the slow corner
 ---------------------------

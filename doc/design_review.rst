@@ -180,7 +180,7 @@ Rows R15 to R19 are those of the third round of the plan's review, made on the s
      - With clockgen at 200 devices and divide 64, a lock run costs 4.2 to 5.7 CPU-minutes, so 43 runs need 60 to 122 minutes on 2 cores.
      - high
      - clockgen on a Johnson frame ring and a five-stage Johnson period ring with SEL (184 devices, listed against the 150 of the plan), divide 40 with 8 strobes a window, helper copies out of the transient.
-     - one lock run 48 to 52 CPU-s alone (farm-bench); .ci/run on a clean clone held to 2 cores, 1653 s at commit 48863eb (doc/sr_tia.rst)
+     - one lock run 48 to 52 CPU-s alone (farm-bench, before chgtol 1e-16); .ci/run on a clean clone held to 2 cores, 1653 s at commit 48863eb and 2237 s at 59b95b1 (README)
      - yes
    * - R17
      - Halving the largest step accepts a lock figure 1.4 % from the 0.05 ns run, and reltol and chgtol move it further.

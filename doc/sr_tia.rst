@@ -258,7 +258,7 @@ Of the 40 samples of the same run, 20 ran through and 20 stopped, either in the 
 Simulation settings
 -------------------
 
-The lock bench now runs with a largest time step of 0.2 ns and chgtol 1e-16, checked against a reference setting at tt, slow, fast and three seeds (``study/convergence``, whose README holds the table): the sign-off setting agrees with the reference within 0.1 % of R at tt, slow and seeds 1 and 3, and by 0.115 % for B at fast and at seed 2. The rest of this section describes the earlier bench. It ran with a largest time step of 0.2 ns and the ac bench with 0.1 ns, both with KLU. With C_u scaled by 1.3 the ac bench's transient operating point does not converge at tt, so the fault cu_scaled ends in a crash, which is no catch. gmin of 1e-10 made it converge, but then the unfaulted ac run at slow stopped with a time step too small, so the default was kept. A run of the lock bench simulates 120.5 cycles (2.41 us) and takes 12 to 15 minutes of one core while the other cores are busy, most of it in clockgen's 580 devices. The 43 runs of the lock rows therefore take most of the sign-off's time.
+The lock bench now runs with a largest time step of 0.2 ns and chgtol 1e-16, checked against a reference setting at tt, slow, fast and three seeds (``study/convergence``, whose README holds the table): the sign-off setting agrees with the reference within 0.1 % of R at tt, slow and seeds 1 and 3, and misses by 0.115 % for B at fast and at seed 2. The rest of this section describes the earlier bench. It ran with a largest time step of 0.2 ns and the ac bench with 0.1 ns, both with KLU. With C_u scaled by 1.3 the ac bench's transient operating point does not converge at tt, so the fault cu_scaled ends in a crash, which is no catch. gmin of 1e-10 made it converge, but then the unfaulted ac run at slow stopped with a time step too small, so the default was kept. A run of the lock bench simulates 120.5 cycles (2.41 us) and takes 12 to 15 minutes of one core while the other cores are busy, most of it in clockgen's 580 devices. The 43 runs of the lock rows therefore take most of the sign-off's time.
 
 The held V_GS of B after its window is the quantity that sets the lock. It was read from the lock bench at tt with several largest steps and tolerances (runs in a scratch folder on 2026-12-23, not kept).
 

@@ -10,13 +10,13 @@ Two cross-coupled NAND gates make the active-low phases. PH1_N is low while CLK 
 
 The frame ring holds the frame phase in two flip-flops. At every rising CLK edge J1 takes J0 and J0 takes the inverse of J1. It runs through TP (J1 J0 = 00), TN (01), Z1 (11) and Z2 (10), so exactly one bit changes in every cycle and every decode of the phase is free of hazards. The period ring K0 to K4 is a five-stage Johnson counter clocked by the rising edge of J1, which is the start of Z1. K0 takes the inverse of K4 and each other stage takes the one before it. Its ten states s0 to s9 make a period of ten frames, so the divide is 8 times the number of stages.
 
-The ring steps at the start of Z1, so the frame it counts is shifted by half a frame against the frame phase. Count frame n is Z1 and Z2 of frame n followed by TP and TN of frame n + 1, and the ring holds s_n throughout. The count c of a cycle is 4 m plus its frame phase (TP, TN, Z1, Z2 = 0 to 3), where m = 0 to 9 is the frame, and c = 0 is the TP that follows the Z2 of count frame 9. Two decodes of the ring drive the swap. F2 is s8 (K3 and not K2), which covers c = 34 to 37, and PAIR is s8 or s9 (K4 and not K2), which covers c = 34 to 39.
+The ring steps at the start of Z1, so the frame it counts is shifted by half a frame against the frame phase. Count frame n is Z1 and Z2 of frame n followed by TP and TN of frame n + 1, and the ring holds s_n throughout. The count c of a cycle is 4 m plus its frame phase (TP, TN, Z1, Z2 = 0 to 3), where m = 0 to 9 is the frame, and c = 0 is the TP that follows the Z2 of count frame 9. Two decodes of the ring drive the swap. F2 is s8 (K3 and not K2), which covers c = 34 to 37, and PAIR is s8 or s9 (K4 and not K2), which covers c = 34 to 39. F2_N is a NAND gate of its own, while PAIR is a series branch of the AZ gate and has no node.
 
 SEL says which element is in the TIA (0 for A, with B tuned). It is a toggle flip-flop clocked by the decode of TP in F2 (swap step 3), so it changes just after the incoming element's transfer switch has closed.
 
 TEST is high in TP and TN outside F2, as one window over both cycles. The NAND of J1_N and F2_N passes two delay inverters and a driver sized for the TEST load. ZERO is a complex gate that falls on the enable itself, ahead of TEST, and rises through slow pull-ups only after TEST has fallen, so the two never drive the element together (break before make). TEST stays high for the length of the two test cycles, against which the pretune loop balances the C_u charge, so R follows the window length and 0.08 ns of error is 0.2 % of lock error. The window is started and ended by the same path (see the hand check below).
 
-CU1, CU2, TRK_N and AZ are decodes of the frame phase with one phase. CU1 and CU2 are the test enable with PH1 and PH2. TRK_N is low in PH2 of Z1, and AZ, the integrator's auto-zero window, is high in PH1 of Z2 outside PAIR. The gate switch of the tuned element closes in every Z2 outside F2. GSx_N is a NAND of the phase, F2_N and SEL (or SEL_N) with slow pull-downs, and GSx is GSx_N through a weak inverter. GSx therefore rises after GSx_N falls and falls after GSx_N rises. At turn-off the dummy thus takes its charge after the switch has opened, which is the order the charge cancellation needs. At turn-on the switch and the dummy overlap briefly, which is harmless because the switch is on and VG takes the dummy's charge.
+CU1, CU2, TRK_N and AZ are decodes of the frame phase with one phase. CU1 and CU2 are the test enable with PH1_N and PH2_N. TRK_N is a NAND of J1, J0 and CLK_N, so it is low while CLK is low in Z1 and follows the clock without the dead time of PH2_N. It rises with the fall of CLK_N at the start of Z2, before J0 falls, so it is high again before any gate switch closes and before AZ rises. AZ, the integrator's auto-zero window, is high in PH1 of Z2 outside PAIR. It is one complex gate, the NOR of J1B, J0, PH1_N and the series pair K4 and K2_N. The gate switch of the tuned element closes in every Z2 outside F2. GSx_N is a NAND of the phase, F2_N and SEL (or SEL_N) with slow pull-downs. The two NAND gates share the series pull-down of J1, J0_N and F2_N below their SEL and SEL_N devices, and each keeps its own four pull-ups. GSx is GSx_N through a weak inverter, so it rises after GSx_N falls and falls after GSx_N rises. At turn-off the dummy thus takes its charge after the switch has opened, which is the order the charge cancellation needs. At turn-on the switch and the dummy overlap briefly, which is harmless because the switch is on and VG takes the dummy's charge.
 
 The transfer and pretune switches are decodes of SEL, F2 and the frame phase, with their own driver stages. Apart from SEL no swap control is registered. Their inputs change only at a frame-phase edge, where one bit of J1 J0 changes, or at the ring's step, which follows the rise of J1 and also changes one bit.
 
@@ -219,6 +219,8 @@ Every register is a master-slave flip-flop of eight devices with transmission ga
      - one period
      - SEL_N (slave)
 
+The frame ring is clocked by CLK and CLK_N alone. The slave's nMOS therefore opens on CLK one driver delay before CLK_N has closed the master. This is safe because D changes only after the slave and an output inverter. In the bench, CLK_N crossed VDD/2 34 to 58 ps after CLK, and J0 and J1B changed at least 248 ps (fast), 343 ps (tt) and 461 ps (slow) after that (2026-12-23, the decks of ``signoff sim`` with ``--out /tmp/cgcut/cut3/CORNER``, on the netlist without CLK_P and before TRK_N moved onto CLK_N, rerun by ``ngspice -b run.sp`` with the internal nodes added to ``wrdata``). An input clock with slower edges than the bench's 100 ps widens the skew and must be checked again.
+
 SEL holds for a whole period, so its slave node SEL_N, which is also its D input, has a weak keeper inverter from SEL. A testbench sets the state with ``.ic`` while CLK is low and J1 is high, when the frame ring's slaves and the period ring's masters hold it. For an instance named XCLK in Z1 of count frame 6 with SEL = 0, that is ``.ic v(xclk.j1_n)=0 v(xclk.j0_n)=0``, ``v(xclk.k0_m)=0``, ``v(xclk.k1_m)`` to ``v(xclk.k4_m)`` at VDD and ``v(xclk.sel_n)`` at VDD. The other nodes follow from these in the operating point.
 
 Sizes
@@ -243,10 +245,10 @@ The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/c
      - delay inverters on the TEST path
    * - logic_n, logic_p
      - W 0.6 um L 0.45 um, W 2.4 um L 0.4 um
-     - registers, gates and transmission gates (57 and 68)
+     - registers, gates and transmission gates (54 and 65)
    * - delay_n, delay_p
      - W 0.6 um L 1.3 um, W 1.2 um L 1.3 um
-     - slow pull-downs of the phase and gate-switch NANDs, TEST delay inverters, ZERO pull-ups (14 and 5)
+     - slow pull-downs of the phase NANDs and the shared gate-switch stack, TEST delay inverters, ZERO pull-ups (11 and 5)
    * - driver_n, driver_p
      - W 4 um L 0.45 um, W 8 um L 0.4 um, 2 fingers each
      - CLK_N, the TEST NAND, ZERO's pull-down, CU1, CU2, TRA, TRB, PTA and PTB (17 and 15)
@@ -257,7 +259,33 @@ The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/c
      - W 9 um L 0.45 um, W 7.8 um L 0.4 um, 2 fingers each
      - TEST driver (1 and 1)
 
-At a divide of 40 the cell contains 184 devices. The eight registers take 64 of them, the ring and clock inverters 10, the phase NANDs 8, the ring decodes 8 and the output logic and drivers the remaining 94. Each further ring stage adds one register of 8 devices. The plan's budget for clockgen is 150 devices, and this cell misses it by 34. Besides the 64 devices of the registers, each of the fourteen outputs needs a driver stage and most of them a decode of their own, and the TEST path carries a delay pair and its own sized driver to hold the window to two cycles. The miss is listed in ``signoff/pending``.
+At a divide of 40 the cell contains 175 devices. The eight registers take 64 of them, the inverters CLK_N, J1B, KLB and SEL_N 8, the phase NANDs 8, the ring decode F2_N 4 and the output logic and drivers the remaining 91. Each further ring stage adds one register of 8 devices. The plan's budget for clockgen is 150 devices, and this cell misses it by 25. Besides the 64 devices of the registers, each of the fourteen outputs needs a driver stage and most of them a decode of their own, and the TEST path carries a delay pair and its own sized driver to hold the window to two cycles. The miss is listed in ``signoff/pending``.
+
+Two further cuts were simulated and taken back, because both move the TEST window. Driving CU1 and CU2 from TEST_X, without the separate NAND TEST_EN_N, would save 4 devices. The gate load of the two CU drivers slows the rise of TEST_X more than its fall, so the window grows by 0.013 to 0.030 ns and reaches the 40.08 ns bound at fast. Making ZERO a NOR of TEST_D1 and TEST would save 2 devices. Its gates load TEST_D1, whose slow pull-up then delays the rise of TEST, and the window shrinks by 0.15 to 0.21 ns. The runs were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml clockgen --corner CORNER --schematic --out /tmp/cgcut/TAG/CORNER -j 1``, each on the template with the other cuts named in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut (TAG)
+     - kept cuts in the run
+     - gap_min_ns (tt, slow, fast)
+     - test_len_ns (tt, slow, fast)
+     - steps_ok
+   * - CU1 and CU2 from TEST_X (cut1)
+     - none (184 devices less 4)
+     - 0.555, 0.769, 0.390
+     - 40.023, 39.969, 40.080 (40.0801 at fast, over)
+     - 1
+   * - CU1 and CU2 from TEST_X (cut1b)
+     - shared gate-switch stack, frame ring on CLK, PAIR in AZ, TRK_N on CLK_N (175 devices less 4)
+     - 0.559, 0.774, 0.393
+     - 40.024, 39.972, 40.080 (40.0800 at fast, no margin)
+     - 1
+   * - ZERO as NOR of TEST_D1 and TEST (cut4)
+     - shared gate-switch stack, frame ring on CLK
+     - 0.564, 0.776, 0.398
+     - 39.823, 39.728, 39.915
+     - 1
 
 Testbench
 ---------
@@ -287,7 +315,7 @@ The rows clockgen_gap (at least 0.3 ns), clockgen_steps (at least 1) and clockge
 Results
 -------
 
-The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml clockgen --corner CORNER --schematic --out /tmp/cg3_CORNER`` on the schematic rendered from the template and sizing point above, with the bench's largest step of 20 ps. The run time is ngspice's elapsed time for one run on one thread, with other simulations sharing the machine.
+The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml clockgen --corner CORNER --schematic --out /tmp/cgcut/cut6/CORNER -j 1``, three corners at a time, on the schematic rendered from the template and sizing point above, with the bench's largest step of 20 ps. The run time is ngspice's elapsed time for one run on one thread, with other simulations sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -302,32 +330,32 @@ The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml cl
      - idd_ua
      - run time (s)
    * - tt
-     - 0.576 (TEST/ZERO)
-     - 0.653
-     - 1.462
-     - 40.001 (all three)
-     - 40.001
+     - 0.582 (TEST/ZERO)
+     - 0.657
+     - 1.343
+     - 40.002 (all three)
+     - 40.002
      - 1
-     - 44.0
-     - 55
+     - 41.6
+     - 49
    * - slow
-     - 0.799 (TEST/ZERO)
-     - 0.879
-     - 2.051
-     - 39.939 (all three)
-     - 39.939
+     - 0.807 (TEST/ZERO)
+     - 0.885
+     - 1.879
+     - 39.942 (all three)
+     - 39.942
      - 1
-     - 39.1
+     - 37.0
      - 46
    * - fast
-     - 0.404 (TEST/ZERO)
-     - 0.446
-     - 0.954
-     - 40.067 (all three)
-     - 40.067
+     - 0.409 (TEST/ZERO)
+     - 0.448
+     - 0.876
+     - 40.066 (all three)
+     - 40.066
      - 1
-     - 49.7
-     - 45
+     - 47.1
+     - 44
    * - limit
      - at least 0.3
      -
@@ -338,9 +366,9 @@ The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml cl
      -
      -
 
-The TEST/GSx high gap, which is not counted, was at least 0.52 ns at tt, 0.75 ns at slow and 0.33 ns at fast, so every dummy had turned on before TEST rose. The TEST window stays within 0.067 ns of two cycles, so the row has 0.013 ns left at fast and 0.019 ns at slow.
+The TEST/GSx high gap, which is not counted, was at least 0.47 ns at tt, 0.68 ns at slow and 0.29 ns at fast, so every dummy had turned on before TEST rose. The TEST window stays within 0.066 ns of two cycles, so the row has 0.014 ns left at fast and 0.022 ns at slow. TRK_N rose at least 1.85 ns (tt), 2.59 ns (slow) and 1.23 ns (fast) before AZ in every Z2. The same bench on the earlier cell of 184 devices, run on 2026-12-23 with ``--out /tmp/cgcut/base/CORNER``, gave a gap of 0.576, 0.799 and 0.404 ns and TEST windows of 40.001, 39.939 and 40.067 ns at tt, slow and fast.
 
-The windows of the first frame after the preset were as follows, in ns after the rising CLK edge that starts the cycle named in the heading. An end past 20 ns lies in the next cycle. CU1 closes slightly before TEST rises, which is harmless because C_u is charged from its own rail.
+The windows of the first frame after the preset were as follows, in ns after the rising CLK edge that starts the cycle named in the heading. An end past 20 ns lies in the next cycle. CU1 closes slightly before TEST rises, which is harmless because C_u is charged from its own rail. TRK_N falls with CLK at 10 ns.
 
 .. list-table::
    :header-rows: 1
@@ -357,38 +385,38 @@ The windows of the first frame after the preset were as follows, in ns after the
      - GSB_N low (Z2)
      - GSB high (Z2)
    * - tt
-     - 1.19
-     - 2.22
-     - 2.21
-     - 2.87
-     - 2.05 to 10.31
-     - 11.85 to 20.37
-     - 11.93 to 20.39
+     - 1.18
+     - 2.17
+     - 2.17
+     - 2.82
+     - 2.00 to 10.32
+     - 11.66 to 20.33
+     - 10.19 to 20.10
      - 1.99 to 10.48
-     - 1.74 to 20.99
-     - 3.41 to 21.46
+     - 2.05 to 21.02
+     - 4.45 to 21.68
    * - slow
      - 1.59
-     - 3.02
      - 2.96
-     - 3.87
-     - 2.76 to 10.42
-     - 12.54 to 20.48
-     - 12.69 to 20.50
-     - 2.77 to 10.62
-     - 2.56 to 21.33
-     - 4.89 to 21.96
+     - 2.91
+     - 3.80
+     - 2.70 to 10.42
+     - 12.30 to 20.44
+     - 10.27 to 20.13
+     - 2.78 to 10.63
+     - 3.00 to 21.37
+     - 6.33 to 22.26
    * - fast
-     - 0.85
-     - 1.54
-     - 1.61
-     - 2.08
-     - 1.48 to 10.24
-     - 11.24 to 20.28
-     - 11.25 to 20.28
-     - 1.34 to 10.36
-     - 1.09 to 20.72
-     - 2.21 to 21.05
+     - 0.86
+     - 1.51
+     - 1.57
+     - 2.03
+     - 1.44 to 10.24
+     - 11.12 to 20.25
+     - 10.14 to 20.08
+     - 1.33 to 10.37
+     - 1.27 to 20.75
+     - 2.91 to 21.20
 
 The swap edges came at the following times after the start of their cycle, in ns.
 
@@ -402,23 +430,23 @@ The swap edges came at the following times after the start of their cycle, in ns
      - TRA falls (step 4)
      - PTA rises (step 5)
    * - tt
-     - 1.16
-     - 1.62
-     - 2.37
-     - 1.16
-     - 1.59
-   * - slow
-     - 1.58
-     - 2.19
-     - 3.17
+     - 1.14
+     - 1.60
+     - 2.30
+     - 1.07
      - 1.57
+   * - slow
+     - 1.53
      - 2.14
+     - 3.11
+     - 1.43
+     - 2.12
    * - fast
-     - 0.85
-     - 1.19
-     - 1.72
-     - 0.86
-     - 1.15
+     - 0.83
+     - 1.18
+     - 1.68
+     - 0.79
+     - 1.14
 
 Time step
 ---------
@@ -494,7 +522,7 @@ At 20 ps and below the figures agree within 1 ps. The bench's own step reads TES
 Hand check of the TEST length
 -----------------------------
 
-Both edges of a TEST window start at a rising CLK edge and pass the same six stages: CLK_N (driver inverter), the slave transmission gate of J1 onto J1_N, the NAND TEST_X of J1_N and F2_N, the two delay inverters TEST_D1 and TEST_D, and the TEST driver. F2_N is steady at both edges. At the start of TP, J1_N rises and TEST rises, and at the start of Z1, two cycles later, J1_N falls and TEST falls. The window is therefore two periods plus the delay of the falling path less that of the rising path. Only the rise and fall times of each stage enter, and one stage more on either path would add a whole gate delay of about 0.1 to 0.3 ns, beyond the 0.08 ns bound. ``test_test_edges_pass_the_same_stages`` checks this path in the rendered netlist.
+Both edges of a TEST window start at a rising CLK edge and pass the same stages: the slave transmission gate of J1 onto J1_N, whose nMOS is opened by CLK and whose pMOS by the driver inverter CLK_N, the NAND TEST_X of J1_N and F2_N, the two delay inverters TEST_D1 and TEST_D, and the TEST driver. F2_N is steady at both edges. At the start of TP, J1_N rises and TEST rises, and at the start of Z1, two cycles later, J1_N falls and TEST falls. The window is therefore two periods plus the delay of the falling path less that of the rising path. Only the rise and fall times of each stage enter, and one stage more on either path would add a whole gate delay of about 0.1 to 0.3 ns, beyond the 0.08 ns bound. ``test_test_edges_pass_the_same_stages`` checks this path in the rendered netlist.
 
 The tt run above (``tests/cases/clockgen_swap.yaml``) gives the crossings of CLK, J1 (v(xclk.j1), J1_N through J1's own inverter) and TEST for the three windows, in ns.
 
@@ -512,50 +540,50 @@ The tt run above (``tests/cases/clockgen_swap.yaml``) gives the crossings of CLK
    * - 1
      - rise (TP)
      - 30.050
-     - 30.816
-     - 32.274
-     - 0.766
-     - 1.458
-     - 2.224
+     - 30.800
+     - 32.217
+     - 0.750
+     - 1.417
+     - 2.167
    * - 1
      - fall (Z1)
      - 70.050
-     - 70.783
-     - 72.262
-     - 0.733
-     - 1.479
-     - 2.212
+     - 70.774
+     - 72.219
+     - 0.724
+     - 1.445
+     - 2.169
    * - 2
      - rise (TP)
      - 110.050
-     - 110.803
-     - 112.267
-     - 0.753
-     - 1.464
-     - 2.217
+     - 110.785
+     - 112.217
+     - 0.735
+     - 1.432
+     - 2.167
    * - 2
      - fall (Z1)
      - 150.050
-     - 150.769
-     - 152.271
-     - 0.719
-     - 1.502
-     - 2.221
+     - 150.759
+     - 152.219
+     - 0.709
+     - 1.460
+     - 2.169
    * - 3
      - rise (TP)
      - 270.050
-     - 270.775
-     - 272.269
-     - 0.725
-     - 1.494
-     - 2.219
+     - 270.756
+     - 272.217
+     - 0.706
+     - 1.461
+     - 2.167
    * - 3
      - fall (Z1)
      - 310.050
-     - 310.736
-     - 312.254
-     - 0.686
-     - 1.518
-     - 2.204
+     - 310.727
+     - 312.219
+     - 0.677
+     - 1.492
+     - 2.169
 
-The windows come out as 40 + 2.212 - 2.224 = 39.988 ns, 40 + 2.221 - 2.217 = 40.004 ns and 40 + 2.204 - 2.219 = 39.985 ns, which are the lengths measured directly. CLK to J1 covers three stages (CLK_N, the transmission gate and J1's inverter) in 0.69 to 0.77 ns, about 0.25 ns a stage. The two edges differ by at most 0.039 ns in that segment and 0.038 ns in J1 to TEST, so both paths have the same number of stages. ``test_test_length_by_hand`` repeats this comparison on the case file.
+The three windows all come out as 40 + 2.169 - 2.167 = 40.002 ns, which is the length measured directly. CLK to J1 covers the transmission gate and J1's inverter, with CLK_N ahead of the pMOS, in 0.68 to 0.75 ns. The two edges differ by at most 0.029 ns in that segment and 0.031 ns in J1 to TEST, so both paths have the same number of stages. ``test_test_length_by_hand`` repeats this comparison on the case file.

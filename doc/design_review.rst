@@ -49,7 +49,7 @@ First review
    * - R6
      - 43 lock runs of four swap periods need over 300 CPU minutes against a 20 minute share.
      - high
-     - The lock bench starts from ``.ic`` about 10 % off lock, presets the counter so that B has 7 strobes, and runs B's window, a swap, A's window and a swap (1.53 us at a divide of 40). The helper copies leave the deck before the transient, and clockgen has 184 devices. Each run's time is printed in the CI log. A run takes 48 to 52 s of one core alone (farm-bench, 2026-12-23, before chgtol 1e-16 was set).
+     - The lock bench starts from ``.ic`` about 10 % off lock, presets the counter so that B has 7 strobes, and runs B's window, a swap, A's window and a swap (1.53 us at a divide of 40). The helper copies leave the deck before the transient, and clockgen has 175 devices. Each run's time is printed in the CI log. A run takes 80 to 84 s of one core alone at the three corners (one measured run each on a pinned core, 2026-12-23).
      - whole sign-off within 60 minutes on 2 cores, with the time of one lock run in the CI log
      - times printed; see niltra:ci:time
    * - R7
@@ -174,13 +174,13 @@ Rows R15 to R19 are those of the third round of the plan's review, made on the s
      - An auto-zero in Z1 writes a held V_GS near 0 V in every Z2, and a chopper inside the amplifier cancels the lock signal.
      - high
      - clockgen gives an auto-zero window AZ in PH1 of Z2, low in swap steps 2 and 6 (doc/clockgen.rst). The pretune cell has no auto-zeroed integrator yet, so AZ is left unconnected in sr_tia.
-     - clockgen.steps_ok checks AZ in every cycle of the swap; the integrator and its study over the 40 samples are not built
+     - clockgen.steps_ok checks AZ in every cycle of the swap; study/autozero (ideal clocks, tt, 2026-12-23) tried a nulling pair fed from O, which steps X by about 20 mV when O rejoins C_int, and an auto-zeroed offset servo, which brings three seeds within 1.1 % but leaves a systematic -1.3 to -4.5 mV; neither is in the cell
      - window only
    * - R16
      - With clockgen at 200 devices and divide 64, a lock run costs 4.2 to 5.7 CPU-minutes, so 43 runs need 60 to 122 minutes on 2 cores.
      - high
-     - clockgen on a Johnson frame ring and a five-stage Johnson period ring with SEL (184 devices, listed against the 150 of the plan), divide 40 with 8 strobes a window, helper copies out of the transient.
-     - one lock run 48 to 52 CPU-s alone (farm-bench, before chgtol 1e-16); .ci/run on a clean clone held to 2 cores, 1653 s at commit 48863eb and 2237 s at 59b95b1 (README)
+     - clockgen on a Johnson frame ring and a five-stage Johnson period ring with SEL (175 devices, listed against the 150 of the plan), divide 40 with 8 strobes a window, helper copies out of the transient.
+     - one lock run 80 to 84 CPU-s alone at the three corners (2026-12-23), within the 90 s budget; .ci/run on a clean clone held to 2 cores, 1653 s at commit 48863eb and 2237 s at 59b95b1 (README)
      - yes
    * - R17
      - Halving the largest step accepts a lock figure 1.4 % from the 0.05 ns run, and reltol and chgtol move it further.

@@ -64,7 +64,8 @@ low rail switch     nMOS 20/0.45 um ng 4       always on, tracks the drive switc
 C_u switches        nMOS 20/0.45 um ng 4       CU_T to LO and to X
 summing capacitor   5 x pMOS 50/20 um ng 5     about 22 pF on X
 C_int               cap_cmim 3.0 pF            integrating capacitor
-amplifier           pMOS pair 20/2 um ng 4,    20 uA and 60 uA, C_c 0.25 pF, R_z 2.1 kohm
+amplifier           pMOS pair 40/4 um ng 8,    20 uA and 60 uA, C_c 0.25 pF, R_z 2.1 kohm
+                    nMOS mirror 8/8 um,
                     nMOS gain stage 12/2 um
 track-and-hold      pMOS 2/0.4 um, 1 pF        sampled in Z1
 buffer              nMOS pair 32/1 um ng 8,    drives VG with 2 pF on it and both hold
@@ -134,6 +135,13 @@ C_u switches at W 40 um                                       not read          
 ============================================================= ================= ================= =================
 
 The last two were taken back. The slow corner stays 3 to 6 % high in every version on real clocks, while tt and fast move together. The prediction carries only about 2.4 % at slow (mostly the timing term), so a mechanism of about 3 % that grows at slow is not modelled. The candidates are the C_u switches' settling at 2.375 V and 85 C (about 1.7 ns against an 8 ns window), the charge of the floating drive node after TEST falls (about 2 ns at slow), and the V_REF node's impedance. The row stays unmet at slow with its figure (niltra:design:pretune_slow).
+
+Integrator offset
+-----------------
+
+An offset e of the summing node X moves the lock by about 3 e/V_t, since the element sees it in all four cycles of a frame and C_u in the dump. ``study/autozero`` measures the lock over mismatch seeds at tt on ideal clocks (2026-12-23). With the first input pair (20/2 um, 4 fingers) and its 2/2 um nMOS mirror, seeds 1 to 8 locked between -10.7 and +36.0 %. The pair is now 40/4 um with 8 fingers and the mirror 8/8 um, at the same current densities, and the same seeds give -4.8 to +7.8 %. This is still about thirty times the plan's share of +-0.4 %.
+
+Two auto-zero schemes were tried in that study and neither is in the cell. A nulling pair fed from O in PH1 of Z2, with C_int's O plate floated, fails because O settles about 1 V below its working level and steps X by about 20 mV when it rejoins C_int (locks of +1281 to +2298 %). An auxiliary OTA that is zeroed on its own hold capacitor in AZ and integrates X - V_REF onto a nulling pair of the amplifier leaves O alone. It brings three seeds within 1.1 % of each other, against 9.9 % without it, but adds a systematic offset of -2.1 mV with a 40 uA OTA (+12.4 to +13.5 %), which falls to -1.3 mV with an 18 ns window (+6.3 to +7.2 %) and whose cause was not traced. The figures of each run are in the study's README.
 
 Lock error prediction
 ---------------------

@@ -130,8 +130,8 @@ def test_renders_for_divide(edit_design, divide, stages):
     assert {device[5] for device in found} == {"sg13_hv_nmos", "sg13_hv_pmos"}
     assert {f"k{stage}" for stage in range(stages)} <= nodes
     assert f"k{stages}" not in nodes
-    # one register of 8 devices per ring stage, 184 in all at 40 (a listed miss against a budget of 150)
-    assert len(found) == 144 + 8 * stages
+    # one register of 8 devices per ring stage, 175 in all at 40 (a listed miss against a budget of 150)
+    assert len(found) == 135 + 8 * stages
 
 
 def test_point_without_clockgen_renders_without_it(edit_design):
@@ -196,7 +196,7 @@ def test_test_edges_pass_the_same_stages():
     found = devices(netlist.render(sizing.load(DESIGN), "clockgen"))
     # break_stages 2; F2_N is steady at every TEST edge, so both edges start at J1_N
     path = {"TEST": {"TEST_D"}, "TEST_D": {"TEST_D1"}, "TEST_D1": {"TEST_X"}, "TEST_X": {"J1_N", "F2_N"},
-            "J1_N": {"CLK_N", "CLK_P"}, "CLK_P": {"CLK_N"}, "CLK_N": {"CLK"}}
+            "J1_N": {"CLK", "CLK_N"}, "CLK_N": {"CLK"}}
 
     assert {node: channel_gates(found, node) for node in path} == path
 
@@ -215,7 +215,7 @@ def test_test_length_by_hand(swap):
     for rise, fall in windows:
         (tp, clk_j1_rise, j1_test_rise), (z1, clk_j1_fall, j1_test_fall) = path(rise), path(fall)
 
-        # CLK to J1 is CLK_N, the slave transmission gate and J1's own inverter
+        # CLK to J1 is the slave transmission gate, opened by CLK and CLK_N, and J1's own inverter
         assert min(clk_j1_rise, clk_j1_fall) / 3 > 0.2
         assert z1 - tp == pytest.approx(2 * PERIOD, abs=1e-9)
         # a stage more on one edge would part these by a gate delay, 0.1 ns or more
@@ -232,11 +232,11 @@ def test_swap_case_passes(swap, tmp_path, capsys):
 
     assert figures["steps_ok"] == 1
     # least gap of the tt run the case was taken from
-    assert figures["gap_min_ns"] == pytest.approx(0.452, abs=0.002)
-    assert text.splitlines()[0].startswith("# gsa_n/gsa turn-off: ")
-    assert figures["test_len_ns"] == pytest.approx(39.985, abs=0.002)
-    assert figures["test_err_ns"] == pytest.approx(-0.015, abs=0.002)
-    assert "# test windows: 39.988, 40.004, 39.985 ns" in text
+    assert figures["gap_min_ns"] == pytest.approx(0.582, abs=0.002)
+    assert text.splitlines()[0].startswith("# test/zero: ")
+    assert figures["test_len_ns"] == pytest.approx(40.002, abs=0.002)
+    assert figures["test_err_ns"] == pytest.approx(0.002, abs=0.002)
+    assert "# test windows: 40.002, 40.002, 40.002 ns" in text
 
 
 @pytest.fixture
@@ -331,7 +331,7 @@ def test_dummy_overlaps_that_do_no_harm_are_not_counted(swap, tmp_path, capsys):
 
     figures, text = measure(swap, tmp_path, capsys)
 
-    assert figures["gap_min_ns"] == pytest.approx(0.452, abs=0.002)
+    assert figures["gap_min_ns"] == pytest.approx(0.582, abs=0.002)
     assert "# test/gsb, not counted: -0.200 ns" in text
     assert figures["steps_ok"] == 1
 
@@ -434,7 +434,7 @@ def test_farthest_test_window_in_both_orders(swap, tmp_path, capsys, first, last
     figures, text = measure(swap, tmp_path, capsys)
 
     assert figures["test_len_ns"] == pytest.approx(farthest, abs=1e-4)
-    assert f"# test windows: {first:.3f}, 40.004, {last:.3f} ns" in text
+    assert f"# test windows: {first:.3f}, 40.002, {last:.3f} ns" in text
 
 
 def test_run_without_a_whole_test_window_fails(swap, tmp_path, capsys):

@@ -52,9 +52,10 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ "VSS" if role.endswith("_n") 
 
 * frame ring on the rising CLK edge, TP 00, TN 01, Z1 11, Z2 10 (J1 J0)
 * the master and slave nodes are dynamic and are rewritten every cycle
-{{ dff("J1", "J0", "CLK_P", "CLK_N", "CLK") }}
-{{ dff("J0", "J1B", "CLK_P", "CLK_N", "CLK") }}
-{{ inv("CLK_P", "CLK_N") }}
+* the slave nMOS opens on CLK itself, a driver delay before CLK_N closes the master; this holds because D moves
+* only after the slave and an inverter
+{{ dff("J1", "J0", "CLK", "CLK_N") }}
+{{ dff("J0", "J1B", "CLK", "CLK_N") }}
 {{ inv("J1B", "J1") }}
 
 * period ring of {{ g.bits }} stages on the rising edge of J1 (start of Z1), {{ 2 * g.bits }} frames a period
@@ -68,9 +69,8 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ "VSS" if role.endswith("_n") 
 {{ dff("SEL", "SEL_N", "TR_T", "TR_T_N") }}
 {{ inv("SEL_N", "SEL", "weak") }}
 
-* last two ring states: F2 from swap step 1 to 4, PAIR from step 1 to the end of the period
+* F2 from swap step 1 to 4
 {{ nand("F2_N", ["K" ~ (last - 1), "K" ~ (last - 2) ~ "_N"]) }}
-{{ nor("PAIR", ["KLB", "K" ~ (last - 2)]) }}
 
 * test voltage and zero, break before make
 * ZERO falls on the enable, ahead of the TEST driver, and rises through a slow pull-up after TEST has fallen
@@ -91,15 +91,34 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ "VSS" if role.endswith("_n") 
 {{ nor("CU1", ["TEST_EN_N", "PH1_N"], "driver") }}
 {{ nor("CU2", ["TEST_EN_N", "PH2_N"], "driver") }}
 
-* track-and-hold in PH2 of Z1, auto-zero in PH1 of Z2 outside the swap
-{{ nor("TRK_X", ["J1B", "J0_N", "PH2_N"]) }}
-{{ inv("TRK_N", "TRK_X") }}
-{{ nor("AZ", ["J1B", "J0", "PH1_N", "PAIR"]) }}
+* track-and-hold while CLK is low in Z1, auto-zero in PH1 of Z2 outside the swap
+* the fourth branch of AZ is PAIR, the last two ring states, from swap step 1 to the end of the period
+{%- set pair = ["K" ~ last, "K" ~ (last - 2) ~ "_N"] %}
+{{ nand("TRK_N", ["CLK_N", "J1", "J0"]) }}
+{%- for a in ["J1B", "J0", "PH1_N"] %}
+{{ fet("AZ_N" ~ loop.index, "AZ", a, "VSS", "logic_n") }}
+{%- endfor %}
+{{ fet("AZ_N4", "AZ", pair[0], "AZ_S4", "logic_n") }}
+{{ fet("AZ_N5", "AZ_S4", pair[1], "VSS", "logic_n") }}
+{{ fet("AZ_P1", "AZ", "J1B", "AZ_S1", "logic_p") }}
+{{ fet("AZ_P2", "AZ_S1", "J0", "AZ_S2", "logic_p") }}
+{{ fet("AZ_P3", "AZ_S2", "PH1_N", "AZ_S3", "logic_p") }}
+{{ fet("AZ_P4", "AZ_S3", pair[0], "VDD", "logic_p") }}
+{{ fet("AZ_P5", "AZ_S3", pair[1], "VDD", "logic_p") }}
 
 * gate switches in Z2 of the tuned element, never in swap step 2
 * GSx follows GSx_N through a slow inverter, so the dummy turns on after the switch has turned off
-{{ nand("GSA_N", ["J1", "J0_N", "F2_N", "SEL"], "logic", "delay") }}
-{{ nand("GSB_N", ["J1", "J0_N", "F2_N", "SEL_N"], "logic", "delay") }}
+* both NANDs share the pull-down stack below SEL and SEL_N
+{{ fet("GSA_N_NS", "GSA_N", "SEL", "GS_S1", "delay_n") }}
+{{ fet("GSB_N_NS", "GSB_N", "SEL_N", "GS_S1", "delay_n") }}
+{{ fet("GS_N1", "GS_S1", "J1", "GS_S2", "delay_n") }}
+{{ fet("GS_N2", "GS_S2", "J0_N", "GS_S3", "delay_n") }}
+{{ fet("GS_N3", "GS_S3", "F2_N", "VSS", "delay_n") }}
+{%- for y, select in (("GSA_N", "SEL"), ("GSB_N", "SEL_N")) %}
+{%- for a in ("J1", "J0_N", "F2_N", select) %}
+{{ fet(y ~ "_P" ~ loop.index, y, a, "VDD", "logic_p") }}
+{%- endfor %}
+{%- endfor %}
 {{ inv("GSA", "GSA_N", "weak") }}
 {{ inv("GSB", "GSB_N", "weak") }}
 

@@ -1,0 +1,52 @@
+# Offset of the pretune integrator
+
+An offset at the summing node X moves the lock, because the element sees HI - X in the test cycles and V_REF - X in Z1 and Z2 while C_u takes X - LO. With X = V_REF + e the balance gives R = (T/C_u)(V_t - 2e)/(V_t + e), about 3e/V_t of lock error. The plan's share for the offset is +-0.4 % over the 40 samples, so e must stay within about 70 uV. This study measures the lock over mismatch seeds on ideal clocks, for the drawn integrator and for two auto-zero schemes.
+
+## Testbench
+
+`autozero.sp` holds pretune, one cap_array and one sr_cell in its pretune position, rendered from the sizing point with `niltra.netlist`, on the ideal clocks of `study/loop_gain` (tt edges of clockgen at every corner) with an auto-zero window AZ from 0.5 to 10.5 ns after the edge that starts Z2. It fits R = R_F1/(V_GS - V_T) on two copies of sr_cell, takes C_u of the drawn array from an ac point, starts every gate node at the fitted lock and runs 14 strobes (30 for the servo) at a largest step of 0.05 ns. Seed 0 is the corner without mismatch. Other seeds use the kit's mismatch sections at tt with `.option seed`.
+
+| figure | meaning |
+| --- | --- |
+| lock | R0 of the held cell after the last strobe against 1/(f_c C_u), from copies at V_DS = +-1 mV |
+| X - V_REF | mean of X over the last two frames less V_REF at the operating point |
+
+`run.py` builds one of three pretune netlists from the rendered cell.
+
+| variant | change to the drawn pretune |
+| --- | --- |
+| drawn | none |
+| nulling | a nulling pair (2/2 um, 2 uA) on the first stage's drains, driven from a 2 pF hold node; in AZ, O drives the hold node, C_int's O plate is floated by a pMOS switch and the reference input of the pair is moved from V_REF to X |
+| servo | a nulling pair (10/2 um ng 2, 10 uA) driven from a 1 pF node CM, and an auxiliary OTA (8/2 um ng 2 pair, 4/4 um mirror) that integrates X - V_REF onto CM outside AZ; in AZ, the OTA's input is moved to V_REF and its output is closed onto its inverting gate, whose 2 pF hold capacitor to V_REF then stores its offset (with a half-size dummy on the switch) |
+
+```
+PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python study/autozero/run.py VARIANT [--seeds 0,1,2] [--strobes N] [--tail W] [--window NS] [--set KEY=VALUE]
+```
+
+`--set` changes a copy of the sizing point, never the design file. `--tail` sets the OTA's tail width (2 uA per um) and `--window` the AZ width. The seeds run three at a time, one ngspice thread each. The script prints the least and greatest lock over the seeds and returns 1 unless both are within +-0.4 %. `tests/test_autozero.py` checks that choice and the variant names.
+
+## Results
+
+Runs of 2026-12-23 with the commands shown, on `design/sr_tia.yaml` at tt.
+
+| amplifier (command) | seed 0 | seeds 1 to 8 | X - V_REF, seeds 1 to 8 (uV) |
+| --- | --- | --- | --- |
+| pair 20/2 um ng 4, mirror 2/2 um (`drawn --seeds 0,...,8 --set pretune.amp_pair.w=20.0 --set pretune.amp_pair.l=2.0 --set pretune.amp_pair.ng=4 --set pretune.amp_load.w=2.0 --set pretune.amp_load.l=2.0`) | -1.94 % | -10.74 to +36.05 % | -5071 to +1179 |
+| pair 40/4 um ng 8, mirror 8/8 um, the sizing point now (`drawn --seeds 0,...,8`) | -2.09 % | -4.79 to +7.78 % | -1271 to +202 |
+
+The larger mirror and pair cut the spread about four times. The mirror alone (8/8 um with the old pair) gave -3.19 to +8.79 % on the same seeds in a scratch run. The spread left is still about thirty times the plan's share.
+
+The lock moves with the mean X as the balance above says, to within a factor 1.3. For the old amplifier at seed 1, X - V_REF = -5.07 mV gives 3e/V_t = +30.4 % by hand against +38.0 % measured from seed 0, and for the present one at seed 1, -1.27 mV gives +7.6 % against +9.9 %. Both have the sign of the hand figure, so a factor 2 or a swapped sign in the reading would show.
+
+| auto-zero (command) | seed 0 | seed 1 | seed 2 |
+| --- | --- | --- | --- |
+| nulling (`nulling --seeds 0,1,2`) | +1281 % | +2298 % | +1447 % |
+| servo, OTA 10 uA, AZ 10 ns (`servo --seeds 0,1,2 --strobes 30 --tail 5`) | +30.14 % | +31.56 % | +31.60 % |
+| servo, OTA 40 uA, AZ 10 ns (`servo --seeds 0,1,2 --strobes 30 --tail 20`) | +12.40 % | +13.49 % | +13.49 % |
+| servo, OTA 40 uA, AZ 18 ns (`servo --seeds 0,1,2 --strobes 30 --tail 20 --window 18`) | +6.31 % | +7.17 % | +7.24 % |
+
+The nulling scheme fails because O leaves the integrator's level during AZ. O settles near the nulling gate's level, about 1 V below its working level of 1.9 V, and when the pMOS switch joins it again to C_int's floated plate, the charge of O's own capacitance steps X by about 20 mV. X then recovers over 10 to 15 ns with the element's D end on V_REF, so the element passes a charge that is not related to R. Any scheme that moves O in Z2 has this error unless O returns to within about 20 mV of its level, which a nulling pair at V_REF's level cannot give.
+
+The servo leaves the amplifier and C_int alone and cancels the random part: the three seeds lie within 1.1 % of each other against 9.9 % for the drawn integrator on the same seeds. It adds a systematic X - V_REF of -4.5 mV with a 10 uA OTA, -2.1 mV with 40 uA and -1.3 mV with 40 uA and an 18 ns window. Its cause was not traced. The figures point at the OTA's settling in the AZ window, since its hold node moves only part of the way in each window and any disturbance per frame then shifts the point at which it stops. A longer OTA (L 8 um mirror, L 4 um pair, 40 uA, 18 ns) gave -2.8 mV at seed 0 in a scratch run.
+
+Not run: the slow and fast corners, more than three seeds of an auto-zero scheme, and either scheme in the block. Neither scheme is in the sizing point.

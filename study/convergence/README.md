@@ -31,4 +31,19 @@ The reference and tighter runs were made on 2026-12-23 at commit 48863eb, whose 
 
 The reference is checked at every case. The sign-off setting counts at tt, slow and seeds 1 and 3 and misses by 0.015 % of R for B at fast and at seed 2. The deck's default chgtol (1e-14) gave errors of 0.1 to 0.8 % against the reference (`runs_first.txt`), which is why the deck now sets 1e-16. Candidates at 0.2 ns with reltol 1e-4, at 0.1 ns with chgtol 1e-16 and with a damped trapezoidal rule (xmu 0.49) were run at fast, tt and seed 1 and did no better than 0.12 % at any of them (scratch runs, not kept). The switch events that carry the rest of B's error at fast and at seed 2 were not traced.
 
+### Present netlist
+
+The netlist of commit 08974b8 (clockgen at 175 devices, integrator pair 40/4 um and mirror 8/8 um) was run again on 2026-12-23 with `--cases tt,slow,fast,tt:1,tt:2,tt:3 --settings signoff,reference --jobs 3`, in `runs_08974b8.txt`. The tighter setting was not run again, so the reference is checked only on the earlier netlist.
+
+| case | signoff A, B (%) | reference A, B (%) | signoff against reference |
+| --- | --- | --- | --- |
+| tt | +2.001, +1.227 | +1.946, +1.279 | 0.055, counts |
+| slow | +4.506, +8.512 | +4.419, +8.382 | 0.131, miss |
+| fast | +1.507, +1.105 | +1.452, +1.103 | 0.056, counts |
+| tt seed 1 | +1.964, +0.078 | +1.823, +0.242 | 0.164, miss |
+| tt seed 2 | +6.541, +5.120 | +6.625, +5.042 | 0.084, counts |
+| tt seed 3 | -6.418, -6.193 | -6.326, -6.155 | 0.092, counts |
+
+On this netlist the sign-off setting counts at tt, fast and seeds 2 and 3, and misses by 0.031 % of R for B at slow and by 0.064 % for B at seed 1 (A at seed 1 differs by 0.141 %). The misses moved to other cases with the netlist, so they follow the switch events of each run rather than a corner.
+
 A run of the sign-off setting took about 80 s with five others on the machine, a reference run a few minutes and a tighter run about seven.

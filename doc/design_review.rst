@@ -32,8 +32,8 @@ First review
      - A test voltage reversed every cycle into a single-ended integrator gives zero net charge over two cycles for any R, so the loop never corrects.
      - high
      - The drawn loop does not reverse the test voltage, so there is nothing to demodulate. A reversal would need switches in series with the element that the TIA does not have (83 to 165 ohm against 4.2 kohm), and the split pair already cancels the square term.
-     - pretune_lock started 10 % above and below lock at tt, slow and fast (study/pretune_lock, doc/pretune.rst); the lock bench of sr_tia with A and the integrator 10 % above and B 10 % below (doc/sr_tia.rst); the 20 % starts were not run; niltra.pretune case with a non-zero two-cycle charge (tests/test_pretune.py)
-     - bench at 10 %; 20 % no
+     - pretune_lock started 10 % above and below lock at tt, slow and fast (study/pretune_lock, doc/pretune.rst); the lock bench of sr_tia with A and the integrator 10 % above and B 10 % below (doc/sr_tia.rst); the 20 % starts ran for 7 strobes on 2026-12-23 (study/pretune_lock/README.md) and end at +0.95 to +8.58 %, over 2 % for the copy started above at tt and slow; niltra.pretune case with a non-zero two-cycle charge (tests/test_pretune.py)
+     - bench at 10 %; 20 % run, missed at tt and slow
    * - R4
      - At W/L 3.7 the slow corner needs 2.47 V of gate against an integrator ceiling near 2.18 V, for +57 % of lock error.
      - high
@@ -61,9 +61,9 @@ First review
    * - R8
      - The per-cycle loop gain reaches 1.04 to 1.46 at the fast corner, and C_u transfers during the swap wind the integrator into its rail.
      - medium
-     - C_int (3 pF at a test voltage of 50 mV) sets the loop gain per strobe to about 0.3 at slow and 0.75 at fast. The update lands in the same frame as its measurement, so there is no track-and-hold delay. clockgen holds TEST, CU1 and CU2 low in swap steps 2 to 6.
-     - pretune_lock.settle_strobes and headroom_v (study/pretune_lock, doc/pretune.rst); ``niltra pretune --lock`` gives g per strobe; clockgen.steps_ok shows the freeze at tt, slow and fast; long form from each integrator rail not written
-     - bench; long form no
+     - C_int (3 pF at a test voltage of 50 mV) with the 200 uA buffer gives a gain per strobe g_b of 0.53 (tt) to 0.96 (slow) in the lock bench. The update lands in the same frame as its measurement, so there is no track-and-hold delay. clockgen holds TEST, CU1 and CU2 low in swap steps 2 to 6.
+     - pretune_lock.settle_strobes and headroom_v (study/pretune_lock, doc/pretune.rst); ``niltra pretune --lock`` gives g per strobe; clockgen.steps_ok shows the freeze at tt, slow and fast; starts from each integrator rail ran for 7 strobes without swaps on 2026-12-23 and had not locked (study/pretune_lock/README.md); the long form with swaps was not run
+     - bench; rail start short form, missed
    * - R9
      - Ic/VT overstates Q1's gm (15.8 mS against 38.7 mS at 1 mA), so the predicted bandwidth misses by 20 %.
      - medium
@@ -192,8 +192,8 @@ Rows R15 to R19 are those of the third round of the plan's review, made on the s
      - The lock budget adds to exactly 2 %, and the TEST length moves R 2.5 % per ns with no row.
      - high
      - clockgen_test_length holds TEST within 0.08 ns of two cycles at every corner. The budget and the window-shift study belong to the rework of the loop.
-     - clockgen_test_length at tt, slow and fast with a 20 ps step (39.939 to 40.067 ns); the window-shift study is not run
-     - row only
+     - clockgen_test_length at tt, slow and fast with a 20 ps step (39.942 to 40.066 ns); study/window_shift (ideal clocks at clockgen's slow edges, 2026-12-23): 1 ns shifts of TEST and CU2 move the lock 0.49 to 0.95 % at slow and CU1 under 0.01 %; study/fixed_charges: the PTO float after TEST (-3.0 to -3.6 %), the TEST/ZERO gap (-1.0 to -1.5 %), the C_u top plate (+0.7 to +0.8 %) and the gate switch (up to -0.4 %) of 2 C_u V_t
+     - row; studies show misses
    * - R19
      - The C_F fault relies on peaking that only the slow case with photocurrent shows, and the cu_scaled fault run stopped in its operating point.
      - high

@@ -136,6 +136,40 @@ C_u switches at W 40 um                                       not read          
 
 The last two were taken back. The slow corner stays 3 to 6 % high in every version on real clocks, while tt and fast move together. The prediction carries only about 2.4 % at slow (mostly the timing term), so a mechanism of about 3 % that grows at slow is not modelled. The candidates are the C_u switches' settling at 2.375 V and 85 C (about 1.7 ns against an 8 ns window), the charge of the floating drive node after TEST falls (about 2 ns at slow), and the V_REF node's impedance. The row stays unmet at slow with its figure (niltra:design:pretune_slow).
 
+Slow corner and fixed charges
+-----------------------------
+
+``study/fixed_charges`` (2026-12-23, ideal clocks at clockgen's edges of each corner, sizing point of commit 70c27f6) switched each part of the loop to an ideal version one at a time. No single part carries the slow excess of about 3.2 % over tt. The C_u switches' on-resistance (228 ohm at slow against 149 ohm at tt) carries +1.3 %, because C_u's top plate lags X and LO while they still recover at the end of each window, the PTO float after TEST +0.6 %, and the shorter CU windows at slow most of the rest. The same study measured each charge that a frame adds to X regardless of R, in % of 2 C_u V_t.
+
+============================================== ============= ============= =============
+charge per frame                               tt            slow          fast
+============================================== ============= ============= =============
+PTO floating after TEST until ZERO rises       -3.43 %       -3.01 %       -3.58 %
+TEST/ZERO gap before TEST                      -1.45 %       -1.02 %       -1.07 %
+C_u top plate and C_u switch charge            +0.74 %       +0.81 %       +0.80 %
+gate switch and dummy                          -0.35 %       -0.03 %       -0.41 %
+============================================== ============= ============= =============
+
+Each misses the plan's bar of 0.1 %. The drive switch's turn-off charge (about 31 fC) pulls the floating PTO about 0.34 V below HI, and the ZERO switch's charge lands on it before TEST, so the element then draws charge out of X. ``study/window_shift`` moved each window by 1 ns at constant length at slow. TEST moved the lock by +0.93 and -0.50 % and CU2 by -0.66 and +0.67 %, against the bar of 0.1 %, while CU1 moved it by under 0.01 %. The end of CU2 samples X while the element current still charges it, so C_u's charge follows that instant.
+
+Lock-error budget
+-----------------
+
+The plan shares the +-2 % of the lock rows as below. The figures are from the studies named, on ideal clocks unless the block is named, and each is the largest at the three corners.
+
+======================= ========= ========================================================================
+term                    share     figure
+======================= ========= ========================================================================
+offset                  0.4 %     -4.8 to +7.8 % over seeds 1 to 8 at tt (study/autozero)
+fixed charges           0.4 %     -3.6 to +0.8 % each (study/fixed_charges)
+chord                   0.6 %     -0.5 to +0.6 % (niltra pretune --lock)
+window timing           0.2 %     0.95 % for a 1 ns shift of TEST at slow (study/window_shift)
+settling                0.1 %     settle_b 7 of 7 strobes in the block (lock bench)
+numerics                0.1 %     0.164 % of R at seed 1 (study/convergence)
+======================= ========= ========================================================================
+
+Only the chord is within its share. The fixed charges and the timing dependence are the larger part of the block's systematic +1 to +8 %, and the offset the larger part of its spread over the samples.
+
 Integrator offset
 -----------------
 

@@ -173,7 +173,7 @@ The rows of the specification hold zt_dbohm, bw_mhz, peaking_db, inoise_pa and v
 Results
 -------
 
-The fresh-clone CI run of commit 59b95b1 on 2026-12-23, held to 2 cores, ran every lock run through, the 40 mismatch samples included. Its lock bench gave err_a_pct and err_b_pct of +2.60 and +2.03 % at tt, +5.19 and +6.07 % at slow and +2.04 and +1.90 % at fast, idd_ma of 3.09, 2.85 and 3.39 mA, settle_b of 7, 7 and 6 and settle_a of 7 at every corner. Over the samples A lay between -35.9 and +44.3 %. The ac bench met its rows at every corner in that run. The tables below are from the fresh-clone CI run of commit 7b3c5bb (8 cores), with the earlier clockgen (divide 64) and lock bench, and were not rerun in this form. sr_tia is not laid out, so every row of the block stands in ``signoff/pending``.
+The figures below are from the fresh-clone CI run of commit 08974b8 on 2026-12-23, held to 2 cores (``.ci/run``, 2186 s). Its sign-off uses the extracted sr_cell and the schematics of the other cells. Every lock run ran through, the 40 mismatch samples included. sr_tia is not laid out, so every row of the block stands in ``signoff/pending``.
 
 .. list-table:: ac bench, without / with 50 uA of photocurrent
    :header-rows: 1
@@ -184,35 +184,30 @@ The fresh-clone CI run of commit 59b95b1 on 2026-12-23, held to 2 cores, ran eve
      - peaking_db
      - inoise_pa
      - vce_max_v
-     - R0 of B against 1/(f_c C_u)
    * - tt
-     - 72.26 / 72.10
-     - 398 / 426
+     - 72.42 / 72.15
+     - 391 / 425
      - 0 / 0
-     - 2.65 / 2.82
-     - 0.889 / 1.082
-     - +0.69 %
+     - 2.64 / 2.82
+     - 0.889 / 1.085
    * - slow
-     - 71.40 / 71.72
-     - 414 / 411
+     - 72.30 / 72.50
+     - 369 / 374
      - 0 / 0
-     - 2.96 / 3.05
-     - 0.829 / 1.025
-     - +1.13 %
+     - 2.86 / 2.99
+     - 0.829 / 1.048
    * - fast
-     - 73.05 / 71.30
-     - 389 / 519
+     - 73.23 / 71.30
+     - 384 / 522
      - 0 / 0
-     - 2.37 / 2.63
-     - 0.983 / 1.111
-     - -1.11 %
+     - 2.36 / 2.62
+     - 0.983 / 1.114
    * - limit
      - 70.5 to 73.5
      - at least 200
      - at most 1.0
      - at most 4.0
      - at most 1.2
-     -
 
 .. list-table:: lock bench at the corners
    :header-rows: 1
@@ -220,77 +215,89 @@ The fresh-clone CI run of commit 59b95b1 on 2026-12-23, held to 2 cores, ran eve
    * - corner
      - err_a_pct
      - err_b_pct
-     - base-current step (% of the input step)
+     - g_b
+     - settle_b, settle_a
+     - base-current step A, B (% of the input step)
      - idd_ma
      - C_u (pF)
    * - tt
-     - +1.20
-     - -1.13
-     - 0.46
-     - 3.04
+     - +2.39
+     - +1.46
+     - 0.53
+     - 7, 7
+     - 0.43, 0.45
+     - 3.09
      - 4.751
    * - slow
-     - +2.50
-     - -1.70
-     - 1.0
-     - 2.93
+     - +4.74
+     - +8.77
+     - 0.96
+     - 7, 7
+     - 0.84, 1.01
+     - 2.85
      - 5.214
    * - fast
-     - no value
-     - -4.74
-     - 0.15
-     - no value
+     - +1.85
+     - +1.42
+     - 0.58
+     - 6, 7
+     - 0.17, 0.16
+     - 3.39
      - 4.289
    * - limit
      - +-2
      - +-2
+     - 0.5 to 1.5
+     -
      -
      - at most 4.0
      -
 
-The ac bench meets its rows at every corner. At tt the lock bench meets the supply-current row and both lock rows. At slow it meets them for B and misses by +2.50 % for A. At fast ngspice stopped 2.11 us into the run with a time step too small at Q1, so that run gives no value, and err_b_pct (-4.74 %, printed before the stop) is not judged. The printed base-current step is the share of the input step that Q1's base takes. Without it R would read that much high (review row R5).
+The ac bench meets its rows at every corner. The lock rows are met for B at tt and fast and for A at fast, and missed at slow for both and at tt for A. The causes found so far are the fixed charges of a frame and the dependence on the instant at which CU2 ends (doc/pretune.rst). The printed base-current step is the share of the input step that Q1's base takes. Without it R would read that much high (review row R5).
 
 Mismatch
 --------
 
-Of the 40 samples of the same run, 20 ran through and 20 stopped, either in the transient's operating point or later with a time step too small at Q1, and gave no value. In the 20 that ran through, A lies between -31.9 and +59.4 % (mean +12.4 %, standard deviation 24.2 %) and B between -38.7 and +44.1 % (mean +6.8 %, standard deviation 21.3 %). One sample holds A within +-2 % and one holds B. The integrator of the pretune loop has no offset cancellation. An offset V_os at the summing node shifts the lock by about 2 V_os/V_t, and the input pair (20/2, 4 fingers) with its small nMOS mirror load (2/2) gives V_os of a few mV against V_t = 50 mV. The loop needs a chopped or auto-zeroed integrator before these rows can be met.
+Over the 40 samples of the same run A lies between -8.23 and +14.17 % and B between -19.89 and +11.35 %. The integrator of the pretune loop has no offset cancellation, and an offset e at the summing node moves the lock by about 3 e/V_t. The integrator's pair (now 40/4 um, 8 fingers) and mirror (8/8 um) cut the spread of the earlier cell, -35.9 to +44.3 % for A in the CI run of 59b95b1, about three times. The auto-zero schemes tried so far are described in doc/pretune.rst.
 
 Simulation settings
 -------------------
 
-The lock bench now runs with a largest time step of 0.2 ns and chgtol 1e-16, checked against a reference setting at tt, slow, fast and three seeds (``study/convergence``, whose README holds the table): the sign-off setting agrees with the reference within 0.1 % of R at tt, slow and seeds 1 and 3, and misses by 0.115 % for B at fast and at seed 2. The rest of this section describes the earlier bench. It ran with a largest time step of 0.2 ns and the ac bench with 0.1 ns, both with KLU. With C_u scaled by 1.3 the ac bench's transient operating point does not converge at tt, so the fault cu_scaled ends in a crash, which is no catch. gmin of 1e-10 made it converge, but then the unfaulted ac run at slow stopped with a time step too small, so the default was kept. A run of the lock bench simulates 120.5 cycles (2.41 us) and takes 12 to 15 minutes of one core while the other cores are busy, most of it in clockgen's 580 devices. The 43 runs of the lock rows therefore take most of the sign-off's time.
-
-The held V_GS of B after its window is the quantity that sets the lock. It was read from the lock bench at tt with several largest steps and tolerances (runs in a scratch folder on 2026-12-23, not kept).
+The lock bench runs with a largest time step of 0.2 ns, chgtol 1e-16 and KLU. ``study/convergence`` compares it with a reference setting (0.05 ns, reltol 1e-4, chgtol 1e-16), which a tighter one (0.025 ns, reltol 3e-5, chgtol 1e-17) confirmed within 0.015 % of R on the netlist of commit 48863eb. The table below is the comparison on the netlist of 08974b8 (runs of 2026-12-23 in ``study/convergence/runs_08974b8.txt``, schematic sr_cell). The sign-off setting counts where both elements agree with the reference within 0.1 % of R.
 
 .. list-table::
    :header-rows: 1
 
-   * - setting
-     - held V_GS of B (V)
-     - time points per cycle
-   * - 0.05 ns
-     - 1.0532
-     - 413
-   * - 0.1 ns
-     - 1.0500
-     - 218
-   * - 0.2 ns
-     - 1.0498
-     - 131
-   * - 0.5 ns
-     - 1.0544
-     - 93
-   * - 2 ns
-     - 1.0542
-     - 79
-   * - 2 ns, reltol 1e-4
-     - 1.0529
-     - 198
-   * - 2 ns, chgtol 1e-16
-     - 1.0508
-     - 220
+   * - case
+     - sign-off A, B (%)
+     - reference A, B (%)
+     - largest difference (% of R)
+   * - tt
+     - +2.001, +1.227
+     - +1.946, +1.279
+     - 0.055, counts
+   * - slow
+     - +4.506, +8.512
+     - +4.419, +8.382
+     - 0.131, miss
+   * - fast
+     - +1.507, +1.105
+     - +1.452, +1.103
+     - 0.056, counts
+   * - tt seed 1
+     - +1.964, +0.078
+     - +1.823, +0.242
+     - 0.164, miss
+   * - tt seed 2
+     - +6.541, +5.120
+     - +6.625, +5.042
+     - 0.084, counts
+   * - tt seed 3
+     - -6.418, -6.193
+     - -6.326, -6.155
+     - 0.092, counts
 
-One millivolt of V_GS is about 0.4 % of R at tt. The spread of 3.4 mV between 0.05 and 0.2 ns, and the 3 % by which B's error at tt moved when the deck only gained the register holds, show that the lock figures carry a numerical scatter of 1 to 3 %. 2 ns with trtol 10 and 0.2 ns in the ac bench at tt stopped with a time step too small.
+The misses were B at fast and seed 2 on the earlier netlist and are B at slow and seed 1 on this one, so they follow the switch events of each run rather than a corner. They were not traced. A lock run of 08974b8 took 83.5 s (tt), 79.8 s (slow) and 81.0 s (fast) of one core, each measured once alone on a pinned core with the schematic sr_cell. With the ac bench's largest step of 0.1 ns and the default gmin, the faulted cu_scaled copy reaches its operating point at tt (70.55 and 70.95 dBohm in a scratch run of 2026-12-23 on the earlier netlist).
 
 Hand checks
 -----------

@@ -6,6 +6,8 @@
 .param edge = 100p
 .param start_above = 1.9
 .param start_below = 1.95
+.param int_above = 1.9
+.param int_below = 1.95
 .param vref_start = 0.82
 * the first rising CLK edge starts count 4; count c starts at (c - 3.5) periods and step 1 is count 34
 .param t_hold = {period * 31}
@@ -80,9 +82,9 @@ VCM cm 0 dc 0 ac 1
 
 * held gates, integrator and track-and-hold start off lock; the summing node and C_u start at V_REF
 .ic v(xs1.gi)={start_above} v(xs1.go)={start_above} v(xp1.h)={start_above} v(vg1)={start_above}
-.ic v(xp1.o)={start_above} v(pti1)={vref_start} v(pto1)={vref_start} v(cu1t)={vref_start}
+.ic v(xp1.o)={int_above} v(pti1)={vref_start} v(pto1)={vref_start} v(cu1t)={vref_start}
 .ic v(xs2.gi)={start_below} v(xs2.go)={start_below} v(xp2.h)={start_below} v(vg2)={start_below}
-.ic v(xp2.o)={start_below} v(pti2)={vref_start} v(pto2)={vref_start} v(cu2t)={vref_start}
+.ic v(xp2.o)={int_below} v(pti2)={vref_start} v(pto2)={vref_start} v(cu2t)={vref_start}
 
 .control
 set noaskquit
@@ -113,11 +115,15 @@ set overdrive = "$&overdrive"
 let vgs_fit = v_t + overdrive
 echo "vgs_fit = $&vgs_fit"
 
-* starts at R 10 % above and below the target
-let above = $vref + v_t + r_f1 / (1.1 * $r_target)
-let below = $vref + v_t + r_f1 / (0.9 * $r_target)
+* starts above and below the target by the run's fraction, the integrator output at the gate level or at a rail
+let above = $vref + v_t + r_f1 / ((1 + START) * $r_target)
+let below = $vref + v_t + r_f1 / ((1 - START) * $r_target)
 alterparam start_above = $&above
 alterparam start_below = $&below
+let int_above = RAIL_LOW
+let int_below = RAIL_HIGH
+alterparam int_above = $&int_above
+alterparam int_below = $&int_below
 alterparam vref_start = $vref
 reset
 tran 0.1n $&t_stop 0 0.1n

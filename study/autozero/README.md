@@ -49,4 +49,20 @@ The nulling scheme fails because O leaves the integrator's level during AZ. O se
 
 The servo leaves the amplifier and C_int alone and cancels the random part: the three seeds lie within 1.1 % of each other against 9.9 % for the drawn integrator on the same seeds. It adds a systematic X - V_REF of -4.5 mV with a 10 uA OTA, -2.1 mV with 40 uA and -1.3 mV with 40 uA and an 18 ns window. Its cause was not traced. The figures point at the OTA's settling in the AZ window, since its hold node moves only part of the way in each window and any disturbance per frame then shifts the point at which it stops. A longer OTA (L 8 um mirror, L 4 um pair, 40 uA, 18 ns) gave -2.8 mV at seed 0 in a scratch run.
 
+Scratch runs of the same day at seed 0 (40 uA OTA, 10 ns window, 30 strobes) replaced parts of the servo one at a time, with a copy of `run.py` that is not kept.
+
+| change | lock | X - V_REF (uV) |
+| --- | --- | --- |
+| none | +12.40 % | -2118 |
+| every switch of the servo a charge-free switch of 500 ohm | -0.88 % | -134 |
+| only the OTA's input switches to X and V_REF charge-free | +11.84 % | -2048 |
+| only the hold switch and its dummy charge-free | +17.29 % | -2806 |
+| only the switch from the OTA to CM charge-free | -3.24 % | +250 |
+| the switch from the OTA to CM at W 0.3 um instead of 1 um | -2.56 % | +141 |
+| CM at 4 pF instead of 1 pF | +12.32 % | -2111 |
+| a 0.5 um dummy on CM, driven by AZ | +12.30 % | -2100 |
+| the tails of the OTA and the nulling pair biased from an ideal copy of PB | +12.40 % | -2118 |
+
+The systematic offset therefore comes from the switch between the OTA's output and CM, and not through CM, since neither a larger CM nor a dummy on it changed it. The likely path is that its gate AZ_N, from the local inverter, rises while the hold switch is still closing, so that its overlap charge reaches the hold node through the OTA's output. A break-before-make delay between the hold switch and that switch, or a dummy on the OTA's output, is the next attempt. With that switch charge-free the three-seed spread was not run.
+
 Not run: the slow and fast corners, more than three seeds of an auto-zero scheme, and either scheme in the block. Neither scheme is in the sizing point.

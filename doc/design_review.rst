@@ -174,7 +174,7 @@ Rows R15 to R19 are those of the third round of the plan's review, made on the s
      - An auto-zero in Z1 writes a held V_GS near 0 V in every Z2, and a chopper inside the amplifier cancels the lock signal.
      - high
      - clockgen gives an auto-zero window AZ in PH1 of Z2, low in swap steps 2 and 6 (doc/clockgen.rst). The pretune cell has no auto-zeroed integrator yet, so AZ is left unconnected in sr_tia.
-     - clockgen.steps_ok checks AZ in every cycle of the swap; study/autozero (ideal clocks, tt, 2026-12-23) tried a nulling pair fed from O, which steps X by about 20 mV when O rejoins C_int, and an auto-zeroed offset servo, which brings three seeds within 1.1 % but leaves a systematic -1.3 to -4.5 mV; neither is in the cell
+     - clockgen.steps_ok checks AZ in every cycle of the swap; study/autozero (ideal clocks, tt, 2026-12-23) tried a nulling pair fed from O, which steps X by about 20 mV when O rejoins C_int, and an auto-zeroed offset servo, which with a 0.3 um switch to its nulling gate holds X within 0.2 mV of V_REF over seeds 0 to 8; neither is in the cell
      - window only
    * - R16
      - With clockgen at 200 devices and divide 64, a lock run costs 4.2 to 5.7 CPU-minutes, so 43 runs need 60 to 122 minutes on 2 cores.

@@ -175,7 +175,7 @@ Integrator offset
 
 An offset e of the summing node X moves the lock by about 3 e/V_t, since the element sees it in all four cycles of a frame and C_u in the dump. ``study/autozero`` measures the lock over mismatch seeds at tt on ideal clocks (2026-12-23). With the first input pair (20/2 um, 4 fingers) and its 2/2 um nMOS mirror, seeds 1 to 8 locked between -10.7 and +36.0 %. The pair is now 40/4 um with 8 fingers and the mirror 8/8 um, at the same current densities, and the same seeds give -4.8 to +7.8 %. This is still about thirty times the plan's share of +-0.4 %.
 
-Two auto-zero schemes were tried in that study and neither is in the cell. A nulling pair fed from O in PH1 of Z2, with C_int's O plate floated, fails because O settles about 1 V below its working level and steps X by about 20 mV when it rejoins C_int (locks of +1281 to +2298 %). An auxiliary OTA that is zeroed on its own hold capacitor in AZ and integrates X - V_REF onto a nulling pair of the amplifier leaves O alone. It brings three seeds within 1.1 % of each other, against 9.9 % without it, but adds a systematic offset of -2.1 mV with a 40 uA OTA (+12.4 to +13.5 %), which falls to -1.3 mV with an 18 ns window (+6.3 to +7.2 %). Scratch runs at seed 0 trace it to the switch between the OTA's output and its nulling gate: with that switch charge-free X - V_REF is +0.25 mV, and at W 0.3 um instead of 1 um it is +0.14 mV. The figures of each run are in the study's README.
+Two auto-zero schemes were tried in that study and neither is in the cell. A nulling pair fed from O in PH1 of Z2, with C_int's O plate floated, fails because O settles about 1 V below its working level and steps X by about 20 mV when it rejoins C_int (locks of +1281 to +2298 %). An auxiliary OTA that is zeroed on its own hold capacitor in AZ and integrates X - V_REF onto a nulling pair of the amplifier leaves O alone. It brings three seeds within 1.1 % of each other, against 9.9 % without it, but adds a systematic offset of -2.1 mV with a 40 uA OTA (+12.4 to +13.5 %), which falls to -1.3 mV with an 18 ns window (+6.3 to +7.2 %). Scratch runs at seed 0 trace it to the switch between the OTA's output and its nulling gate. With that switch at W 0.3 um instead of 1 um (the third attempt), seeds 0 to 8 hold X within +51 to +196 uV of V_REF and lock between -6.20 and -0.49 %, where seed 4 carries a mismatch from outside the amplifier. The servo is not yet in the cell. The figures of each run are in the study's README.
 
 Lock error prediction
 ---------------------

@@ -52,7 +52,7 @@ XSA2 XA AZ VREF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSA3 NA AZ OA VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XDA NA AZ_N NA VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XCA NA VREF cap_cmim w=36.51u l=36.51u
-XSA4 CM AZ_N OA VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XSA4 CM AZ_N OA VSS sg13_hv_nmos w={link}u l=0.45u ng=1
 """
 
 
@@ -80,7 +80,7 @@ def spread(errors, bar=BAR):
     return least, greatest, -bar <= least[1] and greatest[1] <= bar
 
 
-def pretune(point, variant, tail=20):
+def pretune(point, variant, tail=20, link=1):
     if variant not in ("drawn", "nulling", "servo"):
         raise AutozeroError(f"unknown variant {variant!r}")
     text = netlist.render(point, "pretune")
@@ -91,7 +91,7 @@ def pretune(point, variant, tail=20):
         edits += [("XPP2 D2 VREF S1", "XPP2 D2 R S1"), ("XCI PTI O ", "XCI PTI OI ")]
         parts = NULLING
     else:
-        parts = SERVO.format(tail=tail)
+        parts = SERVO.format(tail=tail, link=link)
     for old, new in edits:
         if text.count(old) != 1:
             raise AutozeroError(f"pretune netlist: {old!r} found {text.count(old)} times, not once")
@@ -114,9 +114,9 @@ def header(corner, seed):
     ])
 
 
-def deck(point, variant, corner, seed, strobes, start, window=10, tail=20):
+def deck(point, variant, corner, seed, strobes, start, window=10, tail=20, link=1):
     title, _, body = DECK.read_text().partition("\n")
-    cell, port = pretune(point, variant, tail)
+    cell, port = pretune(point, variant, tail, link)
     body = re.sub(r"^\.param strobes = \S+", f".param strobes = {strobes}", body, flags=re.M)
     if body.count("{10n - edge}") != 1:
         raise AutozeroError(f"{DECK.name}: needs exactly one AZ width of 10n")
@@ -150,13 +150,15 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=1.0, help="start R as a multiple of the target")
     parser.add_argument("--window", type=float, default=10, help="AZ width in ns, 10 as clockgen gives it")
     parser.add_argument("--tail", type=float, default=20, help="auxiliary OTA tail width in um, 2 uA per um")
+    parser.add_argument("--link", type=float, default=1, help="width in um of the switch from the OTA to CM")
     parser.add_argument("--workers", type=int, default=3)
     options = parser.parse_args(argv)
 
     point = load(options.sizing, options.changes)
     corner = {item.name: item for item in spice.corners()}[options.corner]
     seeds = [int(text) for text in options.seeds.split(",")]
-    jobs = [(deck(point, options.variant, corner, seed, options.strobes, options.start, options.window, options.tail),
+    jobs = [(deck(point, options.variant, corner, seed, options.strobes, options.start, options.window, options.tail,
+                  options.link),
              f"autozero_{options.variant}_{corner.name}_{seed}", FIGURES, None, "ngspice", True) for seed in seeds]
     errors = {}
     for seed, figures in zip(seeds, spice.run_many(jobs, workers=options.workers)):

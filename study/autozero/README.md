@@ -63,6 +63,15 @@ Scratch runs of the same day at seed 0 (40 uA OTA, 10 ns window, 30 strobes) rep
 | a 0.5 um dummy on CM, driven by AZ | +12.30 % | -2100 |
 | the tails of the OTA and the nulling pair biased from an ideal copy of PB | +12.40 % | -2118 |
 
-The systematic offset therefore comes from the switch between the OTA's output and CM, and not through CM, since neither a larger CM nor a dummy on it changed it. The likely path is that its gate AZ_N, from the local inverter, rises while the hold switch is still closing, so that its overlap charge reaches the hold node through the OTA's output. A break-before-make delay between the hold switch and that switch, or a dummy on the OTA's output, is the next attempt. With that switch charge-free the three-seed spread was not run.
+The systematic offset therefore comes from the switch between the OTA's output and CM, and not through CM, since neither a larger CM nor a dummy on it changed it. The likely path is that its gate AZ_N, from the local inverter, rises while the hold switch is still closing, so that its overlap charge reaches the hold node through the OTA's output. In further scratch runs on seeds 0 to 2, a 0.5 um dummy on the OTA's output driven by AZ left -0.95 to -1.01 mV, and delaying that switch's gate by two slow inverters left -1.5 to -2.0 mV.
+
+The third attempt is the servo with that switch at W 0.3 um (`--link 0.3`, default 1 um).
+
+| run (command) | X - V_REF over seeds 0 to 8 (uV) | lock over seeds 0 to 8 |
+| --- | --- | --- |
+| drawn integrator (`drawn --seeds 0,...,8`) | -1271 to +202 | -4.79 to +7.78 % |
+| servo, 40 uA, W 0.3 um link (`servo --seeds 0,...,8 --strobes 30 --tail 20 --link 0.3`) | +51 to +196 | -6.20 to -0.49 % |
+
+The servo holds X within 0.2 mV of V_REF on every seed, up to 1.2 % of lock by the balance above and still three times the plan's share, against up to 1.3 mV without it. The lock then spreads less for most seeds (-2.80 to -0.49 % for seeds other than 4), and the common part of about -2 % is the loop's own (fixed charges and window timing, doc/pretune.rst). Seed 4 reads -6.20 % with only +125 uV at X, and it read -4.79 % with +202 uV without the servo, so its error comes from a mismatch outside the amplifier, which this study does not separate (the rails' source and sink currents and the rail resistors are candidates). The servo was run at tt only, on ideal clocks, and is not in the cell.
 
 Not run: the slow and fast corners, more than three seeds of an auto-zero scheme, and either scheme in the block. Neither scheme is in the sizing point.

@@ -36,7 +36,7 @@ Runs of 2026-12-23 with the commands shown, on `design/sr_tia.yaml` at tt.
 
 The larger mirror and pair cut the spread about four times. The mirror alone (8/8 um with the old pair) gave -3.19 to +8.79 % on the same seeds in a scratch run. The spread left is still about thirty times the plan's share.
 
-The lock moves with the mean X as the balance above says, to within a factor 1.3. For the old amplifier at seed 1, X - V_REF = -5.07 mV gives 3e/V_t = +30.4 % by hand against +38.0 % measured from seed 0, and for the present one at seed 1, -1.27 mV gives +7.6 % against +9.9 %. Both have the sign of the hand figure, so a factor 2 or a swapped sign in the reading would show.
+The lock moves with the mean X as the balance above says, to within a factor 1.3. For the old amplifier at seed 1, X - V_REF = -5.07 mV gives 3e/V_t = +30.4 % from the balance against +38.0 % measured from seed 0, and for the present one at seed 1, -1.27 mV gives +7.6 % against +9.9 %. Both have the sign of the balance, so a factor 2 or a swapped sign in the reading would show.
 
 | auto-zero (command) | seed 0 | seed 1 | seed 2 |
 | --- | --- | --- | --- |

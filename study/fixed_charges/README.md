@@ -88,7 +88,7 @@ Share of each part. Each share is the lock with the part drawn less the lock wit
 
 The shares add up to the excess within 0.2 %.
 
-Finding. No single part carries the slow excess. On the block's clockgen windows the largest share is the on-resistance of the C_u switches, +1.3 % of the 3.2 %. The run that shows it is "clockgen windows, C_u switches at the drawn R_on" against "C_u switches 10 ohm": +0.49/+3.64/-0.01 against -0.96/+0.90/-0.75. The drawn switch is 228 ohm at slow, against 149 ohm at tt and 95 ohm at fast. With X held (section 2) the same R_on moves the charge by only +0.40 % at slow and -0.02 % at tt, so this is not incomplete settling: exp(-7.7 ns / 1.1 ns) is under 0.1 %. The likely reading, not separately verified, is a lag. At the end of CU2 the real X is still recovering from the dump, and at the end of CU1 LO is still recovering. The C_u top plate follows each node through R_on and lags it by about its slope times R_on (C_u || C_node), so C_u moves less charge and R locks higher, about 2 % per ns of that time constant. No term of the prediction holds this.
+Finding. No single part carries the slow excess. On the block's clockgen windows the largest share is the on-resistance of the C_u switches, +1.3 % of the 3.2 %. The run that shows it is "clockgen windows, C_u switches at the drawn R_on" against "C_u switches 10 ohm": +0.49/+3.64/-0.01 against -0.96/+0.90/-0.75. The drawn switch is 228 ohm at slow, against 149 ohm at tt and 95 ohm at fast. With X held (section 2) the same R_on moves the charge by only +0.40 % at slow and -0.02 % at tt, so this is not incomplete settling: exp(-7.7 ns / 1.1 ns) is under 0.1 %. The likely reading, which no run of its own has tested, is a lag. At the end of CU2 the real X is still recovering from the dump, and at the end of CU1 LO is still recovering. The C_u top plate follows each node through R_on and lags it by about its slope times R_on (C_u || C_node), so C_u moves less charge and R locks higher, about 2 % per ns of that time constant. No term of the prediction holds this.
 
 The second share is the PTO float after TEST, and it is a fixed charge (section 2). The drive switch's channel charge lands on the floating PTO and pulls PTO about 0.34 V below HI. That is below X, so the element takes charge out of X until ZERO rises. The float moves the lock by -6 to -9.5 %, far over the budget. Its corner spread depends on the window. On the 1.5 ns window of the ideal clocks it carries +1.9 % of the slow excess, because the injection is smaller at 2.375 V and ss. On clockgen's windows the float is longer at slow (0.91 ns) than at tt (0.65 ns), which cancels most of that, and +0.6 % is left. The remaining +0.9 % on clockgen windows is in the core: the shorter CU windows at slow (7.66 and 7.94 ns against 8.26 and 8.52 ns at tt), which is the timing share.
 

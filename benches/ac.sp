@@ -76,6 +76,8 @@ IIN 0 in dc 0 ac 1
 * in some mismatch samples
 .ic v(in)={level} v(out)={level} v(xdut.pti)={level} v(xdut.pto)={level}
 .ic v(xdut.xpt.hi)={level + 0.05} v(xdut.xpt.lo)={level - 0.05}
+* the servo's nulling gate at V_REF and its hold node at the OTA's settled offset at tt, as in the lock bench
+.ic v(xdut.xpt.cm)={level} v(xdut.xpt.na)={level + 2.5m}
 
 .endif
 
@@ -125,6 +127,11 @@ VH_K4 h_k4 0 0
 LH_K4 h_k4 xdut.xclk.k4_n 1e6
 VH_SEL h_sel 0 0
 LH_SEL h_sel xdut.xclk.sel_n 1e6
+
+* the servo's hold node, which floats in this state, at its level in the lock bench; CM is left to the OTA,
+* because holding it as well stopped the operating point at slow with 50 uA of photocurrent
+VH_NA h_na 0 {level + 2.5m}
+LH_NA h_na xdut.xpt.na 1e6
 
 .endif
 

@@ -78,6 +78,13 @@ IIN 0 in pwl(0 {-step / 2} {t_flip} {-step / 2} {t_flip + 1n} {step / 2} {t_back
 * in some mismatch samples
 .ic v(in)={level} v(out)={level} v(xdut.pti)={level} v(xdut.pto)={level}
 .ic v(xdut.xpt.hi)={level + 0.05} v(xdut.xpt.lo)={level - 0.05}
+* the servo's nulling gate at V_REF and its hold node at the OTA's settled offset at tt, 2.5 mV above V_REF, as
+* after the servo has run since power-up; the operating point leaves both floating. A corner or sample whose offset
+* differs settles from there within the run
+.ic v(xdut.xpt.cm)={level} v(xdut.xpt.na)={level + 2.5m}
+* the temperature rise of the core's HBTs near 2 K, because samples 13 and 30 at tt otherwise stop in the
+* operating point, where the self-heating model of Q1 gets a NaN
+.nodeset v(xdut.xcore.xq1.t)=2 v(xdut.xcore.xq2.t)=2 v(xdut.xcore.xq3.t)=2 v(xdut.xcore.xq4.t)=2
 
 
 .endif

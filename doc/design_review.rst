@@ -32,7 +32,7 @@ First review
      - A test voltage reversed every cycle into a single-ended integrator gives zero net charge over two cycles for any R, so the loop never corrects.
      - high
      - The drawn loop does not reverse the test voltage, so there is nothing to demodulate. A reversal would need switches in series with the element that the TIA does not have (83 to 165 ohm against 4.2 kohm), and the split pair already cancels the square term.
-     - pretune_lock started 10 % above and below lock at tt, slow and fast (study/pretune_lock, doc/pretune.rst); the lock bench of sr_tia with A and the integrator 10 % above and B 10 % below (doc/sr_tia.rst); the 20 % starts ran for 7 strobes on 2026-12-23 (study/pretune_lock/README.md) and end at +0.95 to +8.58 %, over 2 % for the copy started above at tt and slow; niltra.pretune case with a non-zero two-cycle charge (tests/test_pretune.py)
+     - pretune_lock started 10 % above and below lock at tt, slow and fast (study/pretune_lock, doc/pretune.rst); the lock bench of sr_tia with A and the integrator 10 % above and B 10 % below (doc/sr_tia.rst); the 20 % starts with AZ on the offset servo (``run.py --start 0.2``, 2026-12-23, study/pretune_lock/README.md) end their window at +3.04 and +3.49 % (tt), +11.76 and +8.58 % (slow) and +1.75 and +1.84 % (fast), and over seven windows (``--windows 7``) both copies reach the same values and end at +2.19 % (tt), +4.93 % (slow) and +1.74 % (fast); niltra.pretune case with a non-zero two-cycle charge (tests/test_pretune.py)
      - bench at 10 %; 20 % run, missed at tt and slow
    * - R4
      - At W/L 3.7 the slow corner needs 2.47 V of gate against an integrator ceiling near 2.18 V, for +57 % of lock error.
@@ -62,8 +62,8 @@ First review
      - The per-cycle loop gain reaches 1.04 to 1.46 at the fast corner, and C_u transfers during the swap wind the integrator into its rail.
      - medium
      - C_int (3 pF at a test voltage of 50 mV) with the 200 uA buffer gives a gain per strobe g_b of 0.53 (tt) to 0.96 (slow) in the lock bench. The update lands in the same frame as its measurement, so there is no track-and-hold delay. clockgen holds TEST, CU1 and CU2 low in swap steps 2 to 6.
-     - pretune_lock.settle_strobes and headroom_v (study/pretune_lock, doc/pretune.rst); ``niltra pretune --lock`` gives g per strobe; clockgen.steps_ok shows the freeze at tt, slow and fast; starts from each integrator rail ran for 7 strobes without swaps on 2026-12-23 and had not locked (study/pretune_lock/README.md); the long form with swaps was not run
-     - bench; rail start short form, missed
+     - pretune_lock.settle_strobes and headroom_v (study/pretune_lock, doc/pretune.rst); ``niltra pretune --lock`` gives g per strobe; clockgen.steps_ok shows the freeze at tt, slow and fast; the long form from each integrator rail (``run.py --rails --windows 7``, 2026-12-23, seven windows and six swaps, study/pretune_lock/README.md) keeps the integrator output at least 0.40 V from its rails in every swap, and both copies end at +2.06 % (tt), +4.95 and +4.92 % (slow) and +1.03 % (fast), within 0.1 % of R of their last strobe only from strobe 61 (tt, slow) and 55 (fast) of 62; the approach is not monotonic, because the strobe of swap step 6 lands 7.1 to 7.5 % of R low at tt against the end of the window before (2.0 to 3.3 % at slow), and a probe at tt traces it to X falling 2.7 mV under V_REF in step 2 and O rising 24 mV while the amplifier integrates through the freeze
+     - long form run; no rail, not monotonic
    * - R9
      - Ic/VT overstates Q1's gm (15.8 mS against 38.7 mS at 1 mA), so the predicted bandwidth misses by 20 %.
      - medium
@@ -173,9 +173,9 @@ Rows R15 to R19 are those of the third round of the plan's review, made on the s
    * - R15
      - An auto-zero in Z1 writes a held V_GS near 0 V in every Z2, and a chopper inside the amplifier cancels the lock signal.
      - high
-     - clockgen gives an auto-zero window AZ in PH1 of Z2, low in swap steps 2 and 6 (doc/clockgen.rst). The pretune cell has no auto-zeroed integrator yet, so AZ is left unconnected in sr_tia.
-     - clockgen.steps_ok checks AZ in every cycle of the swap; study/autozero (ideal clocks, tt, 2026-12-23) tried a nulling pair fed from O, which steps X by about 20 mV when O rejoins C_int, and an auto-zeroed offset servo, which with a 0.3 um switch to its nulling gate holds X within 0.2 mV of V_REF over seeds 0 to 8; neither is in the cell
-     - window only
+     - clockgen gives an auto-zero window AZ in PH1 of Z2, low in swap steps 2 and 6 (doc/clockgen.rst). The pretune cell has an offset servo: an auxiliary OTA, zeroed in AZ on a bottom-plate store, drives a nulling pair of the amplifier, and C_int, O and the track-and-hold are never switched (doc/pretune.rst).
+     - clockgen.steps_ok checks AZ in every cycle of the swap; study/autozero (ideal clocks, tt, 2026-12-23) records five schemes, and the one in the cell moves the lock by -1.36 to +2.28 % over seeds 1 to 40 with mismatch only in the amplifier and servo, against the share of +-0.4 %; in the block at tt it holds X within 0.1 mV of V_REF and gives +1.03 and -0.37 % for A and B (signoff sim, 2026-12-23)
+     - yes; share missed
    * - R16
      - With clockgen at 200 devices and divide 64, a lock run costs 4.2 to 5.7 CPU-minutes, so 43 runs need 60 to 122 minutes on 2 cores.
      - high
@@ -192,7 +192,7 @@ Rows R15 to R19 are those of the third round of the plan's review, made on the s
      - The lock budget adds to exactly 2 %, and the TEST length moves R 2.5 % per ns with no row.
      - high
      - clockgen_test_length holds TEST within 0.08 ns of two cycles at every corner. The budget and the window-shift study belong to the rework of the loop.
-     - clockgen_test_length at tt, slow and fast with a 20 ps step (39.942 to 40.066 ns); study/window_shift (ideal clocks at clockgen's slow edges, 2026-12-23): 1 ns shifts of TEST and CU2 move the lock 0.49 to 0.95 % at slow and CU1 under 0.01 %; study/fixed_charges: the PTO float after TEST (-3.0 to -3.6 %), the TEST/ZERO gap (-1.0 to -1.5 %), the C_u top plate (+0.7 to +0.8 %) and the gate switch (up to -0.4 %) of 2 C_u V_t
+     - clockgen_test_length at tt, slow and fast with a 20 ps step (39.942 to 40.066 ns); study/window_shift (ideal clocks at clockgen's slow edges, 2026-12-23): 1 ns shifts of TEST and CU2 move the lock 0.49 to 0.95 % at slow and CU1 under 0.01 %; study/fixed_charges (rerun on the clockgen of 175 devices, 2026-12-23): the PTO float after TEST (-3.60 to -4.07 %), the TEST/ZERO gap (-1.05 to -1.10 %), the C_u top plate (+0.17 to +0.58 %), the gate switch (-0.23 to -0.25 %) and the servo's input switch (+0.09 to +0.26 %) of 2 C_u V_t; dummies on the drive and ZERO switches and 0.3 ns of break-before-make left at best -0.02 to -0.31 %
      - row; studies show misses
    * - R19
      - The C_F fault relies on peaking that only the slow case with photocurrent shows, and the cu_scaled fault run stopped in its operating point.

@@ -16,6 +16,10 @@ In Z1 the track-and-hold samples the integrator output O, and a five-transistor 
 
 The test voltage is not reversed. A reversal needs switches in series with the element that the TIA does not have (83 to 165 ohm each against 4.2 kohm), and the split pair already cancels the square term. The one-sided chord at 50 mV differs from R0 by -0.5 to +0.6 % over the corners, which the prediction carries. The integrator is not chopped either. A chopper at the amplifier's input pair was tried in the prototype, and its switch charge moved the lock by up to 3 %.
 
+An offset servo cancels the amplifier's offset. A nulling pair (10/2 um, 10 uA) sits on the first stage's drains, with its gates on CM and V_REF. An auxiliary five-transistor OTA (pMOS pair 8/2 um, 40 uA) has its inputs on XA and NA. Outside AZ, XA is X, and the OTA integrates X - V_REF onto the 5 pF capacitor of CM, which holds X at V_REF through the nulling pair. In AZ, PH1 of Z2, XA moves to V_REF, CM holds, and the OTA's output closes onto NA, so that the 1 pF capacitor from NA to CB stores the OTA's own offset. C_int, O and the track-and-hold are never switched, so O does not leave its level in Z2. The OTA's offset at tt is about 2.5 mV, most of it systematic, because its output sits at V_REF while its mirror's diode sits at 1.2 V.
+
+The offset store uses bottom-plate sampling. CB is switched to V_REF by XSB, whose gate BT is low only from the fall of AZ until the close switch XSA3 has opened. XSA3 is driven by AZ delayed through three inverters (AZ_D), and BT is the NAND of AZ_N and AZ_D. CB therefore floats while XSA3 opens and while the link to CM closes, and neither charge changes the charge on the hold capacitor. Without this, the OTA stored its offset only partly in each 8.5 ns window. The switch charge of every frame then set where NA stopped, about Q/(g_m t_AZ), which put X 1 to 2 mV below V_REF in the block and the lock 9 to 11 % high (study/autozero).
+
 Ports
 -----
 
@@ -32,6 +36,7 @@ ZERO    input     Z1 and Z2, from clockgen
 CU1     input     C_u charge phase (PH1 of a test cycle)
 CU2     input     C_u dump phase (PH2 of a test cycle)
 TRK_N   input     track-and-hold, low in PH2 of Z1
+AZ      input     offset servo's auto-zero window, PH1 of Z2 outside swap steps 2 and 6
 VDD     supply    2.5 V
 VSS     supply    ground
 ======= ========= ==========================================================
@@ -44,8 +49,29 @@ cycle        element                      loop
 ============ ============================ ===================================
 TP, TN       PTO on HI, PTI on X          C_u from LO in PH1, into X in PH2
 Z1           PTO on V_REF                 track-and-hold samples O in PH2
-Z2           PTO on V_REF, gates closed   VG onto both hold capacitors
+Z2           PTO on V_REF, gates closed   VG onto both hold capacitors, servo OTA zeroed in PH1 (AZ)
 ============ ============================ ===================================
+
+The servo's switches follow AZ in this order.
+
+=========== ======================================= ===============================================
+node        rises                                   falls
+=========== ======================================= ===============================================
+AZ          start of PH1 in Z2 (clockgen)           end of PH1 in Z2
+AZ_N        one inverter after AZ falls             one inverter after AZ rises
+AZ_D        three inverters after AZ_N falls        three inverters after AZ_N rises
+BT          when AZ_D falls                         when AZ_N rises
+=========== ======================================= ===============================================
+
+============ ======== ================================================================
+switch       gate     closed
+============ ======== ================================================================
+XSA1         AZ_N     XA to X, outside AZ
+XSA2         AZ       XA to V_REF, in AZ
+XSA4         AZ_N     OTA output to CM, outside AZ
+XSA3         AZ_D     OTA output to NA, in AZ delayed by three inverters
+XSB          BT       CB to V_REF, except from the end of AZ until XSA3 has opened
+============ ======== ================================================================
 
 A frame is four f_c cycles (80 ns), and there is one strobe per frame. With the divide ratio of 40 an element has 8 strobes before swap step 1. The loop is frozen in swap steps 2 to 6, where TEST, CU1, CU2 and the auto-zero window AZ stay low.
 
@@ -57,16 +83,24 @@ device              size                       role
 =================== ========================== ===================================
 replica             npn13G2 Nx 1, 250 uA       V_REF
 rail resistors      rppd 2 x 3.58 um, 499 ohm  V_t = 49.9 mV at 100 uA
-rail capacitors     5 (HI) and 8 (LO) x pMOS   about 22 and 35 pF
-                    50/20 um ng 5
+rail capacitors     pMOS 250/20 um ng 25 (HI)  about 22 and 35 pF, each drawn as one device
+                    and 400/20 um ng 40 (LO)
 drive switch        nMOS 40/0.45 um ng 8       PTO to HI
 low rail switch     nMOS 20/0.45 um ng 4       always on, tracks the drive switch
 C_u switches        nMOS 20/0.45 um ng 4       CU_T to LO and to X
-summing capacitor   5 x pMOS 50/20 um ng 5     about 22 pF on X
+summing capacitor   pMOS 250/20 um ng 25       about 22 pF on X
 C_int               cap_cmim 3.0 pF            integrating capacitor
 amplifier           pMOS pair 40/4 um ng 8,    20 uA and 60 uA, C_c 0.25 pF, R_z 2.1 kohm
                     nMOS mirror 8/8 um,
                     nMOS gain stage 12/2 um
+nulling pair        pMOS 10/2 um ng 2, 10 uA   gates on CM (5 pF) and V_REF
+servo OTA           pMOS pair 8/2 um ng 2,     40 uA, g_m about 64 uS and gain about 130 at tt
+                    nMOS mirror 4/4 um
+servo switches      nMOS 1/0.45 um (XSA1,      offset store of 1 pF from NA to CB
+                    XSA2, XSB), 0.6/0.45 um
+                    (XSA3), 0.3/0.45 um (XSA4)
+servo logic         nMOS 0.6/0.45 um, pMOS     three inverters and a NAND, one inverter of
+                    1.2/0.4 um                 1/0.45 and 2/0.4 um for AZ_N
 track-and-hold      pMOS 2/0.4 um, 1 pF        sampled in Z1
 buffer              nMOS pair 32/1 um ng 8,    drives VG with 2 pF on it and both hold
                     200 uA                     capacitors of sr_cell (1 pF each) in Z2
@@ -92,6 +126,8 @@ idd_clockgen_ma   mean supply current of clockgen
 ================= ==========================================================================
 
 The row ``pretune_lock_error`` held lock_err_pct to the specification's +-2 % for cell pretune while the deck was a sign-off bench. The rows lock_error_a and lock_error_b of the block replace it.
+
+The study deck drives AZ of both pretune instances from clockgen and starts the servo's NA and CM at V_REF. ``run.py --windows N`` runs N pretune windows, B's and A's in turn, with each loop's own A on its PTO, PTI and VG as in the block. The runs of 2026-12-23 (study/pretune_lock/README.md) show two effects that the lock bench cannot. From 20 % off, one window leaves the loop at +3.0 to +3.5 % at tt, +8.6 to +11.8 % at slow and +1.8 % at fast. Over seven windows, from 20 % off and from the integrator rails, both copies reach the same values within 45 strobes and end at +2.1 to +2.2 % (tt), +4.9 % (slow) and +1.0 to +1.7 % (fast). The strobe of swap step 6 then lands 7.1 to 7.5 % of R low at tt and 2.0 to 3.3 % low at slow against the end of the window before, because X falls 2.7 mV under V_REF when the pretune switch opens in step 2 and the amplifier integrates that offset through the freeze. Each window spends its strobes recovering, and the ends of windows 4 to 7 spread over up to 1.1 % of R, so the settling share of 0.1 % is not met across a swap.
 
 Results
 -------
@@ -139,18 +175,51 @@ The last two were taken back. The slow corner stays 3 to 6 % high in every versi
 Slow corner and fixed charges
 -----------------------------
 
-``study/fixed_charges`` (2026-12-23, ideal clocks at clockgen's edges of each corner, sizing point of commit 70c27f6) switched each part of the loop to an ideal version one at a time. No single part carries the slow excess of about 3.2 % over tt. The C_u switches' on-resistance (228 ohm at slow against 149 ohm at tt) carries +1.3 %, because C_u's top plate lags X and LO while they still recover at the end of each window, the PTO float after TEST +0.6 %, and the shorter CU windows at slow most of the rest. The same study measured each charge that a frame adds to X regardless of R, in % of 2 C_u V_t.
+``study/fixed_charges`` (2026-12-23, ideal clocks at the edges of the clockgen of 175 devices at each corner, with the first version of the offset servo) switched each part of the loop to an ideal version one at a time. The loop on those windows locks at -1.54, +1.00 and -1.90 % (tt, slow, fast), so slow is 2.5 % above tt. No single part carries that excess. The C_u switches' on-resistance (228 ohm at slow against 149 ohm at tt) carries +1.6 %, because C_u's top plate lags X and LO while they still recover at the end of each window, and the PTO float after TEST +0.7 %. ``study/fixed_charges`` measured each charge that a frame adds to the summing node X regardless of R, with X held at V_REF, on the clockgen windows of 175 devices at each corner. The runs were made on 2026-12-23 with ``study/fixed_charges/run.py design/sr_tia.yaml --study charge``, on the working tree of 22:12 UTC with the first version of the offset servo. The charges are in % of 2 C_u V_t (475, 521 and 429 fC at tt, slow and fast).
 
-============================================== ============= ============= =============
-charge per frame                               tt            slow          fast
-============================================== ============= ============= =============
-PTO floating after TEST until ZERO rises       -3.43 %       -3.01 %       -3.58 %
-TEST/ZERO gap before TEST                      -1.45 %       -1.02 %       -1.07 %
-C_u top plate and C_u switch charge            +0.74 %       +0.81 %       +0.80 %
-gate switch and dummy                          -0.35 %       -0.03 %       -0.41 %
-============================================== ============= ============= =============
+.. list-table::
+   :header-rows: 1
 
-Each misses the plan's bar of 0.1 %. The drive switch's turn-off charge (about 31 fC) pulls the floating PTO about 0.34 V below HI, and the ZERO switch's charge lands on it before TEST, so the element then draws charge out of X. ``study/window_shift`` moved each window by 1 ns at constant length at slow. TEST moved the lock by +0.93 and -0.50 % and CU2 by -0.66 and +0.67 %, against the bar of 0.1 %, while CU1 moved it by under 0.01 %. The end of CU2 samples X while the element current still charges it, so C_u's charge follows that instant.
+   * - charge per frame
+     - tt
+     - slow
+     - fast
+     - bar
+     - result
+   * - PTO floating after TEST until ZERO rises
+     - -4.07 %
+     - -3.60 %
+     - -4.01 %
+     - 0.1 %
+     - missed
+   * - TEST/ZERO gap before TEST
+     - -1.10 %
+     - -1.05 %
+     - -1.07 %
+     - 0.1 %
+     - missed
+   * - C_u top plate and C_u switch charge
+     - +0.32 %
+     - +0.58 %
+     - +0.17 %
+     - 0.1 %
+     - missed
+   * - gate switch and dummy
+     - -0.24 %
+     - -0.25 %
+     - -0.23 %
+     - 0.1 %
+     - missed
+   * - servo input switch on X
+     - +0.19 %
+     - +0.09 %
+     - +0.26 %
+     - 0.1 %
+     - missed at tt and fast
+
+The servo's figure is good to about 0.1 to 0.3 %, because its reference run (AZ held low) does not repeat from frame to frame. Two remedies for each of the first two charges were tried in the same study (a half-size dummy on the drive or ZERO switch, and a 0.3 ns break-before-make), and none meets the bar at every corner. The closest, the dummy on the ZERO switch, leaves -0.22, -0.31 and -0.02 %.
+
+On the earlier sizing point of commit 70c27f6 and the clockgen of 184 devices the same charges were -3.43, -1.45, +0.74 and -0.35 % at tt. The drive switch's turn-off charge pulls the floating PTO 0.17 to 0.25 V below HI at the three corners, and the ZERO switch's charge lands on it before TEST, so the element then draws charge out of X. ``study/window_shift`` moved each window by 1 ns at constant length at slow. TEST moved the lock by +0.93 and -0.50 % and CU2 by -0.66 and +0.67 %, against the bar of 0.1 %, while CU1 moved it by under 0.01 %. The end of CU2 samples X while the element current still charges it, so C_u's charge follows that instant.
 
 Lock-error budget
 -----------------
@@ -160,22 +229,38 @@ The plan shares the +-2 % of the lock rows as below. The figures are from the st
 ======================= ========= ========================================================================
 term                    share     figure
 ======================= ========= ========================================================================
-offset                  0.4 %     -4.8 to +7.8 % over seeds 1 to 8 at tt (study/autozero)
-fixed charges           0.4 %     -3.6 to +0.8 % each (study/fixed_charges)
-chord                   0.6 %     -0.5 to +0.6 % (niltra pretune --lock)
+offset                  0.4 %     -1.36 to +2.28 % over seeds 1 to 40 at tt, servo in the cell (study/autozero)
+fixed charges           0.4 %     -4.07 to +0.58 % each (study/fixed_charges)
+chord                   0.6 %     -0.78 to +0.51 % (niltra pretune --lock)
 window timing           0.2 %     0.95 % for a 1 ns shift of TEST at slow (study/window_shift)
-settling                0.1 %     settle_b 7 of 7 strobes in the block (lock bench)
-numerics                0.1 %     0.164 % of R at seed 1 (study/convergence)
+settling                0.1 %     settle_b 6 to 7 of 7 strobes in the block (lock bench)
+numerics                0.1 %     0.164 % of R at seed 1 (study/convergence, netlist of 08974b8, not rerun)
 ======================= ========= ========================================================================
 
-Only the chord is within its share. The fixed charges and the timing dependence are the larger part of the block's systematic +1 to +8 %, and the offset the larger part of its spread over the samples.
+Only the chord is within its share. The fixed charges and the timing dependence are the larger part of the block's systematic error at slow, and the servo's start transient the larger part of B's spread over the samples.
 
 Integrator offset
 -----------------
 
-An offset e of the summing node X moves the lock by about 3 e/V_t, since the element sees it in all four cycles of a frame and C_u in the dump. ``study/autozero`` measures the lock over mismatch seeds at tt on ideal clocks (2026-12-23). With the first input pair (20/2 um, 4 fingers) and its 2/2 um nMOS mirror, seeds 1 to 8 locked between -10.7 and +36.0 %. The pair is now 40/4 um with 8 fingers and the mirror 8/8 um, at the same current densities, and the same seeds give -4.8 to +7.8 %. This is still about thirty times the plan's share of +-0.4 %.
+An offset e of the summing node X moves the lock by about -3 e/V_t, since the element sees it in all four cycles of a frame and C_u in the dump. ``study/autozero`` measures the lock over mismatch seeds at tt on ideal clocks. Before the servo, the integrator's pair was enlarged from 20/2 um with 4 fingers and a 2/2 um mirror to 40/4 um with 8 fingers and an 8/8 um mirror, which cut the lock over seeds 1 to 8 from -10.7..+36.0 % to -4.8..+7.8 %. In the block's lock bench (CI run of commit 08974b8) A still spread from -8.23 to +14.17 % and B from -19.89 to +11.35 % over the 40 samples.
 
-Two auto-zero schemes were tried in that study and neither is in the cell. A nulling pair fed from O in PH1 of Z2, with C_int's O plate floated, fails because O settles about 1 V below its working level and steps X by about 20 mV when it rejoins C_int (locks of +1281 to +2298 %). An auxiliary OTA that is zeroed on its own hold capacitor in AZ and integrates X - V_REF onto a nulling pair of the amplifier leaves O alone. It brings three seeds within 1.1 % of each other, against 9.9 % without it, but adds a systematic offset of -2.1 mV with a 40 uA OTA (+12.4 to +13.5 %), which falls to -1.3 mV with an 18 ns window (+6.3 to +7.2 %). Scratch runs at seed 0 trace it to the switch between the OTA's output and its nulling gate. With that switch at W 0.3 um instead of 1 um (the third attempt), seeds 0 to 8 hold X within +51 to +196 uV of V_REF and lock between -6.20 and -0.49 %, where seed 4 carries a mismatch from outside the amplifier. The servo is not yet in the cell. The figures of each run are in the study's README.
+Five schemes were tried, each recorded with its commands in the study's README.
+
+=== ======================================================= =============================================== ==============================================
+#   scheme                                                  ideal clocks, tt                                block, lock bench
+=== ======================================================= =============================================== ==============================================
+1   nulling pair fed from O in AZ, C_int's O plate floated  +1281 to +2298 % (seeds 0 to 2)                 not run
+2   auxiliary OTA zeroed on its 2 pF hold capacitor, 1 um   +12.4 to +13.5 % (seeds 0 to 2), X 2.1 mV low   not run
+    link to CM
+3   the same with a 0.3 um link                             -6.20 to -0.49 % (seeds 0 to 8)                 not run
+4   scheme 3 in the cell, CM 1 pF, half-size dummy on NA    shifts -0.90 to +1.58 % over seeds 1 to 40      +8.93 and +11.06 % at tt, +18.6 % (B) at slow
+5   bottom-plate store, close switch on AZ_D, no dummy,     shifts -1.36 to +2.28 % over seeds 1 to 40      +1.03 and -0.37 % at tt (the cell now)
+    1 pF store, CM 5 pF (the cell now)
+=== ======================================================= =============================================== ==============================================
+
+The shifts are the lock of each seed less that of seed 0 with mismatch only in the amplifier and the servo (``--mismatch amplifier``), which is the residual offset's share of the lock. The plan's share is +-0.4 %, so every scheme misses it on ideal clocks. Scheme 5 has a sigma of 0.80 % over the 40 seeds, and its seed 0 locks at -5.40 % with X 442 uV above V_REF on ideal clocks (100 ps AZ edges, 10 ns window), against X within 0.1 mV of V_REF in the block (0.7 ns AZ rise, 8.4 ns window). The store thus still depends on AZ's edges and width. Only the charge of the close switch and the link as AZ starts is left to the partial settling, and at a window of 8.4 ns and g_m of 64 uS that leaves about Q/(g_m t_AZ) of offset, so a charge of 0.05 fC already gives 0.1 mV.
+
+In the block the servo cuts A's spread over the samples to -3.30..+5.56 % (38 samples, 2026-12-23, ``signoff sim signoff/sr_tia.toml lock --corner tt --schematic``) but widens B's to -18.73..+25.34 %. B is tuned in the first 7 strobes after the bench's start, and the samples show X 26 to 43 mV off V_REF in the first frame while O leaves its preset. The servo integrates that excursion onto CM and takes most of B's window to recover, so B's last strobes see X several mV off. A is tuned after the swap, when the servo has settled. Samples 13 and 30 stopped in the transient's operating point at Q1's self-heating model, which the earlier netlist passed, and ran once the lock bench set the core HBTs' thermal nodes near 2 K (doc/sr_tia.rst). The rows stay listed in ``signoff/pending``.
 
 Lock error prediction
 ---------------------
@@ -193,13 +278,97 @@ rails       HI over the test cycles and LO at the end of CU1, less the      RC p
             switch term's mean drop
 summing     R at which the integral of X - V_REF over a frame is zero       X carries the sum capacitors and C_int, the amplifier an integrator at its unity-gain frequency
 top plate   -C_top / C_u                                                    junction and overlap capacitance of both C_u switches on CU_T
-amplifier   -2 (X - V_REF) / V_t                                            DC point with O at the lock gate voltage; follower and track-and-hold without offset
+offset      (2 V_t - 4 e) / (2 (V_t + e)) - 1 with e the servo residual     below; follower and track-and-hold without offset
 injection   C_u switch channel charge at turn-off, against C_u V_t           half of the channel charge to each side
 timing      TEST/(2T) - 1 + c_lo (1/2 - CU1/T) + c_x (1/2 - CU2/T)           c_lo = C_u/(C_LO + C_u), c_x = C_u/(C_X + C_int + C_u); linear sawtooth on LO and X
 =========== =============================================================== ==========================================
 
 The timing term is the largest one. LO and X each carry a sawtooth, from the C_u charge and from the element current, and C_u leaves each node at the end of its own window. The sample equals the node's mean only when the window is exactly half a cycle long. With CU1 and CU2 near 8.6 ns of the 10 ns half cycle, each nanosecond short moves the lock by about 1.4 %. The loop gain per strobe, g = 2 C_u V_t eta / (C_int V_ov), is printed beside the terms and is not added to them, because an integrating loop has no static error from a finite gain. eta = 1 - exp(-T / (2 R_on C_H)) is the gate transfer in one Z2 cycle, with VG taken as a stiff source.
 
-Not modelled: the V_REF node's own impedance, a mismatch between the rail source and sink currents, the charge of the PTO and D nodes at each test start and while PTO floats after TEST falls, the amplifier's second pole, and gate-switch feedthrough (0.01 to 0.02 % from ``niltra hold``).
+Not modelled: the V_REF node's own impedance, a mismatch between the rail source and sink currents and the amplifier's second pole.
+
+Servo, fixed charges and window position
+----------------------------------------
+
+The prediction carries the residual offset of the summing node with the offset servo, three fixed charges of the drive node and the gate switch, and the place of the CU2 windows in the frame. Two further decks per corner supply them. ``pretune_servo`` holds the integrator's amplifier with its nulling pair and the servo's OTA at DC, with O at the lock gate voltage, and reads the switches of the servo at NA's level. ``pretune_drive`` holds element B in its pretune state with X on V_REF, lets TEST fall on one copy of PTO and ZERO fall on another (100 ps edges), and reads PTO twice after each edge. ``pretune_clock`` also measures the ZERO gaps, both CU2 windows from TEST's rise, the AZ window and the edges of element B's gate switch and dummy. The C_u top plate and C_u switch charge are the terms top plate and injection. The injection term now takes the channel of all fingers of the C_u switch, because ``lp_cox`` of the kit's PSP model is that of one finger.
+
+============ ======================================================================== ==================================================
+term         value                                                                    assumptions
+============ ======================================================================== ==================================================
+offset       (2 V_t - 4 e) / (2 (V_t + e)) - 1, with e the servo residual             element at HI - X in the two test cycles and at V_REF - X in Z1 and Z2, C_u moving X - LO twice
+float        Q = v tau / (R_p + R_z) (1 - exp(-t_f / tau))                            PTO decays through the element with the tau of its readings, the share R_z / (R_p + R_z) is passed anyway once ZERO closes
+gap          the same with the drive switch R_d and the gap t_g before TEST            ZERO's charge on the floating PTO
+gate         k (q_s s_open + q_d s_dummy - (q_s + q_d) s_close)                       GO rides on D through C_H (k = C_H / (C_H + C_g)), s is the share of a charge on D that reaches X at the time of each edge, the IN side adds nothing over a frame
+timing       the window term above plus the CU2 position                              CU2 windows where clockgen puts them against the same lengths from mid-cycle, in the frame model of the summing term
+============ ======================================================================== ==================================================
+
+Every fixed charge Q per frame enters as 1/(1 - Q/(2 C_u V_t)) - 1. In the float term v is PTO less X where the drive switch has let go (half an edge after TEST's crossing), R_p is the path from PTO through the element to X (``r_zero`` of the chord deck) and R_z the ZERO switch. The gate switch and dummy charges q_s and q_d are those of ``niltra hold`` (half the channel plus the overlap times VDD for the switch, the whole channel and both overlaps for the dummy). A charge on D reaches X by R_z + R_po over R_z + R_p while ZERO is on (R_po the element's pretune switch), in full where PTO floats long against tau, and by R_d + R_po over R_d + R_p while TEST is on.
+
+The servo residual e is the sum of four parts.
+
+============= ============================================================================= ======================================
+part          value                                                                         readings
+============= ============================================================================= ======================================
+stored level  -a / (A - 1/k)                                                                NA - V_REF in AZ (a), OTA gain A
+servo level   -(n / k) / (A - 1/k)                                                          X - V_REF with CM at V_REF (n) and dX/dCM (k)
+NA charge     (q_start f / C_NA + q_end / C_store) / (1 - f), f = exp(-t_AZ g_m / C_NA)     channel charge and overlap of the hold switch, the link and the store switch
+CM charge     -q_CM / (g_m (T_frame - t_AZ))                                                the same
+============= ============================================================================= ======================================
+
+NA does not settle in one AZ window (C_NA/g_m is 16 to 33 ns against 8 to 10 ns), so the charge that AZ's start leaves on NA and the step that AZ's end adds to the stored level are both held in part from frame to frame, by 1/(1 - f). The CM part is the mean OTA current that puts back on CM, outside AZ, what the switches take from it every frame. The charges follow from one rule: AZ's own switch acts before the AZ_N switches at both edges, a closing switch draws its channel from the node it joins, and an opening one gives half to each side. Two stores are known. With a half-size dummy on NA (study/autozero), q_end is the dummy's charge less the hold switch's. With the bottom-plate switch on CB, q_end is taken as zero. That switch opens into V_REF, whose impedance is far below that of CB through the hold capacitor to the follower, and nothing else at AZ's end reaches the stored level. The spread of e over mismatch samples adds the input offsets of the amplifier (divided by k), the nulling pair and the OTA, each from the kit's Pelgrom coefficients (delvto and factuo of ``sg13g2_moshv_mismatch.lib``) and divided by A, and the threshold spread of the three servo switches. The lock spread is 3/V_t times it, and the range of 40 samples is taken as 2.2 lock sigma either side of the total.
+
+Results
+~~~~~~~
+
+The run of 2026-12-23 (``niltra pretune design/sr_tia.yaml --lock`` on the sizing point of this commit) gave the terms below, in % of R.
+
+============ ======= ======= =======
+term         tt      slow    fast
+============ ======= ======= =======
+chord        -0.18   -0.78   +0.51
+switches     -0.21   -0.48   -0.09
+rails        +0.30   +0.15   +0.32
+summing      -0.12   -0.05   -0.17
+top plate    -0.36   -0.33   -0.39
+injection    -0.30   -0.26   -0.34
+offset       -14.09  -16.20  -12.53
+float        -4.70   -3.31   -5.72
+gap          -0.99   -0.76   -1.10
+gate         -0.24   -0.24   -0.22
+timing       +1.94   +3.07   +1.18
+total        -18.93  -19.20  -18.54
+============ ======= ======= =======
+
+==================================== ============ ============ ============
+figure                               tt           slow         fast
+==================================== ============ ============ ============
+servo residual e                     +2453 uV     +3126 uV     +1960 uV
+of it, NA charge at AZ's start       +2353 uV     +3035 uV     +1855 uV
+of it, CM charge                     +122 uV      +131 uV      +116 uV
+of it, stored and servo level        -23 uV       -40 uV       -11 uV
+sigma of e                           39 uV        52 uV        30 uV
+lock sigma                           0.23 %       0.29 %       0.20 %
+float charge (% of 2 C_u V_t)        -4.93        -3.43        -6.06
+gap charge                           -1.00        -0.77        -1.11
+gate charge                          -0.24        -0.24        -0.22
+float, gap, AZ from clockgen (ns)    1.59, 1.08,  2.18, 1.49,  1.12, 0.71,
+                                     8.36         7.67         8.93
+==================================== ============ ============ ============
+
+The total is outside the +-2 % rows at every corner, and it misses the lock bench by 17 to 23 % of R (+1.03 and -0.37 % at tt, +3.60 and -2.12 % at slow, +1.23 and +1.32 % at fast in ``signoff sim`` runs of the same day). Nearly all of the miss is the NA charge at AZ's start. The model holds the charge that the close switch draws from NA as it closes, 2 to 3 mV once held over frames, while the block's X stays within 0.1 mV of V_REF at tt with NA started at its settled level. The model of that charge is therefore wrong in size, and the prediction does not yet know the servo (pending ``niltra:predict:lock_error``). The float term is the next part, because clockgen's float after TEST is now 1.1 to 2.2 ns against tau of 0.4 to 0.5 ns.
+
+Checks against the studies
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The servo model was evaluated on the store that study/autozero ran on 2026-12-23 (a copy of the sizing point with a 0.3 um dummy and 2 pF, tt, AZ 10 ns, with the ``pretune_servo`` deck and the functions above; the script was not kept). It gives e = -116 uV, of which -83 uV is the NA charge, and a sigma of 33 uV (lock sigma 0.20 %). The study measured +143 uV at seed 0 and +25 to +220 uV over seeds 1 to 7 (``run.py drawn --seeds 0,...,7 --strobes 30 --mismatch amplifier``). The model is therefore 259 uV low at seed 0, which is 1.6 % of lock. Its spread is under half the measured one, since the seven lock shifts of -0.445 to +0.786 % point to a sigma of about 0.45 %. The same model, with the 1 um link of the study's scratch runs (its channel and overlap scaled by width from the hold switch's readings), gives -2.08 mV at 40 uA and a 10 ns window and -1.21 mV with an 18 ns window, against -2.12 and -1.3 mV measured, so the held part of the NA charge accounts for the dependence on the window that the study had not traced. The measured lock shifts follow -3.3 (delta e)/V_t against the -3 of the frame.
+
+study/fixed_charges measured its charges on the clockgen windows of commit 70c27f6 (float 0.649, 0.911 and 0.467 ns). At those floats the float term's charge is -3.73, -3.05 and -3.83 % of 2 C_u V_t against -3.43, -3.01 and -3.58 % measured, and at slow the gap term gives -0.76 % for a gap of 1.43 ns against -1.02 % measured. The gate term's -0.24 % compares with -0.35, -0.03 and -0.41 %, on edges of another clockgen. The C_u top plate and injection add to -0.66, -0.59 and -0.73 %, against +0.74, +0.81 and +0.80 % measured with X held, so that term misses in sign. study/window_shift moved CU2 by 1 ns at constant length and read -0.54 % (tt) and -0.66 % (slow) per ns. The frame model gives -0.27 and -0.33 % per ns, so the CU2 position term carries about half of the effect.
+
+Comparison with the block
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``niltra compare SIZING --lock`` sets the predicted total beside every lock_error_a and lock_error_b value, and sets the predicted least and greatest of 40 samples beside the least and greatest value of lock_error_a_mc and lock_error_b_mc. Each is judged with the bar above, and every row outside its bar is marked and listed by name at the end. A missing or garbled line, a sample row with other than its samples' count of values, or samples at more than one corner stops the command. ``--block`` compares the corner rows only.
+
+Not modelled or not run: the link's charge where AZ_N overlaps the hold switch's own edge, the edge rates of clockgen in the drive deck (100 ps there), the servo input switches (equal switches at equal levels, so their charge cancels to first order), the mismatch of the rail currents and rail resistors, which the sample range leaves out, and the servo's settling from the bench's start.
 
 ``niltra compare SIZING --lock`` reads the lock bench's err_a_pct and err_b_pct (rows lock_error_a and lock_error_b at the corners) from the sign-off's ``build/signoff/sr_tia/spec/values.csv`` and sets the predicted total beside every measured value. The bar is 15 % of the measured error or 0.25 % of R, whichever is larger, because a relative bar on an error near zero says nothing. The floor is one eighth of the +-2 % limit. A missing file, a line that does not parse, a corner without a value or a missing prediction stops the command.

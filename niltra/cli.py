@@ -159,7 +159,8 @@ def main(argv=None):
     compare.add_argument("sizing")
     signoff = compare.add_mutually_exclusive_group()
     signoff.add_argument("--lock", action="store_true",
-                         help="lock error of the lock bench in the sign-off's values.csv against the prediction")
+                         help="lock error of the lock bench and the least and greatest of its samples in the "
+                              "sign-off's values.csv against the prediction")
     signoff.add_argument("--block", action="store_true",
                          help="transimpedance, bandwidth and noise of the ac bench in the sign-off's values.csv "
                               "against the hand model, then the lock error")

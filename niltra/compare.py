@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -127,6 +128,7 @@ SIGNOFF_VALUES = spice.ROOT / "build" / "signoff" / "sr_tia" / "spec" / "values.
 SIGNOFF_CONFIG = spice.ROOT / "signoff" / "sr_tia.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PHOTOCURRENTS = 2
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 
 
 def spec_rows(config=SIGNOFF_CONFIG):
@@ -160,12 +162,26 @@ def lock_row_names(config=SIGNOFF_CONFIG):
     return row_names(config, LOCK_FIGURES)
 
 
+def sample_row_names(config=SIGNOFF_CONFIG):
+    # the Monte Carlo lock rows and their sample counts
+    found = {}
+    for row in spec_rows(config):
+        if row.get("figure") in LOCK_FIGURES and row.get("samples"):
+            samples = row["samples"]
+            if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+                raise CompareError(f"{config}: row {row.get('name')!r} has samples = {samples!r}")
+            found[row["name"]] = samples
+    if not found:
+        raise CompareError(f"{config}: no [[spec]] row reads {' or '.join(LOCK_FIGURES)} over samples")
+    return found
+
+
 def block_row_names(config=SIGNOFF_CONFIG):
     return {name: row_names(config, [f"{BLOCK_BENCH}.{name}"])[0] for name in BLOCK_FIGURES}
 
 
-def read_values(path, units, corners):
-    # values.csv of signoff: every line must parse; returns row -> corner -> values in the order printed
+def _lines(path, units):
+    # values.csv of signoff: every line must parse; yields the lines of the named rows
     try:
         text = Path(path).read_text()
     except OSError as failure:
@@ -173,21 +189,52 @@ def read_values(path, units, corners):
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != VALUES_HEADER:
         raise CompareError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
-    found = {name: {corner: [] for corner in corners} for name in units}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_HEADER):
             raise CompareError(f"{path}:{number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
         row, where, value, unit, _ = fields
         if row not in units:
             continue
-        if where not in corners:
-            raise CompareError(f"{path}:{number}: {row} at {where!r}, which is not one of {', '.join(corners)}")
         if unit != units[row]:
             raise CompareError(f"{path}:{number}: {row} in {unit!r}, not {units[row]}")
         if not spice.NUMBER.match(value.strip()) or not math.isfinite(float(value)):
             raise CompareError(f"{path}:{number}: {row} has no number ({value!r})")
-        found[row][where].append(float(value))
+        yield number, row, where, float(value)
+
+
+def read_values(path, units, corners):
+    # returns row -> corner -> values in the order printed
+    found = {name: {corner: [] for corner in corners} for name in units}
+    for number, row, where, value in _lines(path, units):
+        if where not in corners:
+            raise CompareError(f"{path}:{number}: {row} at {where!r}, which is not one of {', '.join(corners)}")
+        found[row][where].append(value)
     return found
+
+
+def read_sample_values(path, samples, corners):
+    # samples: row -> count; returns row -> (corner, values), every sample of a row once and at one corner
+    found = {name: {} for name in samples}
+    for number, row, where, value in _lines(path, dict.fromkeys(samples, "%")):
+        match = SAMPLE.match(where)
+        if not match or match.group(1) not in corners:
+            raise CompareError(f"{path}:{number}: {row} at {where!r}, which is not a sample at one of "
+                               f"{', '.join(corners)}")
+        corner, seed = match.group(1), int(match.group(2))
+        if (corner, seed) in found[row]:
+            raise CompareError(f"{path}:{number}: {row} at {where} a second time")
+        found[row][(corner, seed)] = value / 100
+    measured = {}
+    for name, count in samples.items():
+        places = {corner for corner, _ in found[name]}
+        if not found[name]:
+            raise CompareError(f"{path}: no sample of {name}; the lock bench's {count} samples have not run")
+        if len(places) > 1:
+            raise CompareError(f"{path}: samples of {name} at {', '.join(sorted(places))}, not at one corner")
+        if len(found[name]) != count:
+            raise CompareError(f"{path}: {len(found[name])} samples of {name}, not {count}")
+        measured[name] = (places.pop(), list(found[name].values()))
+    return measured
 
 
 def read_lock_values(path, names, corners):
@@ -234,6 +281,11 @@ class LockRow:
     name: str
     measured: float
     predicted: float
+    extreme: str = ""
+
+    @property
+    def label(self):
+        return f"{self.name} {self.extreme}".strip()
 
     @property
     def error(self):
@@ -263,35 +315,57 @@ def lock_rows(measured, predicted):
     return rows
 
 
+def sample_rows(measured, predicted):
+    # measured: row -> (corner, samples), predicted: corner -> (least, greatest) or None; the least sample is set
+    # against the predicted least and the greatest against the predicted greatest
+    rows = []
+    for name, (corner, values) in measured.items():
+        if not values:
+            raise CompareError(f"no sample of {name}")
+        if corner not in predicted:
+            raise CompareError(f"no lock prediction at {corner}")
+        extremes = predicted[corner]
+        for index, (extreme, value) in enumerate((("least", min(values)), ("greatest", max(values)))):
+            rows.append(LockRow(corner, name, value, None if extremes is None else extremes[index], extreme))
+    return rows
+
+
 def worst_lock(rows):
     if not rows:
         raise CompareError("no lock rows")
     return max(rows, key=lambda row: (row.excess, abs(row.measured)))
 
 
-def lock_compare(point, corners=None, values=SIGNOFF_VALUES, config=SIGNOFF_CONFIG, predict=None):
+def lock_compare(point, corners=None, values=SIGNOFF_VALUES, config=SIGNOFF_CONFIG, predict=None, samples=True):
     if predict is None:
         from niltra import pretune
         predict = pretune.predict_lock
     corners = corners or spice.corners()
-    measured = read_lock_values(values, lock_row_names(config), [corner.name for corner in corners])
+    names = [corner.name for corner in corners]
+    measured = read_lock_values(values, lock_row_names(config), names)
+    spread = read_sample_values(values, sample_row_names(config), names) if samples else {}
     locks = predict(point, corners)
-    return lock_rows(measured, {lock.corner.name: lock.total for lock in locks}), locks
+    rows = lock_rows(measured, {lock.corner.name: lock.total for lock in locks})
+    rows += sample_rows(spread, {lock.corner.name: getattr(lock, "extremes", None) for lock in locks})
+    return rows, locks
 
 
 def lock_text(point, rows):
     lines = [f"niltra compare {point.path}: lock bench against niltra.pretune's lock error, bar "
-             f"{BAR * 100:.0f} % of the measured error or {LOCK_FLOOR * 100:g} % of R, whichever is larger",
-             f"{'corner':<6} {'row':<12} {'bench':>8} {'predicted':>9} {'error':>8} {'bar':>6}"]
+             f"{BAR * 100:.0f} % of the measured error or {LOCK_FLOOR * 100:g} % of R, whichever is larger; "
+             f"the least and greatest sample against the predicted range",
+             f"{'corner':<6} {'row':<25} {'bench':>8} {'predicted':>9} {'error':>8} {'bar':>6}"]
     for row in rows:
         predicted = "missing" if row.predicted is None else f"{row.predicted * 100:+.2f}"
         error = "" if row.error is None else f"{row.error * 100:+.2f}"
-        lines.append(f"{row.corner:<6} {row.name:<12} {row.measured * 100:+8.2f} {predicted:>9} {error:>8} "
+        lines.append(f"{row.corner:<6} {row.label:<25} {row.measured * 100:+8.2f} {predicted:>9} {error:>8} "
                      f"{row.bar * 100:6.2f}" + ("  MISS" if row.miss else ""))
     misses = [row for row in rows if row.miss]
     worst = worst_lock(rows)
-    lines.append(f"values in % of R; {len(misses)} of {len(rows)} outside the bar; worst {worst.name} at "
+    lines.append(f"values in % of R; {len(misses)} of {len(rows)} outside the bar; worst {worst.label} at "
                  f"{worst.corner} (bench {worst.measured * 100:+.2f} %)")
+    if misses:
+        lines.append("outside the bar: " + ", ".join(f"{row.label} at {row.corner}" for row in misses))
     return "\n".join(lines)
 
 
@@ -309,7 +383,7 @@ def block_compare(point, corners=None, values=SIGNOFF_VALUES, config=SIGNOFF_CON
     lock_names = lock_row_names(config)
     found = read_values(values, dict.fromkeys(lock_names, "%"), names)
     if any(values_at for by_corner in found.values() for values_at in by_corner.values()):
-        locks, _ = lock_compare(point, corners, values, config, predict_lock)
+        locks, _ = lock_compare(point, corners, values, config, predict_lock, samples=False)
     else:
         locks = None
 

@@ -49,13 +49,15 @@ GRID_UM = 0.005
 # clockgen device classes and the only model each may use
 PRETUNE_MOS = ("bias_diode", "bias_feed", "bias_pdiode", "replica_source", "rail_source", "rail_sink", "rail_switch",
                "drive_switch", "zero_switch", "cu_switch", "amp_tail", "amp_pair", "amp_load", "amp_gain",
-               "amp_source", "track_switch", "buffer_tail", "buffer_pair", "buffer_load", "mos_cap")
-PRETUNE_CAP = ("int_cap", "comp_cap", "hold_cap", "gate_cap", "ref_cap")
+               "amp_source", "track_switch", "buffer_tail", "buffer_pair", "buffer_load", "mos_cap", "az_invert_n",
+               "az_invert_p", "null_tail", "null_pair", "servo_tail", "servo_pair", "servo_load", "servo_input",
+               "servo_close", "servo_bottom", "servo_link", "az_delay_n", "az_delay_p")
+PRETUNE_CAP = ("int_cap", "comp_cap", "hold_cap", "gate_cap", "ref_cap", "null_cap", "servo_cap")
 PRETUNE_RES = ("rail_res", "zero_res")
 PRETUNE_COUNTS = ("high_caps", "low_caps", "sum_caps")
 PRETUNE_MIRRORS = (("bias_diode", "bias_feed"), ("bias_diode", "rail_sink"), ("bias_diode", "buffer_tail"),
                    ("bias_pdiode", "replica_source"), ("bias_pdiode", "rail_source"), ("bias_pdiode", "amp_tail"),
-                   ("bias_pdiode", "amp_source"))
+                   ("bias_pdiode", "amp_source"), ("bias_pdiode", "null_tail"), ("bias_pdiode", "servo_tail"))
 CLOCKGEN_MOS = {"logic_n": "sg13_hv_nmos", "logic_p": "sg13_hv_pmos", "delay_n": "sg13_hv_nmos",
                 "delay_p": "sg13_hv_pmos", "driver_n": "sg13_hv_nmos", "driver_p": "sg13_hv_pmos",
                 "weak_n": "sg13_hv_nmos", "weak_p": "sg13_hv_pmos", "test_n": "sg13_hv_nmos",
@@ -81,8 +83,9 @@ class Mos:
     def finger(self):
         return self.w / self.ng
 
-    def spice(self):
-        return f"w={fmt_um(self.w)} l={fmt_um(self.l)} ng={self.ng}"
+    def spice(self, count=1):
+        # count units drawn as one device of count times the fingers
+        return f"w={fmt_um(self.w * count)} l={fmt_um(self.l)} ng={self.ng * count}"
 
 
 @dataclass(frozen=True)

@@ -142,6 +142,17 @@ def test_deck_has_title_line_and_cells():
     assert ".subckt clockgen" not in text
 
 
+def test_deck_wires_az_and_presets_the_servo():
+    text = study.deck(study.sizing.load(DESIGN), CORNER, strobes=5)
+    assert ".subckt pretune PTO PTI VG CU_T IBIAS TEST ZERO CU1 CU2 TRK_N AZ VDD VSS" in text
+    assert "XP pto pti vg cut ib test zero cu1 cu2 trk_n az vdd 0 pretune" in text
+    assert "VAZ az 0 pulse(0 {vdd} {3 * period + 0.5n} {edge} {edge} {10n - edge} {frame})" in text
+    assert ".ic v(xp.cm)={null_start} v(xp.na)={servo_start}" in text
+    # the second pass starts the servo where the first left it
+    assert "alterparam null_start = $&locked_null" in text and "alterparam servo_start = $&locked_servo" in text
+
+
+
 def figures(held):
     found = {name: [1.0] for name in study.ONCE}
     found["held_vgs"] = held

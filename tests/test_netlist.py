@@ -204,7 +204,7 @@ def test_sr_tia_ports_and_instances():
     assert cells["XA"][1:-1] == ["OUT", "IN", "PTO", "PTI", "VG", "TRA", "PTA", "GSA", "GSA_N", "VDD", "VSS"]
     assert cells["XB"][1:-1] == ["OUT", "IN", "PTO", "PTI", "VG", "TRB", "PTB", "GSB", "GSB_N", "VDD", "VSS"]
     assert cells["XPT"][1:-1] == ["PTO", "PTI", "VG", "CU_T", "BIAS_PT", "TEST", "ZERO", "CU1", "CU2", "TRK_N",
-                                  "VDD", "VSS"]
+                                  "AZ", "VDD", "VSS"]
     assert cells["XCLK"][1:-1] == ["CLK", "TEST", "ZERO", "CU1", "CU2", "TRK_N", "AZ", "TRA", "TRB", "PTA", "PTB",
                                    "GSA", "GSA_N", "GSB", "GSB_N", "VDD", "VSS"]
     assert sorted(devices) == ["XMB0", "XMB1", "XMB2", "XMB3", "XMB4"]

@@ -12,7 +12,7 @@ SPEC.loader.exec_module(study)
 
 DESIGN = ROOT / "design" / "sr_tia.yaml"
 SLOW = study.CLOCKGENS["184"]["slow"]
-PORTS = ".subckt pretune PTO PTI VG CU_T IBIAS TEST ZERO CU1 CU2 TRK_N VDD VSS\n.ends pretune\n"
+PORTS = ".subckt pretune PTO PTI VG CU_T IBIAS TEST ZERO CU1 CU2 TRK_N AZ VDD VSS\n.ends pretune\n"
 
 
 def test_slow_gaps_by_hand():
@@ -85,13 +85,26 @@ def test_missing_edge_fails():
 
 def test_instance_from_present_ports():
     line, ports = study.pretune_instance(PORTS)
-    assert line == "XP pto pti vg cut ib test zero cu1 cu2 trk_n vdd 0 pretune"
+    assert line == "XP pto pti vg cut ib test zero cu1 cu2 trk_n az vdd 0 pretune"
     assert ports[-1] == "VSS"
 
 
-def test_instance_wires_az_by_name():
-    line, _ = study.pretune_instance(PORTS.replace("TRK_N", "TRK_N AZ"))
-    assert line == "XP pto pti vg cut ib test zero cu1 cu2 trk_n az vdd 0 pretune"
+def test_instance_of_the_cell_without_az():
+    line, _ = study.pretune_instance(PORTS.replace(" AZ", ""))
+    assert line == "XP pto pti vg cut ib test zero cu1 cu2 trk_n vdd 0 pretune"
+
+
+def test_deck_wires_az_and_presets_the_servo():
+    text = study.deck(sizing.load(DESIGN), spice.Corner(name="slow"), SLOW, strobes=5)
+    assert "XP pto pti vg cut ib test zero cu1 cu2 trk_n az vdd 0 pretune" in text
+    assert "VAZ az 0 pulse(" in text
+    assert ".ic v(xp.na)={level_start} v(xp.cm)={level_start}" in text
+
+
+def test_deck_wires_every_rendered_port():
+    point = sizing.load(DESIGN)
+    _, ports = study.pretune_instance(netlist.render(point, "pretune"))
+    assert "AZ" in ports
 
 
 @pytest.mark.parametrize("text, message", [

@@ -21,6 +21,6 @@ XCAP CU_T VSS IN OUT VSS cap_array
 XA OUT IN PTO PTI VG TRA PTA GSA GSA_N VDD VSS sr_cell
 XB OUT IN PTO PTI VG TRB PTB GSB GSB_N VDD VSS sr_cell
 
-XPT PTO PTI VG CU_T BIAS_PT TEST ZERO CU1 CU2 TRK_N VDD VSS pretune
+XPT PTO PTI VG CU_T BIAS_PT TEST ZERO CU1 CU2 TRK_N AZ VDD VSS pretune
 XCLK CLK TEST ZERO CU1 CU2 TRK_N AZ TRA TRB PTA PTB GSA GSA_N GSB GSB_N VDD VSS clockgen
 .ends sr_tia

@@ -65,7 +65,7 @@ VAZ az 0 pulse(0 {vdd} {3 * period + 0.5n} {edge} {edge} {10n - edge} {frame})
 ELEV lev 0 xp.vref 0 1
 XS lev lev pto pti vg 0 vdd gs gs_n vdd 0 sr_cell
 XC cut 0 cf 0 0 cap_array
-XP pto pti vg cut ib test zero cu1 cu2 trk_n AZPORT vdd 0 pretune
+XP pto pti vg cut ib test zero cu1 cu2 trk_n az vdd 0 pretune
 
 * R0 of the held cell, copies at V_DS = +-1 mV with the tuned cell's V_GS
 VUP up lev 1m

@@ -21,8 +21,6 @@ SEEDED = {"tt": ("tt", "typ"), "slow": ("ss", "typ"), "fast": ("ff", "typ")}
 # attempt 1: nulling pair on the amplifier, fed from O in AZ, C_int floated and both inputs on X
 NULLING = """
 * auto-zero by a nulling pair
-XIAN AZ_N AZ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XIAP AZ_N AZ VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XSRX R AZ PTI VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSRR R AZ_N VREF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSO OI AZ O VDD sg13_hv_pmos w=4u l=0.4u ng=1
@@ -32,28 +30,12 @@ XPNT SN PB VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 XPN1 D1 NUL SN VDD sg13_hv_pmos w=2u l=2u ng=1
 XPN2 D2 VREF SN VDD sg13_hv_pmos w=2u l=2u ng=1
 """
-
-# attempt 2: the amplifier runs on, and an auxiliary OTA, zeroed in AZ on its hold capacitor, servoes its nulling pair
-SERVO = """
-* offset servo with an auto-zeroed auxiliary OTA
-XIAN AZ_N AZ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XIAP AZ_N AZ VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XPNT SN PB VDD VDD sg13_hv_pmos w=5u l=2u ng=1
-XPN1 D1 CM SN VDD sg13_hv_pmos w=10u l=2u ng=2
-XPN2 D2 VREF SN VDD sg13_hv_pmos w=10u l=2u ng=2
-XCM CM VSS cap_cmim w=25.82u l=25.82u
-XAT SA PB VDD VDD sg13_hv_pmos w={tail}u l=2u ng=1
-XAP1 A1 XA SA VDD sg13_hv_pmos w=8u l=2u ng=2
-XAP2 OA NA SA VDD sg13_hv_pmos w=8u l=2u ng=2
-XAN1 A1 A1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XAN2 OA A1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XSA1 XA AZ_N PTI VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XSA2 XA AZ VREF VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XSA3 NA AZ OA VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XDA NA AZ_N NA VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-XCA NA VREF cap_cmim w=36.51u l=36.51u
-XSA4 CM AZ_N OA VSS sg13_hv_nmos w={link}u l=0.45u ng=1
-"""
+SERVO_LABELS = ("* offset servo", "* offset store")
+# the integrator's amplifier and its servo, the only devices that keep their mismatch under --mismatch amplifier
+AMPLIFIER = ("XPA", "XPP1", "XPP2", "XNM1", "XNM2", "XN2", "XP2", "XIAN", "XIAP", "XPNT", "XPN1", "XPN2", "XAT",
+             "XAP1", "XAP2", "XAN1", "XAN2", "XSA1", "XSA2", "XSA3", "XSA4", "XSB", "XID1N", "XID1P", "XID2N",
+             "XID2P", "XID3N", "XID3P", "XBP1", "XBP2", "XBN1", "XBN2")
+KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh", "npn13G2")
 
 
 class AutozeroError(ValueError):
@@ -80,23 +62,56 @@ def spread(errors, bar=BAR):
     return least, greatest, -bar <= least[1] and greatest[1] <= bar
 
 
-def pretune(point, variant, tail=20, link=1):
-    if variant not in ("drawn", "nulling", "servo"):
+def shifts(errors):
+    # lock error of each seed less that of seed 0, the corner without mismatch
+    if 0 not in errors:
+        raise AutozeroError("seed 0 is needed as the reference of the shifts")
+    reference = spread({0: errors[0]})[0][1]
+    return {seed: value - reference for seed, value in errors.items() if seed != 0}
+
+
+def bare(text):
+    # the drawn pretune without its servo blocks, each from its label to the next blank line
+    lines = text.split("\n")
+    for label in SERVO_LABELS:
+        found = [index for index, line in enumerate(lines) if line.startswith(label)]
+        if len(found) != 1:
+            raise AutozeroError(f"pretune netlist: {label!r} found {len(found)} times, not once")
+        last = found[0]
+        while last < len(lines) and lines[last].strip() and not lines[last].startswith(".ends"):
+            last += 1
+        lines = lines[:found[0]] + lines[last + 1:]
+    # the servo's inverter made AZ_N, which the nulling pair's switches still need
+    return "\n".join(lines).replace(".ends pretune", "XIAN AZ_N AZ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1\n"
+                                     "XIAP AZ_N AZ VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1\n.ends pretune")
+
+
+def pretune(point, variant):
+    if variant not in ("drawn", "bare", "nulling"):
         raise AutozeroError(f"unknown variant {variant!r}")
     text = netlist.render(point, "pretune")
     if variant == "drawn":
-        return text, ""
-    edits = [("TRK_N VDD VSS", "TRK_N AZ VDD VSS")]
-    if variant == "nulling":
-        edits += [("XPP2 D2 VREF S1", "XPP2 D2 R S1"), ("XCI PTI O ", "XCI PTI OI ")]
-        parts = NULLING
-    else:
-        parts = SERVO.format(tail=tail, link=link)
-    for old, new in edits:
+        return text
+    text = bare(text)
+    if variant == "bare":
+        return text
+    for old, new in (("XPP2 D2 VREF S1", "XPP2 D2 R S1"), ("XCI PTI O ", "XCI PTI OI ")):
         if text.count(old) != 1:
             raise AutozeroError(f"pretune netlist: {old!r} found {text.count(old)} times, not once")
         text = text.replace(old, new)
-    return text.replace(".ends pretune", parts + ".ends pretune"), "az"
+    return text.replace(".ends pretune", NULLING + ".ends pretune")
+
+
+def amplifier_only(text, kept=AMPLIFIER):
+    # mm_ok=0 on every kit device but the amplifier's, so that a seed draws mismatch only there
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) > 2 and words[0].upper().startswith("X") and words[0] not in kept \
+                and any(word in KIT_DEVICES for word in words[1:]):
+            line += " mm_ok=0"
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def header(corner, seed):
@@ -114,19 +129,23 @@ def header(corner, seed):
     ])
 
 
-def deck(point, variant, corner, seed, strobes, start, window=10, tail=20, link=1):
+def deck(point, variant, corner, seed, strobes, start, window=10, mismatch="all", kept=AMPLIFIER):
     title, _, body = DECK.read_text().partition("\n")
-    cell, port = pretune(point, variant, tail, link)
+    cell = pretune(point, variant)
     body = re.sub(r"^\.param strobes = \S+", f".param strobes = {strobes}", body, flags=re.M)
     if body.count("{10n - edge}") != 1:
         raise AutozeroError(f"{DECK.name}: needs exactly one AZ width of 10n")
     body = body.replace("{10n - edge}", f"{{{window:g}n - edge}}")
-    body = body.replace("AZPORT", port).replace("START", f"{start:g}").replace("PROBES", "")
-    if variant == "servo":
+    body = body.replace("START", f"{start:g}").replace("PROBES", "")
+    if variant == "drawn":
         # the OTA's hold node and the nulling gate start at V_REF, since the operating point leaves them floating
         body = body.replace(".control", ".ic v(xp.na)={sum_start} v(xp.cm)={sum_start}\n.control", 1)
-    cells = "\n".join(netlist.render(point, name) for name in ("sr_cell", "cap_array"))
-    lines = [title, header(corner, seed), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", cells, cell, body]
+    cells = "\n".join(netlist.render(point, name) for name in ("sr_cell", "cap_array")) + "\n" + cell
+    if mismatch == "amplifier":
+        cells = amplifier_only(cells, kept)
+    elif mismatch != "all":
+        raise AutozeroError(f"unknown mismatch set {mismatch!r}")
+    lines = [title, header(corner, seed), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", cells, body]
     return "\n".join(lines)
 
 
@@ -141,7 +160,7 @@ def load(sizing_path, changes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="study/autozero/run.py")
-    parser.add_argument("variant", choices=("drawn", "nulling", "servo"))
+    parser.add_argument("variant", choices=("drawn", "bare", "nulling"))
     parser.add_argument("--sizing", default=str(ROOT / "design" / "sr_tia.yaml"))
     parser.add_argument("--set", dest="changes", action="append", default=[], metavar="KEY=VALUE")
     parser.add_argument("--corner", default="tt", choices=tuple(SEEDED))
@@ -149,17 +168,20 @@ def main(argv=None):
     parser.add_argument("--strobes", type=int, default=14)
     parser.add_argument("--start", type=float, default=1.0, help="start R as a multiple of the target")
     parser.add_argument("--window", type=float, default=10, help="AZ width in ns, 10 as clockgen gives it")
-    parser.add_argument("--tail", type=float, default=20, help="auxiliary OTA tail width in um, 2 uA per um")
-    parser.add_argument("--link", type=float, default=1, help="width in um of the switch from the OTA to CM")
+    parser.add_argument("--mismatch", default="all", choices=("all", "amplifier"),
+                        help="amplifier keeps the mismatch of the integrator's amplifier and servo only")
+    parser.add_argument("--keep", default=",".join(AMPLIFIER),
+                        help="comma list of pretune instances that keep their mismatch under --mismatch amplifier")
     parser.add_argument("--workers", type=int, default=3)
     options = parser.parse_args(argv)
 
     point = load(options.sizing, options.changes)
     corner = {item.name: item for item in spice.corners()}[options.corner]
     seeds = [int(text) for text in options.seeds.split(",")]
-    jobs = [(deck(point, options.variant, corner, seed, options.strobes, options.start, options.window, options.tail,
-                  options.link),
-             f"autozero_{options.variant}_{corner.name}_{seed}", FIGURES, None, "ngspice", True) for seed in seeds]
+    jobs = [(deck(point, options.variant, corner, seed, options.strobes, options.start, options.window,
+                  options.mismatch, tuple(options.keep.split(","))),
+             f"autozero_{options.variant}_{options.mismatch}_{corner.name}_{seed}", FIGURES, None, "ngspice", True)
+            for seed in seeds]
     errors = {}
     for seed, figures in zip(seeds, spice.run_many(jobs, workers=options.workers)):
         held = figures["held_vgs"]
@@ -167,8 +189,12 @@ def main(argv=None):
         tail = " ".join(f"{(value - held[-1]) * 1e3:+.2f}" for value in held[-6:])
         print(f"{options.variant} {corner.name} seed {seed}: lock {errors[seed]:+.3f} %, "
               f"X - V_REF {figures['x_offset_uv'][0]:+.0f} uV, last held V_GS less the final (mV) {tail}")
-    (low_seed, low), (high_seed, high), within = spread(errors)
-    print(f"lock from {low:+.3f} % (seed {low_seed}) to {high:+.3f} % (seed {high_seed}), "
+    judged, label = errors, "lock"
+    if options.mismatch == "amplifier":
+        # mismatch only in the amplifier, so the shift from seed 0 is the residual offset's share of the lock
+        judged, label = shifts(errors), "lock less seed 0"
+    (low_seed, low), (high_seed, high), within = spread(judged)
+    print(f"{label} from {low:+.3f} % (seed {low_seed}) to {high:+.3f} % (seed {high_seed}), "
           f"{'within' if within else 'outside'} +-{BAR:g} %")
     return 0 if within else 1
 

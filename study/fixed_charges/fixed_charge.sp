@@ -28,6 +28,8 @@
 .param gne = 21.65
 .param gds = 2.05
 .param gde = 22.15
+.param azs = 0.55
+.param aze = 10.55
 .csparam tr = tr
 .csparam tlen = tlen
 .csparam zr = zr
@@ -53,6 +55,7 @@ VCU2B cu2m 0 pulse(0 {vdd} {period + c2s * 1n - edge / 2} {edge} {edge} {(c2e - 
 VTRK trk_n 0 pulse({vdd} 0 {2 * period + tks * 1n - edge / 2} {edge} {edge} {(tke - tks) * 1n - edge} {frame})
 VGSN gs_n 0 pulse({vdd} 0 {3 * period + gns * 1n - edge / 2} {edge} {edge} {(gne - gns) * 1n - edge} {frame})
 VGS gs 0 pulse(0 {vdd} {3 * period + gds * 1n - edge / 2} {edge} {edge} {(gde - gds) * 1n - edge} {frame})
+VAZ az 0 pulse(0 {vdd} {3 * period + azs * 1n - edge / 2} {edge} {edge} {(aze - azs) * 1n - edge} {frame})
 
 * the element and C_u on the summing node X, which an ideal source holds at V_REF; VG of the element from an ideal source
 ELEV lev 0 xp.vref 0 1
@@ -60,9 +63,10 @@ VX pti lev dc 0
 VVG vgh lev dc {gate_level}
 XS lev lev pto pti vgh 0 vdd gs gs_n vdd 0 sr_cell
 XC cut 0 cf 0 0 cap_array
-XP pto pti vg cut ib test zero cu1 cu2 trk_n vdd 0 pretune
+XP pto pti vg cut ib test zero cu1 cu2 trk_n az vdd 0 pretune
 VREFX refx 0 dc {vref_hold}
 RREFX xp.vref refx {r_ref}
+*DUMMIES*
 * small-signal probe of the drive node; zero in the transient
 IPTO 0 pto dc 0 ac 1
 
@@ -91,6 +95,8 @@ XCM cm 0 cfm 0 0 cap_array
 VCM cm 0 dc 0 ac 1
 
 .ic v(xs.gi)={vref_hold + gate_level} v(xs.go)={vref_hold + gate_level} v(pto)={sum_start} v(cut)={sum_start}
+* the servo's hold node and nulling gate float in the operating point, so they start at V_REF
+.ic v(xp.na)={sum_start} v(xp.cm)={sum_start}
 
 .control
 set noaskquit

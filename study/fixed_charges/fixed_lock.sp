@@ -10,7 +10,11 @@
 .csparam strobes = strobes
 .param gate_start = 1.9
 .param sum_start = 0.82
+.param servo_offset = 0
+.param null_offset = 0
 .option rshunt = 1e12 klu
+* the operating point with the ideal drive switches does not converge at slow without a start for V_REF
+.nodeset v(xp.vref)=0.8
 
 * clock crossings in ns from the edge that starts TP; run.py writes one set per corner and variant
 .param zf = 2.25
@@ -27,6 +31,8 @@
 .param gne = 21.65
 .param gds = 2.05
 .param gde = 22.15
+.param azs = 0.55
+.param aze = 10.55
 
 * V_REF held by an ideal source through r_ref; 1e12 leaves the replica's own impedance
 .param vref_hold = 0.85
@@ -54,14 +60,16 @@ VCU2B cu2m 0 pulse(0 {vdd} {period + c2s * 1n - edge / 2} {edge} {edge} {(c2e - 
 VTRK trk_n 0 pulse({vdd} 0 {2 * period + tks * 1n - edge / 2} {edge} {edge} {(tke - tks) * 1n - edge} {frame})
 VGSN gs_n 0 pulse({vdd} 0 {3 * period + gns * 1n - edge / 2} {edge} {edge} {(gne - gns) * 1n - edge} {frame})
 VGS gs 0 pulse(0 {vdd} {3 * period + gds * 1n - edge / 2} {edge} {edge} {(gde - gds) * 1n - edge} {frame})
+VAZ az 0 pulse(0 {vdd} {3 * period + azs * 1n - edge / 2} {edge} {edge} {(aze - azs) * 1n - edge} {frame})
 
 * loop under study, the element in its pretune position
 ELEV lev 0 xp.vref 0 1
 XS lev lev pto pti vg 0 vdd gs gs_n vdd 0 sr_cell
 XC cut 0 cf 0 0 cap_array
-XP pto pti vg cut ib test zero cu1 cu2 trk_n vdd 0 pretune
+XP pto pti vg cut ib test zero cu1 cu2 trk_n az vdd 0 pretune
 VREFX refx 0 dc {vref_hold}
 RREFX xp.vref refx {r_ref}
+*DUMMIES*
 
 * R0 of the held cell, copies at V_DS = +-1 mV with the tuned cell's V_GS
 VUP up lev 1m
@@ -93,6 +101,9 @@ VCM cm 0 dc 0 ac 1
 
 .ic v(xs.gi)={gate_start} v(xs.go)={gate_start} v(xp.o)={gate_start} v(xp.h)={gate_start} v(vg)={gate_start}
 .ic v(pti)={sum_start} v(pto)={sum_start} v(cut)={sum_start}
+* the servo's hold node and nulling gate float in the operating point; they start at V_REF plus the offsets that
+* run.py takes from a long settling run, because the hold node takes about 50 frames at slow to get there
+.ic v(xp.na)={sum_start + servo_offset} v(xp.cm)={sum_start + null_offset}
 
 .control
 set noaskquit
@@ -187,6 +198,17 @@ let x_uv = (x_mean - ref_mean) * 1e6
 echo "hi_mv = $&hi_mv"
 echo "lo_mv = $&lo_mv"
 echo "x_uv = $&x_uv"
+
+* servo state at the end, and the step of its hold node over the last frame
+meas tran na_end find v(xp.na) at=$&to
+meas tran na_before find v(xp.na) at=$&from
+meas tran cm_end find v(xp.cm) at=$&to
+let na_mv = (na_end - ref_mean) * 1000
+let cm_mv = (cm_end - ref_mean) * 1000
+let na_step_uv = (na_end - na_before) * 1e6
+echo "na_mv = $&na_mv"
+echo "cm_mv = $&cm_mv"
+echo "na_step_uv = $&na_step_uv"
 rusage totiter
 .endc
 .end

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Slow-corner mechanism and fixed charges of the pretune loop (study/fixed_charges/README.md)."""
 import argparse
+import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,26 +16,33 @@ HERE = Path(__file__).resolve().parent
 LOCK_DECK = HERE / "fixed_lock.sp"
 CHARGE_DECK = HERE / "fixed_charge.sp"
 CELLS = ("sr_cell", "cap_array", "pretune")
-WORKERS = 3
+WORKERS = 2
+# time points of one transient, a count limit well above the 48-strobe settling run
+POINTS = 400_000
 PERIOD_NS = 20.0
 TEST_NS = 2 * PERIOD_NS
 
 # Clock crossings in ns. zf, tr: ZERO falls and TEST rises after the edge that starts TP; tlen: TEST length;
 # zr: ZERO rises after the edge that starts Z1; c1s..c2e: CU1 and CU2 in TP (TN the same one cycle later);
-# tks, tke: TRK_N low in Z1; gns, gne: GS_N low in Z2; gds, gde: GS high in Z2.
-CLOCK_NAMES = ("zf", "tr", "tlen", "zr", "c1s", "c1e", "c2s", "c2e", "tks", "tke", "gns", "gne", "gds", "gde")
-# study/loop_gain's ideal clocks, the tt edges of the earlier clockgen, at every corner (pulse starts + 50 ps)
+# tks, tke: TRK_N low in Z1; gns, gne: GS_N low in Z2; gds, gde: GS high in Z2; azs, aze: AZ high in Z2.
+CLOCK_NAMES = ("zf", "tr", "tlen", "zr", "c1s", "c1e", "c2s", "c2e", "tks", "tke", "gns", "gne", "gds", "gde",
+               "azs", "aze")
+# study/loop_gain's ideal clocks, the tt edges of the earlier clockgen, at every corner (pulse starts + 50 ps);
+# AZ is study/autozero's window, 0.5 to 10.5 ns into Z2
 IDEAL = dict(zf=2.25, tr=4.45, tlen=40.0, zr=5.95, c1s=2.05, c1e=10.65, c2s=12.15, c2e=20.75,
-             tks=11.75, tke=20.65, gns=2.55, gne=21.65, gds=2.05, gde=22.15)
-# doc/clockgen.rst, Results: the windows of the first frame after the preset at each corner
+             tks=11.75, tke=20.65, gns=2.55, gne=21.65, gds=2.05, gde=22.15, azs=0.55, aze=10.55)
+# doc/clockgen.rst, Results: the first frame after the preset at each corner, clockgen of 175 devices;
+# tlen is the row's test_len_ns
 CLOCKGEN = {
-    "tt": dict(zf=1.19, tr=2.22, tlen=40.001, zr=2.87, c1s=2.05, c1e=10.31, c2s=11.85, c2e=20.37,
-               tks=11.93, tke=20.39, gns=1.74, gne=20.99, gds=3.41, gde=21.46),
-    "slow": dict(zf=1.59, tr=3.02, tlen=39.939, zr=3.87, c1s=2.76, c1e=10.42, c2s=12.54, c2e=20.48,
-                 tks=12.69, tke=20.50, gns=2.56, gne=21.33, gds=4.89, gde=21.96),
-    "fast": dict(zf=0.85, tr=1.54, tlen=40.067, zr=2.08, c1s=1.48, c1e=10.24, c2s=11.24, c2e=20.28,
-                 tks=11.25, tke=20.28, gns=1.09, gne=20.72, gds=2.21, gde=21.05),
+    "tt": dict(zf=1.18, tr=2.17, tlen=40.002, zr=2.82, c1s=2.00, c1e=10.32, c2s=11.66, c2e=20.33,
+               tks=10.19, tke=20.10, gns=2.05, gne=21.02, gds=4.45, gde=21.68, azs=1.99, aze=10.48),
+    "slow": dict(zf=1.59, tr=2.96, tlen=39.942, zr=3.80, c1s=2.70, c1e=10.42, c2s=12.30, c2e=20.44,
+                 tks=10.27, tke=20.13, gns=3.00, gne=21.37, gds=6.33, gde=22.26, azs=2.78, aze=10.63),
+    "fast": dict(zf=0.86, tr=1.51, tlen=40.066, zr=2.03, c1s=1.44, c1e=10.24, c2s=11.12, c2e=20.25,
+                 tks=10.14, tke=20.08, gns=1.27, gne=20.75, gds=2.91, gde=21.20, azs=1.33, aze=10.37),
 }
+# the clockgen_gap limit, the shortest break-before-make a remedy may use
+GAP_NS = 0.3
 
 # idealised parts, as exact edits of the rendered cells
 SWITCH = "0.5 * (1 + tanh(({on}) / 0.1))"
@@ -58,6 +67,13 @@ DRIVE_LINES = {
             + " / ron_zero)"),
 }
 RON_GATE = 2000.0
+# dummies on PTO at half the switch's size, gated by the ideal complement of its clock
+DUMMIES = {
+    "drive": ("XSD ", "VTESTN test_n 0 pulse({vdd} 0 {tr * 1n - edge / 2} {edge} {edge} {tlen * 1n - edge} {frame})",
+              "XDD pto test_n pto 0 "),
+    "zero": ("XSZ ", "VZERON zero_n 0 pulse(0 {vdd} {zf * 1n - edge / 2} {edge} {edge} "
+             "{2 * period + zr * 1n - zf * 1n - edge} {frame})", "XDZ pto zero_n pto 0 "),
+}
 # copies of drawn switches at V_REF with the gate at VDD, for the R_on of the idealised ones
 RON_COPIES = (("XRON ron", "VRON ron", "XSX "), ("XROND rond", "VROND rond", "XSD "), ("XRONZ ronz", "VRONZ ronz", "XSZ "))
 
@@ -78,6 +94,10 @@ class Variant:
     float_after_test: bool = True  # False: ZERO rises where TEST falls
     gap_before_test: bool = True   # False: ZERO falls where TEST rises
     cu_gap: float = None           # ns between CU1 and CU2 and between CU2 and CU1, window ends kept
+    float_ns: float = None         # ZERO rises this long after TEST falls
+    lead_ns: float = None          # ZERO falls this long before TEST rises
+    dummies: tuple = ()            # keys of DUMMIES placed on PTO
+    servo: bool = True             # False: AZ held low, so the servo's switches never move
 
 
 LOCK_VARIANTS = (
@@ -106,6 +126,14 @@ LOCK_VARIANTS = (
     Variant("clock_gate", "clockgen windows, gate switches ideal", clock="clockgen", gate="ideal"),
     Variant("clock_core", "clockgen windows, all four ideal", clock="clockgen", cu="fast", gate="ideal", vref="ideal",
             float_after_test=False),
+    Variant("clock_dummy_drive", "clockgen windows, half-size dummy on the drive switch", clock="clockgen",
+            dummies=("drive",)),
+    Variant("clock_float_short", f"clockgen windows, ZERO rises {GAP_NS:g} ns after TEST falls", clock="clockgen",
+            float_ns=GAP_NS),
+    Variant("clock_dummy_zero", "clockgen windows, half-size dummy on the ZERO switch", clock="clockgen",
+            dummies=("zero",)),
+    Variant("clock_lead_short", f"clockgen windows, ZERO falls {GAP_NS:g} ns before TEST rises", clock="clockgen",
+            lead_ns=GAP_NS),
 )
 
 # the charge deck runs on the clockgen windows of each corner, as the block does
@@ -121,6 +149,11 @@ CHARGE_VARIANTS = (
     Variant("drive", "drive and ZERO switches ideal at the drawn R_on", clock="clockgen", drive="ideal"),
     Variant("drive_nofloat", "drive and ZERO switches ideal, no PTO float", clock="clockgen", drive="ideal",
             float_after_test=False),
+    Variant("noservo", "AZ held low", clock="clockgen", servo=False),
+    Variant("dummy_drive", "half-size dummy on the drive switch", clock="clockgen", dummies=("drive",)),
+    Variant("float_short", f"ZERO rises {GAP_NS:g} ns after TEST falls", clock="clockgen", float_ns=GAP_NS),
+    Variant("dummy_zero", "half-size dummy on the ZERO switch", clock="clockgen", dummies=("zero",)),
+    Variant("lead_short", f"ZERO falls {GAP_NS:g} ns before TEST rises", clock="clockgen", lead_ns=GAP_NS),
 )
 # fixed charge of a mechanism: charge into X at R = 1/(f_c C_u) with it, less without it
 MECHANISMS = (
@@ -132,10 +165,19 @@ MECHANISMS = (
     ("(b) CU1/CU2 gaps, 10 ohm switches", "cu_fast", "cu_fast_gap"),
     ("(c) C_u top plate and switch charge", "base", "cu_ron"),
     ("(d) gate switch and dummy", "base", "gate"),
+    ("servo switches on X (AZ held low)", "base", "noservo"),
+)
+# what each remedy leaves of (a) or (b), against the same removal as the row it remedies
+REMEDIES = (
+    ("(a) remedy 1: half-size dummy on the drive switch", "dummy_drive", "nofloat"),
+    (f"(a) remedy 2: ZERO rises {GAP_NS:g} ns after TEST falls", "float_short", "nofloat"),
+    ("(b) remedy 1: half-size dummy on the ZERO switch", "dummy_zero", "nogap"),
+    (f"(b) remedy 2: ZERO falls {GAP_NS:g} ns before TEST rises", "lead_short", "nogap"),
 )
 # not a fixed charge: the share of C_u V_t that the drawn switches leave unsettled
 SETTLING = ("C_u switch settling (R_on, not charge)", "cu_ron", "cu_fast")
 V_T = 0.05
+BAR_PCT = 0.1
 
 
 def replace_lines(text, edits):
@@ -177,6 +219,34 @@ def device_of(point, prefix):
     return device_of_text(netlist.render(point, "pretune"), prefix)
 
 
+def halved(device):
+    # 'sg13_hv_nmos w=40u l=0.45u ng=8' -> 'sg13_hv_nmos w=20u l=0.45u ng=4'; an odd finger count keeps its fingers
+    words = device.split()
+    widths = [index for index, word in enumerate(words) if word.startswith("w=")]
+    fingers = [index for index, word in enumerate(words) if word.startswith("ng=")]
+    if len(widths) != 1 or len(fingers) > 1:
+        raise FixedChargeError(f"{device!r}: needs one w= and at most one ng=")
+    match = re.fullmatch(r"w=([0-9.]+)u", words[widths[0]])
+    if not match:
+        raise FixedChargeError(f"{device!r}: width {words[widths[0]]!r} is not in um")
+    words[widths[0]] = f"w={float(match.group(1)) / 2:g}u"
+    if fingers:
+        count = int(words[fingers[0]][3:])
+        if count % 2 == 0:
+            words[fingers[0]] = f"ng={count // 2}"
+    return " ".join(words)
+
+
+def dummy_lines(point, variant):
+    lines = []
+    for key in variant.dummies:
+        if key not in DUMMIES:
+            raise FixedChargeError(f"{variant.key}: no dummy {key!r}; known: {', '.join(DUMMIES)}")
+        prefix, clock, instance = DUMMIES[key]
+        lines += [clock, instance + halved(device_of(point, prefix))]
+    return "\n".join(lines)
+
+
 def clock_of(variant, corner):
     if variant.clock == "ideal":
         clock = dict(IDEAL)
@@ -184,10 +254,18 @@ def clock_of(variant, corner):
         clock = dict(CLOCKGEN[corner.name])
     else:
         raise FixedChargeError(f"{variant.key}: clock {variant.clock!r} is neither ideal nor clockgen")
+    if not variant.float_after_test and variant.float_ns is not None:
+        raise FixedChargeError(f"{variant.key}: float_ns needs the float after TEST")
+    if not variant.gap_before_test and variant.lead_ns is not None:
+        raise FixedChargeError(f"{variant.key}: lead_ns needs the gap before TEST")
     if not variant.float_after_test:
         clock["zr"] = clock["tr"] + clock["tlen"] - TEST_NS
+    if variant.float_ns is not None:
+        clock["zr"] = clock["tr"] + clock["tlen"] - TEST_NS + variant.float_ns
     if not variant.gap_before_test:
         clock["zf"] = clock["tr"]
+    if variant.lead_ns is not None:
+        clock["zf"] = clock["tr"] - variant.lead_ns
     if variant.cu_gap is not None:
         # the windows start earlier and end where they did, so C_u leaves LO and X at the same instants
         clock["c2s"] = clock["c1e"] + variant.cu_gap
@@ -214,26 +292,33 @@ def alterations(variant):
     return lines
 
 
-def deck(point, corner, variant, path, strobes=None):
+def deck(point, corner, variant, path, strobes=None, servo=None):
     title, _, body = path.read_text().partition("\n")
     values = {"f_c": point.pretune.f_c * 1e6}
     values.update(clock_of(variant, corner))
     if strobes is not None:
         values["strobes"] = strobes
+    if servo is not None:
+        values["servo_offset"], values["null_offset"] = servo
     body = set_params(body, values, path.name)
     copies = "\n".join(f"{source} lev 1m\n{copy} vdd lev 0 {device_of(point, prefix)}" for copy, source, prefix in RON_COPIES)
     for marker, text in (("*RON_DEVICE*", copies),
+                         ("*DUMMIES*", dummy_lines(point, variant)),
                          ("*VARIANT*", "\n".join(alterations(variant)))):
         if body.count(marker) != 1:
             raise FixedChargeError(f"{path.name}: needs exactly one {marker} line")
         body = body.replace(marker, text)
+    if not variant.servo:
+        body = replace_lines(body, {"VAZ": ("VAZ az 0 pulse(", "VAZ az 0 dc 0")})
     header = [title, corner.libraries(), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
               f".param ron_gate = {RON_GATE:g}", ".param ron_drive = 100", ".param ron_zero = 1000"]
     return "\n".join(header + [cell_text(point, variant, held=path == CHARGE_DECK), body])
 
 
 LOCK_FIGURES = ("vref_v", "ron_cu_ohm", "ron_drive_ohm", "ron_zero_ohm", "vt_hi_v", "vt_lo_v", "c_u_pf", "vov_v", "held_vgs", "lock_err_pct",
-                "hi_mv", "lo_mv", "x_uv")
+                "hi_mv", "lo_mv", "x_uv", "na_mv", "cm_mv", "na_step_uv")
+# strobes of the run that gives the servo's start, from V_REF on clockgen windows
+SETTLE_STROBES = 48
 
 
 def read_lock(name, figures):
@@ -286,29 +371,66 @@ def read_charge(name, figures):
     return found
 
 
-def run_jobs(point, corners, variants, path, figures, reader, keep=None, strobes=None):
+def run_jobs(point, corners, variants, path, figures, reader, keep=None, strobes=None, servo=None):
     jobs, keys = [], []
     for variant in variants:
         for corner in corners:
             name = f"{path.stem}_{variant.key}_{corner.name}"
-            jobs.append((deck(point, corner, variant, path, strobes), name, figures, keep, "ngspice", True))
+            start = None if servo is None else servo[corner.name]
+            jobs.append((deck(point, corner, variant, path, strobes, start), name, figures, keep, "ngspice", True,
+                         POINTS))
             keys.append((variant.key, corner.name, name))
-    results = spice.run_many(jobs, workers=WORKERS)
-    return {(key, corner): reader(name, found) for (key, corner, name), found in zip(keys, results)}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        outputs = list(pool.map(attempt, jobs))
+    results, failures = {}, {}
+    for (key, corner, name), found in zip(keys, outputs):
+        if isinstance(found, Exception):
+            failures[key, corner] = str(found)
+        else:
+            results[key, corner] = reader(name, found)
+    return results, failures
 
 
-def lock_table(results, variants, corners):
+def attempt(job):
+    # a run that ngspice cannot finish is listed as failed, and the other runs of the study go on
+    try:
+        return spice.run(*job)
+    except spice.SpiceError as error:
+        return error
+
+
+def variant_of(key, variants):
+    found = [variant for variant in variants if variant.key == key]
+    if len(found) != 1:
+        raise FixedChargeError(f"{len(found)} variants named {key!r}, not one")
+    return found[0]
+
+
+def servo_start(found):
+    # the servo's settled hold node and nulling gate against V_REF, V, from a read_lock result
+    return found["na_mv"] * 1e-3, found["cm_mv"] * 1e-3
+
+
+def cell(value, form):
+    return f"{'failed':>{len(format(0.0, form))}}" if value is None else format(value, form)
+
+
+def lock_table(results, variants, corners, base=None):
+    # a failed run shows as failed in its own cells and in the changes that need it
     names = [corner.name for corner in corners]
-    lines = [f"{'variant':<52} " + " ".join(f"{name:>8}" for name in names) + "   " +
-             " ".join(f"{'d ' + name:>8}" for name in names) + "   last step % of R"]
-    base = variants[0].key
+    base = base or variants[0].key
+    lines = [f"{'variant':<56} " + " ".join(f"{name:>8}" for name in names) + "   " +
+             " ".join(f"{'d ' + name:>8}" for name in names) + f"   change against {base}; last step % of R"]
     for variant in variants:
-        errors = [results[variant.key, name]["lock_err_pct"] for name in names]
-        changes = [error - results[base, name]["lock_err_pct"] for error, name in zip(errors, names)]
-        steps = [results[variant.key, name]["last_step_pct"] for name in names]
-        lines.append(f"{variant.label:<52} " + " ".join(f"{value:+7.2f}%" for value in errors) + "   " +
-                     " ".join(f"{value:+7.2f}%" for value in changes) + "   " +
-                     " ".join(f"{value:+.3f}" for value in steps))
+        found = [results.get((variant.key, name)) for name in names]
+        reference = [results.get((base, name)) for name in names]
+        errors = [None if item is None else item["lock_err_pct"] for item in found]
+        changes = [None if error is None or other is None else error - other["lock_err_pct"]
+                   for error, other in zip(errors, reference)]
+        steps = [None if item is None else item["last_step_pct"] for item in found]
+        lines.append(f"{variant.label:<56} " + " ".join(cell(value, "+7.2f") + "%" for value in errors) + "   " +
+                     " ".join(cell(value, "+7.2f") + "%" for value in changes) + "   " +
+                     " ".join(cell(value, "+.3f") for value in steps))
     return lines
 
 
@@ -327,24 +449,42 @@ def charge_table(results, corners):
     lines = [f"{'variant':<46} " + " ".join(f"{'Q ' + name + ' fC':>11}" for name in names) +
              "   open-loop lock %    frame-to-frame fC"]
     for variant in CHARGE_VARIANTS:
-        if (variant.key, names[0]) not in results:
+        rows = [results.get((variant.key, name)) for name in names]
+        if all(row is None for row in rows):
             continue
-        rows = [results[variant.key, name] for name in names]
-        lines.append(f"{variant.label:<46} " + " ".join(f"{row['q_target_fc']:11.3f}" for row in rows) + "   " +
-                     " ".join(f"{row['open_lock_pct']:+6.2f}" for row in rows) + "   " +
-                     " ".join(f"{row['drift_fc']:.3f}" for row in rows))
+        lines.append(f"{variant.label:<46} " + " ".join(cell(row and row["q_target_fc"], "11.3f") for row in rows)
+                     + "   " + " ".join(cell(row and row["open_lock_pct"], "+6.2f") for row in rows) + "   " +
+                     " ".join(cell(row and row["drift_fc"], ".3f") for row in rows))
     lines.append("")
     lines.append(f"{'fixed charge, % of 2 C_u V_t (V_t 50 mV)':<46} " + " ".join(f"{name:>11}" for name in names) +
                  "   bar 0.1 %")
-    for label, present, removed in MECHANISMS + (SETTLING,):
-        if (present, names[0]) not in results or (removed, names[0]) not in results:
+    ran = {key for key, _ in results}
+    for label, present, removed in MECHANISMS + (SETTLING,) + REMEDIES:
+        if present not in ran or removed not in ran:
             continue
-        shares = [(results[present, name]["q_target_fc"] - results[removed, name]["q_target_fc"])
-                  / results[present, name]["unit_fc"] * 100 for name in names]
-        met = "" if label.startswith("C_u switch settling") else (
-            "  met" if all(abs(share) <= 0.1 for share in shares) else "  missed")
-        lines.append(f"{label:<46} " + " ".join(f"{share:+10.3f}%" for share in shares) + met)
+        pairs = [(results.get((present, name)), results.get((removed, name))) for name in names]
+        shares = [None if None in pair else share(*pair) for pair in pairs]
+        if None in shares:
+            met = "  failed"
+        else:
+            met = "" if label.startswith("C_u switch settling") else "  " + bar_verdict(shares)
+        lines.append(f"{label:<46} " + " ".join(cell(value, "+10.3f") + "%" for value in shares) + met)
     return lines
+
+
+def share(present, removed):
+    # fixed charge of a mechanism in % of 2 C_u V_t, from the charges at the target with and without it
+    return (present["q_target_fc"] - removed["q_target_fc"]) / present["unit_fc"] * 100
+
+
+def bar_verdict(shares, bar=BAR_PCT):
+    try:
+        values = [float(value) for value in shares]
+    except (TypeError, ValueError):
+        raise FixedChargeError(f"fixed charges {shares!r} are not numbers") from None
+    if not values or not all(math.isfinite(value) for value in values):
+        raise FixedChargeError(f"fixed charges {shares!r} give no verdict")
+    return "met" if all(abs(value) <= bar for value in values) else "missed"
 
 
 def main(argv=None):
@@ -354,30 +494,61 @@ def main(argv=None):
     parser.add_argument("--only", help="comma-separated variant keys")
     parser.add_argument("--keep", help="folder for the rendered decks")
     parser.add_argument("--strobes", type=int)
+    parser.add_argument("--settle", type=int, default=SETTLE_STROBES,
+                        help="strobes of the run that sets the servo's start; 0 starts it at V_REF")
+    parser.add_argument("--servo", help="servo start of an earlier settling run instead of a new one, "
+                        "CORNER:NA:CM in mV against V_REF, comma-separated")
     options = parser.parse_args(argv)
 
     point = sizing.load(options.sizing)
     corners = spice.corners()
     chosen = set(options.only.split(",")) if options.only else None
+    failed = {}
     if options.study in ("lock", "all"):
         variants = [variant for variant in LOCK_VARIANTS if chosen is None or variant.key in chosen]
-        results = run_jobs(point, corners, variants, LOCK_DECK, LOCK_FIGURES, read_lock, options.keep,
-                           options.strobes)
-        print(f"lock error, sizing {options.sizing}; change against the first row")
+        servo = None
+        if options.servo:
+            servo = parse_servo(options.servo, [corner.name for corner in corners])
+            print("servo start " + ", ".join(f"{name} NA {na * 1e3:+.3f} CM {cm * 1e3:+.3f} mV"
+                                             for name, (na, cm) in servo.items()) + " against V_REF, as given")
+        elif options.settle:
+            settled, failures = run_jobs(point, corners, [variant_of("clock", LOCK_VARIANTS)], LOCK_DECK,
+                                         LOCK_FIGURES, read_lock, options.keep, options.settle)
+            if failures:
+                raise FixedChargeError("the settling run failed: " + "; ".join(failures.values()))
+            servo = {corner.name: servo_start(settled["clock", corner.name]) for corner in corners}
+            print(f"servo start from {options.settle} strobes on clockgen windows, from V_REF")
+            for corner in corners:
+                found = settled["clock", corner.name]
+                print(f"  {corner.name:<5} NA {found['na_mv']:+.3f} mV, CM {found['cm_mv']:+.3f} mV against V_REF, "
+                      f"NA step in the last frame {found['na_step_uv']:+.1f} uV, lock {found['lock_err_pct']:+.3f} %, "
+                      f"last step {found['last_step_pct']:+.3f} % of R")
+        results, failures = run_jobs(point, corners, variants, LOCK_DECK, LOCK_FIGURES, read_lock, options.keep,
+                                     options.strobes, servo)
+        failed.update(failures)
+        print(f"lock error, sizing {options.sizing}")
         print("\n".join(lock_table(results, variants, corners)))
+        if any(variant.key == "clock" for variant in variants):
+            print("\n".join(lock_table(results, [variant for variant in variants if variant.clock == "clockgen"],
+                                       corners, base="clock")))
         for variant in variants:
             for corner in corners:
-                found = results[variant.key, corner.name]
+                found = results.get((variant.key, corner.name))
+                if found is None:
+                    continue
                 print(f"  {variant.key:<8} {corner.name:<5} C_u {found['c_u_pf']:.3f} pF  V_ov {found['vov_v']:.3f} V  "
                       f"V_REF {found['vref_v']:.4f} V  R_on(C_u sw) {found['ron_cu_ohm']:.0f} ohm  "
                       f"op HI {found['vt_hi_v'] * 1000:.2f} LO {found['vt_lo_v'] * 1000:.2f} mV  "
-                      f"frame mean HI {found['hi_mv']:.2f} LO {found['lo_mv']:.2f} mV  X-V_REF {found['x_uv']:+.1f} uV")
+                      f"frame mean HI {found['hi_mv']:.2f} LO {found['lo_mv']:.2f} mV  X-V_REF {found['x_uv']:+.1f} uV  "
+                      f"NA {found['na_mv']:+.3f} CM {found['cm_mv']:+.3f} mV, NA step {found['na_step_uv']:+.1f} uV")
     if options.study in ("charge", "all"):
         variants = [variant for variant in CHARGE_VARIANTS if chosen is None or variant.key in chosen]
-        results = run_jobs(point, corners, variants, CHARGE_DECK, CHARGE_FIGURES, read_charge, options.keep)
+        results, failures = run_jobs(point, corners, variants, CHARGE_DECK, CHARGE_FIGURES, read_charge,
+                                     options.keep)
+        failed.update(failures)
         print(f"charge into X per frame at R = 1/(f_c C_u), X and VG held, sizing {options.sizing}")
         print("\n".join(charge_table(results, corners)))
-        if ("base", corners[0].name) in results and ("nofloat", corners[0].name) in results:
+        if all(("base", corner.name) in results and ("nofloat", corner.name) in results for corner in corners):
             print("charge into X while PTO floats, against C_PTO x PTO's step (hand check in the README)")
             for corner in corners:
                 base = results["base", corner.name]
@@ -387,7 +558,25 @@ def main(argv=None):
                 print(f"  {corner.name:<5} (a) of the table {base['q_target_fc'] - without['q_target_fc']:+.2f} fC; "
                       f"C_u {base['c_u_pf']:.3f} pF, R_on of the C_u, drive and ZERO switches {base['ron_cu_ohm']:.0f}, "
                       f"{base['ron_drive_ohm']:.0f} and {base['ron_zero_ohm']:.0f} ohm, V_REF {base['vref_v']:.4f} V")
-    return 0
+    for (key, corner), message in failed.items():
+        print(f"failed: {key} {corner}: {message}")
+    return 1 if failed else 0
+
+
+def parse_servo(text, names):
+    # 'tt:2.420:-0.716,slow:...' in mV -> {'tt': (2.420e-3, -0.716e-3), ...}, one entry for every corner
+    servo = {}
+    for item in text.split(","):
+        parts = item.strip().split(":")
+        if len(parts) != 3:
+            raise FixedChargeError(f"servo start {item!r} is not CORNER:NA:CM")
+        try:
+            servo[parts[0]] = (float(parts[1]) * 1e-3, float(parts[2]) * 1e-3)
+        except ValueError:
+            raise FixedChargeError(f"servo start {item!r} has no numbers") from None
+    if sorted(servo) != sorted(names):
+        raise FixedChargeError(f"servo start for {', '.join(sorted(servo))}, corners are {', '.join(sorted(names))}")
+    return servo
 
 
 if __name__ == "__main__":

@@ -17,6 +17,8 @@
 .param sum_start = 0.82
 .param top_start = 0.82
 .param cu_start = 0.82
+.param null_start = 0.82
+.param servo_start = 0.82
 .option rshunt = 1e12 klu
 
 * frame timing from the rising edge that starts TP, as clockgen gives it at tt
@@ -61,12 +63,14 @@ VGS gs gs_first pulse(0 {vdd} {3 * period + t_gate - 0.5n} {edge} {edge} {w_gate
 * switch closes only after t = 0, because the operating point does not converge with it closed
 VGSN0 gs_n_first 0 pwl(0 0 {t_close} 0 {t_close + edge} {-vdd} {t_open - edge / 2} {-vdd} {t_open + edge / 2} 0)
 VGS0 gs_first 0 pwl(0 0 {t_close - 0.5n} 0 {t_close - 0.5n + edge} {vdd} {t_open + 0.5n - edge / 2} {vdd} {t_open + 0.5n + edge / 2} 0)
+* the integrator's auto-zero window, as in study/autozero
+VAZ az 0 pulse(0 {vdd} {3 * period + 0.5n} {edge} {edge} {10n - edge} {frame})
 
 * loop under study, the element in its pretune position
 ELEV lev 0 xp.vref 0 1
 XS lev lev pto pti vg 0 vdd gs gs_n vdd 0 sr_cell
 XC cut 0 cf 0 0 cap_array
-XP pto pti vg cut ib test zero cu1 cu2 trk_n vdd 0 pretune
+XP pto pti vg cut ib test zero cu1 cu2 trk_n az vdd 0 pretune
 
 * R0 of the held cell, copies at V_DS = +-1 mV with the tuned cell's V_GS
 VUP up lev 1m
@@ -96,6 +100,8 @@ VCM cm 0 dc 0 ac 1
 * loop nodes at the start of TP
 .ic v(xs.gi)={in_start} v(xs.go)={out_start} v(xp.o)={int_start} v(xp.h)={hold_start} v(vg)={drive_start}
 .ic v(pti)={sum_start} v(pto)={top_start} v(cut)={cu_start}
+* the servo's nulling gate and hold node float in the operating point
+.ic v(xp.cm)={null_start} v(xp.na)={servo_start}
 
 .control
 set noaskquit
@@ -155,6 +161,8 @@ alterparam drive_start = $gate
 alterparam sum_start = $vref
 alterparam top_start = $vref
 alterparam cu_start = $vref
+alterparam null_start = $vref
+alterparam servo_start = $vref
 reset
 tran 0.05n $&t_lead 0 0.05n
 
@@ -172,6 +180,8 @@ meas tran locked_drive find v(vg) at=$&when
 meas tran locked_sum find v(pti) at=$&when
 meas tran locked_top find v(pto) at=$&when
 meas tran locked_cu find v(cut) at=$&when
+meas tran locked_null find v(xp.cm) at=$&when
+meas tran locked_servo find v(xp.na) at=$&when
 let level = locked_in + shift
 alterparam in_start = $&level
 let level = locked_out + shift
@@ -185,6 +195,8 @@ alterparam drive_start = $&level
 alterparam sum_start = $&locked_sum
 alterparam top_start = $&locked_top
 alterparam cu_start = $&locked_cu
+alterparam null_start = $&locked_null
+alterparam servo_start = $&locked_servo
 reset
 tran 0.05n $&t_stop 0 0.05n
 

@@ -24,6 +24,7 @@ BAND = 1e-3
 FIRST = 3
 SETTLE_LIMIT = 7
 FLOOR = 0.01
+WORKERS = 2
 CLOCK = re.compile(r"^\.param f_c = \S+[ \t]*$", re.M)
 
 
@@ -167,7 +168,7 @@ def main(argv=None):
     jobs = [(deck(point, corner, options.strobes), f"loop_gain_{corner.name}", FIGURES, options.keep, "ngspice", True)
             for corner in corners]
     results = {corner.name: read(corner, figures, options.strobes)
-               for corner, figures in zip(corners, spice.run_many(jobs))}
+               for corner, figures in zip(corners, spice.run_many(jobs, workers=WORKERS))}
 
     print(f"sizing {options.sizing}" + (f" with {', '.join(options.changes)}" if options.changes else ""))
     print(f"{'corner':<6} {'g_0':>6} {'g_1':>6} {'g_2':>6} {'settle':>6} {'V_ov':>6} {'C_u':>6} {'lock':>7} "

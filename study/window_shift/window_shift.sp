@@ -102,6 +102,8 @@ VCM cm 0 dc 0 ac 1
 * loop nodes at the start of Z1
 .ic v(xs.gi)={gate_start} v(xs.go)={gate_start} v(xp.o)={gate_start} v(xp.h)={gate_start} v(vg)={gate_start}
 .ic v(pti)={level_start} v(pto)={level_start} v(cut)={level_start}
+* the servo's hold node and nulling gate float in the operating point
+.ic v(xp.na)={level_start} v(xp.cm)={level_start}
 
 .control
 set noaskquit

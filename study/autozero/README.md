@@ -1,6 +1,6 @@
 # Offset of the pretune integrator
 
-An offset at the summing node X moves the lock, because the element sees HI - X in the test cycles and V_REF - X in Z1 and Z2 while C_u takes X - LO. With X = V_REF + e the balance gives R = (T/C_u)(V_t - 2e)/(V_t + e), about 3e/V_t of lock error. The plan's share for the offset is +-0.4 % over the 40 samples, so e must stay within about 70 uV. This study measures the lock over mismatch seeds on ideal clocks, for the drawn integrator and for two auto-zero schemes.
+An offset at the summing node X moves the lock, because the element sees HI - X in the test cycles and V_REF - X in Z1 and Z2 while C_u takes X - LO. With X = V_REF + e the balance gives R = (T/C_u)(V_t - 2e)/(V_t + e), about 3e/V_t of lock error. The plan's share for the offset is +-0.4 % over the 40 samples, so e must stay within about 70 uV. This study measures the lock over mismatch seeds on ideal clocks, for the drawn integrator with its offset servo and for the schemes tried before it.
 
 ## Testbench
 
@@ -13,17 +13,19 @@ An offset at the summing node X moves the lock, because the element sees HI - X 
 
 `run.py` builds one of three pretune netlists from the rendered cell.
 
-| variant | change to the drawn pretune |
+| variant | pretune |
 | --- | --- |
-| drawn | none |
-| nulling | a nulling pair (2/2 um, 2 uA) on the first stage's drains, driven from a 2 pF hold node; in AZ, O drives the hold node, C_int's O plate is floated by a pMOS switch and the reference input of the pair is moved from V_REF to X |
-| servo | a nulling pair (10/2 um ng 2, 10 uA) driven from a 1 pF node CM, and an auxiliary OTA (8/2 um ng 2 pair, 4/4 um mirror) that integrates X - V_REF onto CM outside AZ; in AZ, the OTA's input is moved to V_REF and its output is closed onto its inverting gate, whose 2 pF hold capacitor to V_REF then stores its offset (with a half-size dummy on the switch) |
+| drawn | as drawn, with the offset servo of doc/pretune.rst |
+| bare | the drawn cell without its two servo blocks, the integrator as it was before the servo |
+| nulling | bare, with a nulling pair (2/2 um, 2 uA) on the first stage's drains, driven from a 2 pF hold node; in AZ, O drives the hold node, C_int's O plate is floated by a pMOS switch and the reference input of the pair is moved from V_REF to X |
 
 ```
-PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python study/autozero/run.py VARIANT [--seeds 0,1,2] [--strobes N] [--tail W] [--window NS] [--set KEY=VALUE]
+PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python study/autozero/run.py VARIANT [--seeds 0,1,2] [--strobes N] [--window NS] [--mismatch all|amplifier] [--keep NAMES] [--set KEY=VALUE]
 ```
 
-`--set` changes a copy of the sizing point, never the design file. `--tail` sets the OTA's tail width (2 uA per um) and `--window` the AZ width. The seeds run three at a time, one ngspice thread each. The script prints the least and greatest lock over the seeds and returns 1 unless both are within +-0.4 %. `tests/test_autozero.py` checks that choice and the variant names.
+`--set` changes a copy of the sizing point, never the design file, and `--window` sets the AZ width. With `--mismatch amplifier` every kit device outside the integrator's amplifier and servo gets `mm_ok=0`, so that a seed draws mismatch only there, and the script judges each seed's lock less that of seed 0 (the residual offset's share of the lock). `--keep` narrows that set to the instances named. The seeds run three at a time, one ngspice thread each. The script prints the least and greatest lock (or shift) over the seeds and returns 1 unless both are within +-0.4 %. `tests/test_autozero.py` checks those choices, the removal of the servo blocks and the mismatch edit.
+
+Runs before the servo moved into the cell used the `servo` variant of `run.py` at commit 90a4954, which added the servo of attempts 2 and 3 to the bare cell with `--tail` and `--link` for its tail and link widths.
 
 ## Results
 
@@ -74,4 +76,33 @@ The third attempt is the servo with that switch at W 0.3 um (`--link 0.3`, defau
 
 The servo holds X within 0.2 mV of V_REF on every seed, up to 1.2 % of lock by the balance above and still three times the plan's share, against up to 1.3 mV without it. The lock then spreads less for most seeds (-2.80 to -0.49 % for seeds other than 4), and the common part of about -2 % is the loop's own (fixed charges and window timing, doc/pretune.rst). Seed 4 reads -6.20 % with only +125 uV at X, and it read -4.79 % with +202 uV without the servo, so its error comes from a mismatch outside the amplifier, which this study does not separate (the rails' source and sink currents and the rail resistors are candidates). The servo was run at tt only, on ideal clocks, and is not in the cell.
 
-Not run: the slow and fast corners, more than three seeds of an auto-zero scheme, and either scheme in the block. Neither scheme is in the sizing point.
+The commands in the tables above name the variants of `run.py` at commit 90a4954, where `drawn` was the cell without the servo (`bare` now).
+
+## The servo in the cell
+
+The fourth attempt put the servo of attempt 3 into the pretune cell, with AZ from clockgen. On ideal clocks, `drawn --seeds 0,...,40 --strobes 30 --mismatch amplifier` gave a lock of -2.575 % at seed 0 and shifts of -0.90 to +1.58 % from it over seeds 1 to 40 (mean +0.14 %, sigma 0.53 %), with X - V_REF from -102 to +293 uV. In the lock bench of the block (`signoff sim signoff/sr_tia.toml lock --corner C --schematic --samples 0`) it made matters worse, +8.93 and +11.06 % for A and B at tt, +18.6 % for B at slow and +11.3 % at fast, against +2.39 and +1.46 % at tt without the servo. The gain per strobe rose to 1.06 at tt and 1.66 at fast.
+
+Waveforms of the block at tt showed why. X sat 1.0 to 1.3 mV below V_REF in every frame, and NA settled 1.6 mV above V_REF while the OTA's offset was about 2.6 mV. The OTA follows NA with a time constant C/g_m of about 31 ns, so each AZ window of 8.5 ns leaves NA only part of the way, and NA stops where the OTA puts back in AZ the charge that the switches take from it in every frame. The offset left is then about Q/(g_m t_AZ), which does not fall with a larger hold capacitor. With clockgen's AZ, whose rise takes 0.7 ns, the dummy's cancellation no longer held, and Q was about 0.3 fC. The gain per strobe rose because the servo, at a time constant of about 30 ns with CM at 1 pF, also integrates the summing node's excursions that carry the lock signal.
+
+Scratch copies of the block deck at tt, edited by a script that is not kept, tried the remedies below. A and B are err_a_pct and err_b_pct; X is the mean of X - V_REF over cycles 60 to 68.
+
+| change to the attempt-4 servo | A | B | g_b | X (uV) |
+| --- | --- | --- | --- | --- |
+| none | +8.93 % | +11.06 % | 1.06 | -1000 to -1300 |
+| link in series with a switch on AZ_N delayed by two inverters | +15.25 % | +16.37 % | 1.06 | -1880 |
+| bottom-plate store (CB floats from AZ's fall until the close switch opens) | -1.15 % | +4.11 % | 0.99 | +507 |
+| the same, hold capacitor 1 pF | -1.98 % | +0.37 % | 0.88 | +609 |
+| the same, close switch three inverters after AZ_N, no dummy | +1.92 % | +3.66 % | 0.94 | +21 |
+| the same, CM 5 pF | +2.60 % | +4.05 % | 0.57 | -73 |
+| the same, OTA pair 80/2 um ng 8 | +8.46 % | +7.97 % | 0.72 | -947 |
+
+The bottom-plate store with the delayed close switch and no dummy is the fifth attempt, now in the cell (doc/pretune.rst), with CM at 5 pF, which brought the gain per strobe back to 0.57 at tt, 0.92 at slow and 0.81 at fast. A larger OTA pair made the offset worse again. In that deck, which started NA at V_REF, B's window still saw X 0.39 mV low, because NA needs several AZ windows to reach the OTA's offset. The lock bench therefore starts NA 2.5 mV above V_REF, the OTA's settled offset at tt, and gives B -0.07 % there with X within 0.1 mV of V_REF.
+
+| run (command) | seed 0 | seeds 1 to 40 | X - V_REF, seeds 1 to 40 (uV) |
+| --- | --- | --- | --- |
+| attempt 4 (`drawn --seeds 0,...,40 --strobes 30 --mismatch amplifier`, servo of attempt 3 in the cell) | -2.575 % | shifts -0.90 to +1.58 %, sigma 0.53 % | -102 to +293 |
+| attempt 5, the cell now (the same command) | -5.398 % | shifts -1.36 to +2.28 %, sigma 0.80 % | +78 to +675 |
+
+Runs of 2026-12-23 at tt. Both miss the +-0.4 % share. On these ideal clocks (100 ps edges, AZ 10 ns) the fifth attempt leaves X 442 uV above V_REF at seed 0, while in the block, on clockgen's AZ (0.7 ns rise, 8.4 ns wide), it stays within 0.1 mV. The store still depends on the edges and the width of AZ. Only the charge that the close switch and the link move as AZ starts is left to the OTA's partial settling in AZ, and about Q/(g_m t_AZ) of it stays as offset. A faster OTA or a store that takes that charge off NA is the next step.
+
+Not run: the slow and fast corners on ideal clocks, and a block run that separates the servo's recovery from the bench's start (doc/pretune.rst).

@@ -15,10 +15,13 @@ Rule 4 of the pretune loop asks for a gain per strobe g = 2 C_u V_t eta / (C_int
 | TRK_N | low from 51.7 to 60.6 |
 | GS_N | low from 62.5 to 81.6, the whole Z2 |
 | GS | 62.0 to 82.1, the dummy's window 0.5 ns wider on both sides |
+| AZ | 60.5 to 70.5, the window of study/autozero |
 
 The deck first fits R = R_F1/(V_GS - V_T) on two copies of sr_cell at V_DS = +-1 mV, once at V_GS 1.0 and 1.2 V and again at +-25 mV around the lock point that fit gives, and takes C_u of the drawn array from an ac point. V_ov at lock is R_F1/R_target of the second fit, that is R/(dR/dV_GS) at lock, and the start is the V_GS at which R is 10 % above R_target.
 
 The loop's own offsets between the held gate, VG, the track-and-hold (H) and the integrator output (O) are about 10 mV at slow. Started with all of them at one level, the first Z2 moves the gate away from lock, and the first steps then say nothing about g. The deck therefore runs twice. The first pass starts every gate node at the start level and locks for 20 strobes. The second pass starts from that locked state at the start of TP, with the gates, VG, H and O moved together by the amount that puts the held gate 10 % off lock, and runs 24 strobes. The gate switch is closed for the first 1.6 ns of each pass, as at the end of every Z2, but only from 0.6 ns on, because the operating point does not converge with it closed.
+
+AZ drives the integrator's offset servo. Note that with these edges AZ rises 0.1 ns before TRK_N, whereas clockgen's TRK_N rises at least 1.2 ns before AZ. The servo's hold node NA and nulling gate CM float in the operating point, so they are preset by `.ic`, to V_REF in the first pass and to the first pass's final state in the second. The servo is not settled after the 20 strobes of the first pass at slow, because its hold node takes about 50 frames there (study/fixed_charges).
 
 The held V_GS of the IN-side device is sampled 3 ns into each frame, after GS has fallen and before TEST rises. Sample k follows k strobes.
 
@@ -40,11 +43,11 @@ A corner counts as in the window when g_0, g_1 and g_2 all lie between 0.5 and 1
 PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python study/loop_gain/run.py [SIZING] [--set KEY=VALUE ...]
 ```
 
-`--set` changes a copy of the sizing point (for example `--set pretune.int_cap.c=4.0`), never the design file. The three corners run side by side, one ngspice thread each, with a fixed largest step of 0.05 ns and `.option klu`. The run length is set by the strobe counts. One run took about 100 s on three cores. The script returns 1 unless every corner is in the window and settles within seven strobes. `tests/test_loop_gain.py` checks the gain and settling arithmetic.
+`--set` changes a copy of the sizing point (for example `--set pretune.int_cap.c=4.0`), never the design file. The three corners run two at a time, one ngspice thread each, with a fixed largest step of 0.05 ns and `.option klu`. The run length is set by the strobe counts. One run took about 100 s on three cores before the servo was added. The script returns 1 unless every corner is in the window and settles within seven strobes. `tests/test_loop_gain.py` checks the gain and settling arithmetic.
 
 ## Results
 
-Runs of 2026-12-23 on `design/sr_tia.yaml` as it stands (C_int 3 pF, buffer tail 25 uA, C_H 2 pF), each row with the changes named. V_ov is 0.221 V at tt, 0.343 V at slow and 0.148 V at fast, and C_u is 4.751, 5.214 and 4.289 pF. Neither changes between the rows.
+Runs of 2026-12-23 on `design/sr_tia.yaml` as it stood before the offset servo (C_int 3 pF, buffer tail 25 uA, C_H 2 pF), each row with the changes named. The pretune cell had no AZ port then, and the table was not repeated with the servo. V_ov is 0.221 V at tt, 0.343 V at slow and 0.148 V at fast, and C_u is 4.751, 5.214 and 4.289 pF. Neither changes between the rows.
 
 | sizing | g_0, g_1, g_2 tt | slow | fast | settle tt, slow, fast |
 | --- | --- | --- | --- | --- |
@@ -79,6 +82,7 @@ C_H is an sr_cell value that the hold module sizes for droop and feedthrough, an
 
 ## Not run
 
+- The loop with the offset servo and its AZ window. The deck wires both, but no row above was run with them.
 - The real clockgen, swap steps and FREEZE. Ideal clocks with the tt edges were used at every corner.
 - Starts below lock, mismatch samples, crossings and seeds.
 - The convergence check of rule 5 (reltol 1e-4, chgtol 1e-16 and a further tightening). Only the largest step was fixed.

@@ -4,7 +4,7 @@ The pretune loop locks R to the TEST window against the charge that C_u takes fr
 
 ## Testbench
 
-`window_shift.sp` holds pretune, one cap_array (its C_u units on CU_T) and one sr_cell in its pretune position, rendered from the sizing point with `niltra.netlist`, as in `study/loop_gain`. `run.py` writes the pretune instance line from the port names of the rendered `.subckt pretune` line, so that the AZ port, once the cell has it, is wired to the auto-zero window by name. A port that the study does not know stops the run. Two 0 V sources measure the element's current into X and the current of C_u's top plate.
+`window_shift.sp` holds pretune, one cap_array (its C_u units on CU_T) and one sr_cell in its pretune position, rendered from the sizing point with `niltra.netlist`, as in `study/loop_gain`. `run.py` writes the pretune instance line from the port names of the rendered `.subckt pretune` line, so that the AZ port is wired to the auto-zero window by name. A port that the study does not know stops the run. The servo's hold node NA and nulling gate CM float in the operating point, so they start at V_REF through `.ic`. Two 0 V sources measure the element's current into X and the current of C_u's top plate.
 
 The clocks are ideal pulse sources with 100 ps edges. Every edge crosses VDD/2 at the time that clockgen gave at the same corner (doc/clockgen.rst, Results, 2026-12-23). Two sets are kept in `run.py`. Set 184 is the 184-device clockgen of commit 70c27f6 and set 175 is the cell after the device cuts, which is the default. The slow windows are as follows.
 
@@ -48,7 +48,7 @@ A shift passes when its change is under 0.1 % of R and both its run and the nomi
 PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python study/window_shift/run.py [SIZING] [--corners slow,tt,fast] [--clockgen 175|184] [--strobes 32] [--save FILE] [--load FILE]
 ```
 
-The runs go three at a time, each bounded by a limit of 400,000 time points. `--save` writes the figures of every run to a JSON file, and `--load` prints the table again from such a file without running ngspice. The script returns 1 when a slow shift reaches 0.1 % of R or does not settle. `tests/test_window_shift.py` checks the gap rule, the partner moves, the instance line, the spread, the change and the verdict.
+The runs go two at a time, each bounded by a limit of 400,000 time points. `--save` writes the figures of every run to a JSON file, and `--load` prints the table again from such a file without running ngspice. The script returns 1 when a slow shift reaches 0.1 % of R or does not settle. `tests/test_window_shift.py` checks the gap rule, the partner moves, the instance line, the spread, the change and the verdict.
 
 ## Results
 
@@ -110,7 +110,7 @@ Rule 3 therefore does not hold for this loop. Meeting it needs a loop whose lock
 ## Not run
 
 - The real clockgen, swap steps and the freeze. Only ideal clocks at clockgen's tt, slow and fast edges were used.
-- The pretune cell with its AZ port. Neither sizing point had the port at the time of the runs, so the AZ source of the deck was not connected.
+- The pretune cell with its AZ port and offset servo. Neither sizing point had the port at the time of the runs, so the AZ source of the deck was not connected. The deck now wires it and presets NA and CM, but the tables above were not rerun. The servo's hold node takes about 50 frames at slow to settle from V_REF (study/fixed_charges), which is longer than the 32 strobes of these runs.
 - Shifts of ZERO, TRK_N, AZ, GS_N and GS alone, and shifts other than +-1 ns.
 - Mismatch samples and seeds, and the check of this deck at a setting tighter than the reference.
 - The tracing of the TEST asymmetry and of ZERO's share.

@@ -198,5 +198,5 @@ Rows R15 to R19 are those of the third round of the plan's review, made on the s
      - The C_F fault relies on peaking that only the slow case with photocurrent shows, and the cu_scaled fault run stopped in its operating point.
      - high
      - The amplifier is not slowed. The faulted cu_scaled ac runs now reach their operating points.
-     - a scratch run of the faulted copy at tt gives 70.55 and 70.95 dBohm, over the 70.5 limit, so tt alone would not catch it; signoff cannot show a catch while the row fails for the missing layout (pending sr_tia:faults:cu_scaled); cf_open needs the cap_array layout
-     - listed
+     - in the CI run of 69da557 on 2 cores, signoff's fault cu_scaled is caught by the transimpedance row on the schematic at slow (69.81 and 70.01 dBohm) and fast (70.12 dBohm), while tt gives 70.97 and 70.76 dBohm and alone would not catch it; cf_open needs the cap_array layout
+     - cu_scaled yes (not at tt); cf_open listed

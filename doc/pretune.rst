@@ -355,7 +355,7 @@ float, gap, AZ from clockgen (ns)    1.59, 1.08,  2.18, 1.49,  1.12, 0.71,
                                      8.36         7.67         8.93
 ==================================== ============ ============ ============
 
-The total is outside the +-2 % rows at every corner, and it misses the lock bench by 17 to 23 % of R (+1.03 and -0.37 % at tt, +3.60 and -2.12 % at slow, +1.23 and +1.32 % at fast in ``signoff sim`` runs of the same day). Nearly all of the miss is the NA charge at AZ's start. The model holds the charge that the close switch draws from NA as it closes, 2 to 3 mV once held over frames, while the block's X stays within 0.1 mV of V_REF at tt with NA started at its settled level. The model of that charge is therefore wrong in size, and the prediction does not yet know the servo (pending ``niltra:predict:lock_error``). The float term is the next part, because clockgen's float after TEST is now 1.1 to 2.2 ns against tau of 0.4 to 0.5 ns.
+The total is outside the +-2 % rows at every corner, and it misses the lock bench by 17 to 23 % of R (+1.03 and -0.37 % at tt, +3.60 and -2.12 % at slow, +1.23 and +1.32 % at fast in ``signoff sim`` runs of the same day, and +1.07 to +3.88 % and -1.73 to +1.79 % in the CI run of 69da557). Nearly all of the miss is the NA charge at AZ's start. The model holds the charge that the close switch draws from NA as it closes, 2 to 3 mV once held over frames, while the block's X stays within 0.1 mV of V_REF at tt with NA started at its settled level. The model of that charge is therefore wrong in size, and the prediction does not yet know the servo (pending ``niltra:predict:lock_error``). The float term is the next part, because clockgen's float after TEST is now 1.1 to 2.2 ns against tau of 0.4 to 0.5 ns.
 
 Checks against the studies
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -168,14 +168,14 @@ Each deck runs in passes selected by ``.if``. The first holds only the helper co
    * - ic_q1_ma
      - Q1's collector current
 
-The rows of the specification hold zt_dbohm, bw_mhz, peaking_db, inoise_pa and vce_max_v of the ac bench, each printed without and with photocurrent, and err_a_pct, err_b_pct and idd_ma of the lock bench. The project's row lock_gain holds g_b between 0.5 and 1.5 at the corners. lock_error_a_mc and lock_error_b_mc run the lock bench over 40 mismatch samples at tt. The fault ``cu_scaled`` (``tests/faults/cu_scaled.patch``) scales C_u by 1.3 in a copy of the sizing point, keeps the unit and C_F, rebuilds the netlists and must fail the transimpedance row.
+The rows of the specification hold zt_dbohm, bw_mhz, peaking_db, inoise_pa and vce_max_v of the ac bench, each printed without and with photocurrent, and err_a_pct, err_b_pct and idd_ma of the lock bench. The project's row lock_gain holds g_b between 0.5 and 1.5 at the corners. lock_error_a_mc and lock_error_b_mc run the lock bench over 40 mismatch samples at tt. The fault ``cu_scaled`` (``tests/faults/cu_scaled.patch``) scales C_u by 1.3 in a copy of the sizing point, keeps the unit and C_F, rebuilds the netlists and must fail the transimpedance row. In the CI run of 69da557 it did so at slow (69.81 and 70.01 dBohm) and at fast (70.12 dBohm, with 70.53 dBohm under photocurrent), and not at tt (70.97 and 70.76 dBohm).
 
 Results
 -------
 
 The figures below are from the fresh-clone CI run of commit 08974b8 on 2026-12-23, held to 2 cores (``.ci/run``, 2186 s). Its sign-off uses the extracted sr_cell and the schematics of the other cells. Every lock run ran through, the 40 mismatch samples included. sr_tia is not laid out, so every row of the block stands in ``signoff/pending``.
 
-The offset servo of the pretune cell came after that run. ``signoff sim signoff/sr_tia.toml ac`` and ``lock`` with ``--schematic`` on its netlist (2026-12-23, schematic sr_cell) gave the transimpedance within 72.02 to 72.18 dBohm at tt, 71.34 to 71.67 dBohm at slow and 71.21 to 73.07 dBohm at fast, the bandwidth at least 399 MHz and the noise at most 3.06 pA/rtHz. The lock errors of A and B were +1.03 and -0.37 % at tt, +3.60 and -2.12 % at slow and +1.23 and +1.32 % at fast, with g_b of 0.47, 0.85 and 0.87. Over the 40 samples at tt, A ran from -3.30 to +5.56 % and B from -18.73 to +25.34 %, and samples 13 and 30 stopped in the operating point, which the nodeset described above removed. The tables below are those of 08974b8.
+The offset servo of the pretune cell came after that run. ``signoff sim signoff/sr_tia.toml ac`` and ``lock`` with ``--schematic`` on its netlist (2026-12-23, schematic sr_cell) gave the transimpedance within 72.02 to 72.18 dBohm at tt, 71.34 to 71.67 dBohm at slow and 71.21 to 73.07 dBohm at fast, the bandwidth at least 399 MHz and the noise at most 3.06 pA/rtHz. The lock errors of A and B were +1.03 and -0.37 % at tt, +3.60 and -2.12 % at slow and +1.23 and +1.32 % at fast, with g_b of 0.47, 0.85 and 0.87. Over the 40 samples at tt, A ran from -3.30 to +5.56 % and B from -18.73 to +25.34 %, and samples 13 and 30 stopped in the operating point, which the nodeset described above removed. The fresh-clone CI run of 69da557, held to 2 cores with the extracted sr_cell, gave A and B +1.07 and -0.24 % at tt, +3.88 and -1.73 % at slow and +2.36 and +1.79 % at fast, g_b of 0.48, 0.86 and 0.86, and over the 40 samples A from -4.85 to +6.19 % and B from -19.81 to +28.18 %, with every sample run. The tables below are those of 08974b8.
 
 .. list-table:: ac bench, without / with 50 uA of photocurrent
    :header-rows: 1
@@ -299,7 +299,7 @@ The lock bench runs with a largest time step of 0.2 ns, chgtol 1e-16 and KLU. ``
      - -6.326, -6.155
      - 0.092, counts
 
-The misses were B at fast and seed 2 on the earlier netlist and are B at slow and seed 1 on this one, so they follow the switch events of each run rather than a corner. They were not traced. A lock run of 08974b8 took 83.5 s (tt), 79.8 s (slow) and 81.0 s (fast) of one core, each measured once alone on a pinned core with the schematic sr_cell. With the ac bench's largest step of 0.1 ns and the default gmin, the faulted cu_scaled copy reaches its operating point at tt (70.55 and 70.95 dBohm in a scratch run of 2026-12-23 on the earlier netlist).
+The misses were B at fast and seed 2 on the earlier netlist and are B at slow and seed 1 on this one, so they follow the switch events of each run rather than a corner. They were not traced. A lock run of 08974b8 took 83.5 s (tt), 79.8 s (slow) and 81.0 s (fast) of one core, each measured once alone on a pinned core with the schematic sr_cell. On the netlist of 69da557, with the offset servo and the gate capacitors drawn as one device per group, it took 81.7 s, 78.8 s and 80.8 s, measured the same way. With the ac bench's largest step of 0.1 ns and the default gmin, the faulted cu_scaled copy reaches its operating point at tt (70.55 and 70.95 dBohm in a scratch run of 2026-12-23 on the earlier netlist).
 
 Hand checks
 -----------

@@ -105,4 +105,6 @@ The bottom-plate store with the delayed close switch and no dummy is the fifth a
 
 Runs of 2026-12-23 at tt. Both miss the +-0.4 % share. On these ideal clocks (100 ps edges, AZ 10 ns) the fifth attempt leaves X 442 uV above V_REF at seed 0, while in the block, on clockgen's AZ (0.7 ns rise, 8.4 ns wide), it stays within 0.1 mV. The store still depends on the edges and the width of AZ. Only the charge that the close switch and the link move as AZ starts is left to the OTA's partial settling in AZ, and about Q/(g_m t_AZ) of it stays as offset. A faster OTA or a store that takes that charge off NA is the next step.
 
-Not run: the slow and fast corners on ideal clocks, and a block run that separates the servo's recovery from the bench's start (doc/pretune.rst).
+The fifth attempt at slow and fast, seeds 0 to 5 with the same command and `--corner slow` or `--corner fast`, shifted the lock by -3.15 to -0.79 % (slow) and +0.87 to +2.51 % (fast) from seed 0, which locked at -1.93 % (slow) and -7.21 % (fast). At slow the held V_GS still moved by up to 0.69 mV over the last strobes, so 30 strobes do not settle the servo there and those figures carry that part.
+
+Not run: 40 seeds at slow and fast, and a block run that separates the servo's recovery from the bench's start (doc/pretune.rst).

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 
 from niltra import spice, triode
-from niltra.pretune import CYCLES_PER_FRAME
+from niltra.pretune import CYCLES_PER_FRAME, gate_charges
 from niltra.sizing import KITS, check_number
 
 LOCK_ERROR = 0.02
@@ -42,13 +42,16 @@ class Node:
 
     @property
     def switch_charge(self):
-        # half of the channel plus the overlap on the held side, gate rising by VDD
-        return self.switch_cox * self.switch_vgt / 2 + self.switch_cov * self.corner.vdd
+        return self.charges[0]
 
     @property
     def dummy_charge(self):
-        # whole channel and both overlaps, gate falling by VDD
-        return -(self.dummy_cox * self.dummy_vgt + 2 * self.dummy_cov * self.corner.vdd)
+        return self.charges[1]
+
+    @property
+    def charges(self):
+        return gate_charges(self.switch_cox, self.switch_vgt, self.switch_cov, self.dummy_cox, self.dummy_vgt,
+                            self.dummy_cov, self.corner.vdd)
 
     @property
     def charge(self):

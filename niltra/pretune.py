@@ -661,7 +661,8 @@ def drive_share(at, gap, test, float_, tau, to_zero, to_drive):
 
 
 def gate_charges(gate_cox, gate_vgt, gate_cov, dummy_cox, dummy_vgt, dummy_cov, vdd):
-    # pMOS onto the held gate, as in niltra.hold: the switch opening, then the dummy closing
+    # pMOS onto the held gate: the switch opening gives half its channel and its overlap as the gate rises by VDD,
+    # then the dummy closing takes its whole channel and both overlaps
     opening = _number("gate_cox", gate_cox) * _number("gate_vgt", gate_vgt) / 2 + _number("gate_cov", gate_cov) * vdd
     dummy = -(_number("dummy_cox", dummy_cox) * _number("dummy_vgt", dummy_vgt)
               + 2 * _number("dummy_cov", dummy_cov) * vdd)

@@ -16,6 +16,8 @@ READ_DELAY = 1.5
 # the outgoing transfer switch opens in the cycle after SEL changes, and the incoming one closes just before it
 SPAN_START = 2.0
 SPAN_END = 1.0
+# stages of clockgen's period ring, K0 to K4
+STAGES = 5
 # SEL = 0 names A as the element in the TIA
 ELEMENT = {0: "a", 1: "b"}
 
@@ -51,7 +53,9 @@ def read(path):
     missing = [name for name in COLUMNS if name not in columns]
     if missing:
         raise BenchError(f"{path}: no column for {', '.join(missing)}")
-    ring_stages(columns, path)
+    stages = ring_stages(columns, path)
+    if stages != STAGES:
+        raise BenchError(f"{path}: columns k0 to k{stages - 1}, not the {STAGES} stages of clockgen's ring")
     target = columns["target"][0]
     if not target > 0:
         raise BenchError(f"{path}: the target resistance is {target}, not positive")
@@ -143,8 +147,9 @@ def worst(results, entered):
         raise BenchError("the ring never stays in its cycle, so no span is read after settling")
     figures = {}
     for element in ELEMENT.values():
-        settled = [error for name, swap, error, _ in results if name == element and swap > entered]
-        if not settled or None in settled:
+        # a span with fewer than two readings, such as one cut by the end of the run, is not read
+        settled = [error for name, swap, error, _ in results if name == element and swap > entered and error is not None]
+        if not settled:
             raise BenchError(f"element {element} has no span with two readings after the ring entered its cycle")
         figures[element] = max(settled, key=abs)
     return figures
@@ -163,7 +168,7 @@ def main(argv=None):
         columns = read(data)
         results, entered = span_errors(columns, vdd)
         for element, swap, error, pairs in results:
-            text = "no two readings" if error is None else f"{error:+.3f} % over {pairs} readings"
+            text = "no two readings" if error is None else f"{error:+.3f} % over {pairs} input steps"
             print(f"# span of {element} from the swap at {swap * 1e9:.1f} ns: {text}")
         print("# the ring never stays in its cycle" if entered is None else
               f"# the ring is in its cycle from {entered * 1e9:.1f} ns")

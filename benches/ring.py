@@ -11,6 +11,8 @@ from clockgen import BenchError, clock, crossings, logic, ring_frame, ring_stage
 
 # the most frames that the ring takes into its cycle from any of its 32 states (doc/clockgen.rst, Period ring)
 SETTLE_FRAMES = 10
+# stages of clockgen's period ring, K0 to K4
+STAGES = 5
 # a frame is four cycles
 FRAME_CYCLES = 4
 
@@ -46,7 +48,9 @@ def read(path):
     missing = [name for name in ("clk", "j1", "sel") if name not in columns]
     if missing:
         raise BenchError(f"{path}: no column for {', '.join(missing)}")
-    ring_stages(columns, path)
+    stages = ring_stages(columns, path)
+    if stages != STAGES:
+        raise BenchError(f"{path}: columns k0 to k{stages - 1}, not the {STAGES} stages of clockgen's ring")
     return columns
 
 

@@ -8,7 +8,7 @@ Circuit
 
 Two cross-coupled NAND gates make the active-low phases. PH1_N is low while CLK is high and PH2_N while CLK is low. Their pull-downs are slow (delay devices), so each phase opens well after the other has closed, and the frame ring has settled before the first phase-gated output moves. ``phase_stages`` is 0, and the NANDs need no delay chain of their own.
 
-The frame ring holds the frame phase in two flip-flops. At every rising CLK edge J1 takes J0 and J0 takes the inverse of J1. It runs through TP (J1 J0 = 00), TN (01), Z1 (11) and Z2 (10), so exactly one bit changes in every cycle and every decode of the phase is free of hazards. The period ring K0 to K4 is a five-stage Johnson counter clocked by the rising edge of J1, which is the start of Z1. K0 takes the inverse of K4 and each other stage takes the one before it. Its ten states s0 to s9 make a period of ten frames, so the divide is 8 times the number of stages.
+The frame ring holds the frame phase in two flip-flops. At every rising CLK edge J1 takes J0 and J0 takes the inverse of J1. It runs through TP (J1 J0 = 00), TN (01), Z1 (11) and Z2 (10), so exactly one bit changes in every cycle and every decode of the phase is free of hazards. The period ring K0 to K4 is a five-stage Johnson counter clocked by the rising edge of J1, which is the start of Z1. K0 takes KLB, the inverse of K4. K1 takes K1_D, which is K0 or K1 and not K4, from an OAI gate of six devices on K0_N, K1_N and K4. K2 to K4 each take the stage before. Its ten states s0 to s9 make a period of ten frames, so the divide is 8 times the number of stages. In every state of the cycle K1_D equals K0, so within the cycle the ring is a plain Johnson counter. No reset reaches clockgen, and its registers can power up in any of the 32 states. While K4 is low, K1 keeps a one once it holds one, which breaks the three other cycles that a plain Johnson counter of five stages has. From each of the 22 states outside the cycle the ring is in its cycle within ten frames (three from 01010 and from 01001, written K4 to K0). ``test_ring_reaches_its_cycle_from_every_state`` steps all 32 states through the logic of the rendered netlist. KLB is a weak inverter. When K4 rises at the start of Z1, its slow fall reaches K0's master only after J1B has closed it, so the ring steps from s4 to s5 at every corner.
 
 The ring steps at the start of Z1, so the frame it counts is shifted by half a frame against the frame phase. Count frame n is Z1 and Z2 of frame n followed by TP and TN of frame n + 1, and the ring holds s_n throughout. The count c of a cycle is 4 m plus its frame phase (TP, TN, Z1, Z2 = 0 to 3), where m = 0 to 9 is the frame, and c = 0 is the TP that follows the Z2 of count frame 9. Two decodes of the ring drive the swap. F2 is s8 (K3 and not K2), which covers c = 34 to 37, and PAIR is s8 or s9 (K4 and not K2), which covers c = 34 to 39. F2_N is a NAND gate of its own, while PAIR is a series branch of the AZ gate and has no node.
 
@@ -226,7 +226,7 @@ SEL holds for a whole period, so its slave node SEL_N, which is also its D input
 Sizes
 -----
 
-The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/clockgen.spice.j2`` with the ``clockgen`` section of ``design/sr_tia.yaml`` by ``.venv/bin/python -m niltra render design/sr_tia.yaml build/cells``. ``design/sr_tia_1k.yaml`` has the same section. The sizing reader accepts a divide that is a multiple of 8 of at least 40, even stage counts, and only sg13_hv_nmos for the ``_n`` devices and sg13_hv_pmos for the ``_p`` devices.
+The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/clockgen.spice.j2`` with the ``clockgen`` section of ``design/sr_tia.yaml`` by ``.venv/bin/python -m niltra render design/sr_tia.yaml build/cells``. ``design/sr_tia_1k.yaml`` has the same section. The sizing reader accepts only a divide of 40, because the ring's feedback gate is drawn for five stages, even counts of delay stages, and only sg13_hv_nmos for the ``_n`` devices and sg13_hv_pmos for the ``_p`` devices.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/c
      - delay inverters on the TEST path
    * - logic_n, logic_p
      - W 0.6 um L 0.45 um, W 2.4 um L 0.4 um
-     - registers, gates and transmission gates (54 and 65)
+     - registers, gates and transmission gates (56 and 67)
    * - delay_n, delay_p
      - W 0.6 um L 1.3 um, W 1.2 um L 1.3 um
      - slow pull-downs of the phase NANDs and the shared gate-switch stack, TEST delay inverters, ZERO pull-ups (11 and 5)
@@ -254,12 +254,12 @@ The netlist ``build/cells/clockgen.spice`` is rendered from ``niltra/templates/c
      - CLK_N, the TEST NAND, ZERO's pull-down, CU1, CU2, TRA, TRB, PTA and PTB (17 and 15)
    * - weak_n, weak_p
      - W 0.6 um L 4 um, W 0.6 um L 4 um
-     - SEL keeper and the GSA and GSB inverters (3 and 3)
+     - SEL keeper, KLB and the GSA and GSB inverters (4 and 4)
    * - test_n, test_p
      - W 9 um L 0.45 um, W 7.8 um L 0.4 um, 2 fingers each
      - TEST driver (1 and 1)
 
-At a divide of 40 the cell contains 175 devices. The eight registers take 64 of them, the inverters CLK_N, J1B, KLB and SEL_N 8, the phase NANDs 8, the ring decode F2_N 4 and the output logic and drivers the remaining 91. Each further ring stage adds one register of 8 devices. The plan's budget for clockgen is 150 devices, and this cell misses it by 25. Besides the 64 devices of the registers, each of the fourteen outputs needs a driver stage and most of them a decode of their own, and the TEST path carries a delay pair and its own sized driver to hold the window to two cycles. The miss is listed in ``signoff/pending``.
+The cell contains 181 devices. The eight registers take 64 of them, the inverters CLK_N, J1B, KLB and SEL_N 8, the phase NANDs 8, the ring decode F2_N 4, the ring's feedback gate K1_D 6 and the output logic and drivers the remaining 91. The plan's budget for clockgen is 150 devices, and this cell misses it by 31. Besides the 64 devices of the registers, each of the fourteen outputs needs a driver stage and most of them a decode of their own, and the TEST path carries a delay pair and its own sized driver to hold the window to two cycles. The miss is listed in ``signoff/pending``.
 
 Two further cuts were simulated and taken back, because both move the TEST window. Driving CU1 and CU2 from TEST_X, without the separate NAND TEST_EN_N, would save 4 devices. The gate load of the two CU drivers slows the rise of TEST_X more than its fall, so the window grows by 0.013 to 0.030 ns and reaches the 40.08 ns bound at fast. Making ZERO a NOR of TEST_D1 and TEST would save 2 devices. Its gates load TEST_D1, whose slow pull-up then delays the rise of TEST, and the window shrinks by 0.15 to 0.21 ns. The runs were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml clockgen --corner CORNER --schematic --out /tmp/cgcut/TAG/CORNER -j 1``, each on the template with the other cuts named in the table.
 
@@ -447,6 +447,79 @@ The swap edges came at the following times after the start of their cycle, in ns
      - 1.68
      - 0.79
      - 1.14
+
+Period ring bench
+-----------------
+
+``benches/ring.sp`` holds clockgen with the loads of ``benches/clockgen.sp`` and presets Z1 with CLK low as that bench does, except that the masters K0_M to K4_M take the bits of the parameter ``ring``, K4 to K0 read as a binary number, which each row sets through its ``at``. It runs 124 cycles (31 frames) with a 200 ps step, a largest step of 100 ps and KLU, and writes CLK, J1, K0 to K4 and SEL to ``ring.txt``. ``benches/ring.py`` reads the ring at every fall of J1, the start of TP, where the ring has held its state for a cycle. Frames that start after ten frames (800 ns), the most the ring takes into its cycle, are judged. A bit between 10 % and 90 % of VDD counts as off the rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - stray_frames
+     - judged frames whose state is not one of s0 to s9, or has a bit off the rails
+   * - swap_min_cycles, swap_max_cycles
+     - least and greatest time between two VDD/2 crossings of SEL after the bound, in clock periods
+
+The rows clockgen_ring_stray (at most 0), clockgen_ring_swap_min (at least 39.5 cycles) and clockgen_ring_swap_max (at most 40.5 cycles) hold these figures at 01010 (``ring = 10``) and 01001 (``ring = 9``), two states that lay on other cycles of a plain five-stage Johnson counter. The script fails on a missing, garbled or ragged file, on columns other than K0 to K4, with fewer than ten judged frames, or with fewer than two swaps after the bound, and signoff then has no value for the rows. ``tests/test_ring.py`` runs it on waveforms rebuilt from the crossing times of a tt run from 01010 (``tests/cases/ring_mend_tt_10.yaml``) and on built ones with single frames and swaps moved.
+
+The runs of 2026-12-24 were made with ``signoff sim signoff/sr_tia.toml ring --corner CORNER --schematic --samples 0 --at ring=STATE -j 1 --out /tmp/ring/mend/rSTATE_CORNER``, ten simulations sharing eight cores. The run time is ngspice's elapsed time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start
+     - frames to the cycle
+     - stray_frames
+     - swap_min_cycles, swap_max_cycles
+     - run time (s)
+   * - tt
+     - 01010
+     - 3 (to s5)
+     - 0
+     - 40.007, 40.007
+     - 120
+   * - slow
+     - 01010
+     - 3 (to s5)
+     - 0
+     - 40.009, 40.009
+     - 116
+   * - fast
+     - 01010
+     - 3 (to s5)
+     - 0
+     - 40.006, 40.006
+     - 129
+   * - tt
+     - 01001
+     - 3 (to s4)
+     - 0
+     - 40.007, 40.007
+     - 127
+   * - slow
+     - 01001
+     - 3 (to s4)
+     - 0
+     - 40.009, 40.009
+     - 124
+   * - fast
+     - 01001
+     - 3 (to s4)
+     - 0
+     - 40.006, 40.006
+     - 120
+   * - limit
+     -
+     -
+     - at most 0
+     - at least 39.5, at most 40.5
+     -
+
+At fast the ring passed s4, s5 and s6 in turn in both runs, so the period was ten frames there too. ``study/ring_margin/run.sh`` times the fall of KLB against the close of K0's master. It reruns the deck from 01010 of each corner for 50 cycles with a largest step of 10 ps and reads the two rises of K4. In its run of 2026-12-24 (``bash study/ring_margin/run.sh /tmp/ring/study_margin``), J1B crossed VDD/2 268 to 299 ps (fast), 370 to 412 ps (tt) and 508 to 565 ps (slow) after J1, and KLB 655 to 672, 973 to 988 and 1310 to 1322 ps after J1, so KLB fell at least 356 ps after J1B. K0_M never fell below its level at the rise of J1. It rose instead, to 3.35 V (tt), 3.11 V (slow) and 3.59 V (fast), above VDD, while J1 rose. That overshoot of a dynamic master node is listed in ``signoff/pending``.
 
 Time step
 ---------

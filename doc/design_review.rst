@@ -200,3 +200,9 @@ Rows R15 to R19 are those of the third round of the plan's review, made on the s
      - The amplifier is not slowed. The faulted cu_scaled ac runs now reach their operating points.
      - in the CI run of 69da557 on 2 cores, signoff's fault cu_scaled is caught by the transimpedance row on the schematic at slow (69.81 and 70.01 dBohm) and fast (70.12 dBohm), while tt gives 70.97 and 70.76 dBohm and alone would not catch it; cf_open needs the cap_array layout
      - cu_scaled yes (not at tt); cf_open listed
+   * - I24
+     - The period ring powers up outside its cycle and never returns.
+     - high
+     - K1 takes K0 or K1 and not K4; weak KLB.
+     - ring rows from 01010 and 01001, lock_ring at tt, 32-state netlist test.
+     - yes

@@ -171,7 +171,7 @@ The rows core_transimpedance, core_bandwidth, core_peaking, core_noise, core_hbt
 Results
 -------
 
-The sign-off run inside ``.ci/run`` on a fresh clone on 2026-12-22, with R_C of 1309 ohm (schematic tia_core and cap_array, extracted sr_cell), gave the following. Each cell gives the value without and with 50 uA of photocurrent.
+The sign-off run inside ``.ci/run`` on a fresh clone on 2026-12-22, with R_C of 1309 ohm (schematic tia_core and cap_array, extracted sr_cell), gave the following. Each cell gives the value without and with 50 uA of photocurrent. The rows hold for a DC photocurrent from 0 to 50 uA.
 
 .. list-table::
    :header-rows: 1

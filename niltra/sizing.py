@@ -63,8 +63,9 @@ CLOCKGEN_MOS = {"logic_n": "sg13_hv_nmos", "logic_p": "sg13_hv_pmos", "delay_n":
                 "weak_n": "sg13_hv_nmos", "weak_p": "sg13_hv_pmos", "test_n": "sg13_hv_nmos",
                 "test_p": "sg13_hv_pmos"}
 CLOCKGEN_STAGES = ("phase_stages", "break_stages")
-# a period of 2 n frames needs an n-stage ring; 10 frames leave 8 strobes a window
-CLOCKGEN_LEAST_DIVIDE = 40
+# a period of 2 n frames needs an n-stage ring, and 10 frames leave 8 strobes a window; the ring's
+# self-correcting feedback (doc/clockgen.rst) is drawn for five stages, so a period is 40 cycles
+CLOCKGEN_DIVIDE = 40
 # the block's bias split: one reference into copies for tia_core and pretune
 SR_TIA_MOS = ("bias_diode", "bias_sink", "bias_pdiode", "core_source", "pretune_source")
 SR_TIA_MIRRORS = (("bias_diode", "bias_sink"), ("bias_pdiode", "core_source"), ("bias_pdiode", "pretune_source"))
@@ -444,9 +445,10 @@ def _read_clockgen(node, kit):
     if "divide" not in node:
         raise SizingError("clockgen.divide", "missing")
     divide = node["divide"]
-    if isinstance(divide, bool) or not isinstance(divide, int) or divide < CLOCKGEN_LEAST_DIVIDE or divide % 8:
+    if isinstance(divide, bool) or not isinstance(divide, int) or divide != CLOCKGEN_DIVIDE:
         raise SizingError("clockgen.divide",
-                          f"must be a multiple of 8 of at least {CLOCKGEN_LEAST_DIVIDE} ({divide!r})")
+                          f"must be {CLOCKGEN_DIVIDE}, the period of the five-stage ring that returns to its cycle "
+                          f"({divide!r})")
     stages = {}
     for key in CLOCKGEN_STAGES:
         stages[key] = _whole(node, "clockgen", key, 0)

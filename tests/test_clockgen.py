@@ -117,8 +117,8 @@ def devices(text):
     return [line.split() for line in text.splitlines() if line.startswith("X")]
 
 
-@pytest.mark.parametrize("divide, stages", [(40, 5), (48, 6)])
-def test_renders_for_divide(edit_design, divide, stages):
+def test_renders_for_divide(edit_design):
+    divide, stages = 40, 5
     text = netlist.render(sizing.load(edit_design({"clockgen.divide": divide})), "clockgen")
     found = devices(text)
     names = [device[0] for device in found]
@@ -130,8 +130,9 @@ def test_renders_for_divide(edit_design, divide, stages):
     assert {device[5] for device in found} == {"sg13_hv_nmos", "sg13_hv_pmos"}
     assert {f"k{stage}" for stage in range(stages)} <= nodes
     assert f"k{stages}" not in nodes
-    # one register of 8 devices per ring stage, 175 in all at 40 (a listed miss against a budget of 150)
-    assert len(found) == 135 + 8 * stages
+    # one register of 8 devices per ring stage and the ring's 6-device feedback gate, 181 in all (a listed miss
+    # against a budget of 150)
+    assert len(found) == 141 + 8 * stages
 
 
 def test_point_without_clockgen_renders_without_it(edit_design):
@@ -150,18 +151,68 @@ def test_bench_instance_matches_ports():
     assert [node.upper() for node in instance[0][1:-1]] == PORTS[:-1] + ["0"]
 
 
-def test_bench_presets_name_drawn_nodes():
+@pytest.mark.parametrize("deck, instance", [("clockgen.sp", "xclk"), ("ring.sp", "xclk"), ("lock_ring.sp", "xdut.xclk")])
+def test_bench_presets_name_drawn_nodes(deck, instance):
     text = netlist.render(sizing.load(DESIGN), "clockgen")
     nodes = {node.lower() for device in devices(text) for node in device[1:5]}
-    preset = re.findall(r"v\(xclk\.(\w+)\)", (ROOT / "benches" / "clockgen.sp").read_text().lower())
+    preset = re.findall(rf"\.ic v\({re.escape(instance)}\.(\w+)\)", (ROOT / "benches" / deck).read_text().lower())
 
-    assert preset
+    assert len(preset) >= 3
     assert set(preset) <= nodes
 
 
-@pytest.mark.parametrize("divide", [44, 32, 36, 0, -40, 40.0, "40", True])
-def test_divide_must_be_multiple_of_eight_from_40(edit_design, divide):
-    with pytest.raises(sizing.SizingError, match="multiple of 8") as error:
+def static_level(found, node, levels):
+    """Level of a static CMOS node from the rendered devices: 1 or 0 when it conducts to one rail only, else None.
+    levels gives every gate input; a node reached through conducting devices that is neither rail is internal."""
+    conducting = [(device[1], device[3]) for device in found
+                  if device[2] in levels and levels[device[2]] == (device[5] == "sg13_hv_nmos")]
+    reached, todo = {node}, [node]
+    while todo:
+        here = todo.pop()
+        if here in ("VDD", "VSS"):
+            continue
+        for drain, source in conducting:
+            for a, b in ((drain, source), (source, drain)):
+                if a == here and b not in reached:
+                    reached.add(b)
+                    todo.append(b)
+    high, low = "VDD" in reached, "VSS" in reached
+    return int(high) if high != low else None
+
+
+def ring_next(found, state):
+    """Next state of the period ring (K0 first) from the D input of each register in the rendered netlist."""
+    levels = {f"K{stage}": bit for stage, bit in enumerate(state)}
+    levels.update({f"K{stage}_N": 1 - bit for stage, bit in enumerate(state)})
+    following = []
+    for stage in range(len(state)):
+        d = next(device[1] for device in found if device[0] == f"XK{stage}_TMN")
+        following.append(levels[d] if d in levels else static_level(found, d, levels))
+    return following
+
+
+def test_ring_reaches_its_cycle_from_every_state():
+    found = devices(netlist.render(sizing.load(DESIGN), "clockgen"))
+    # s0 to s9, K0 first
+    cycle = [[1] * ones + [0] * (5 - ones) for ones in range(6)] + [[0] * zeros + [1] * (5 - zeros)
+                                                                   for zeros in range(1, 5)]
+    for frame, state in enumerate(cycle):
+        assert ring_next(found, state) == cycle[(frame + 1) % 10]
+    frames = {}
+    for code in range(32):
+        state, count = [(code >> stage) & 1 for stage in range(5)], 0
+        while state not in cycle:
+            state, count = ring_next(found, state), count + 1
+            assert None not in state and count <= 32
+        frames[code] = count
+    # the bound that benches/ring.py settles for, and the two presets of its rows, 01010 and 01001
+    assert max(frames.values()) == 10
+    assert frames[10] == 3 and frames[9] == 3
+
+
+@pytest.mark.parametrize("divide", [48, 44, 32, 36, 0, -40, 40.0, "40", True])
+def test_divide_must_be_40(edit_design, divide):
+    with pytest.raises(sizing.SizingError, match="must be 40") as error:
         sizing.load(edit_design({"clockgen.divide": divide}))
     assert error.value.key == "clockgen.divide"
 

@@ -59,10 +59,19 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ "VSS" if role.endswith("_n") 
 {{ inv("J1B", "J1") }}
 
 * period ring of {{ g.bits }} stages on the rising edge of J1 (start of Z1), {{ 2 * g.bits }} frames a period
+* K1 takes K0 or (K1 and not K4), which is K0 in every state of the cycle and brings the ring into the cycle from
+* any other state within ten frames
+* KLB falls through a weak pull-down, so that K0's master has closed before the rise of K4 reaches it
 {%- for bit in range(g.bits) %}
-{{ dff("K" ~ bit, "KLB" if bit == 0 else "K" ~ (bit - 1), "J1", "J1B") }}
+{{ dff("K" ~ bit, {0: "KLB", 1: "K1_D"}.get(bit, "K" ~ (bit - 1)), "J1", "J1B") }}
 {%- endfor %}
-{{ inv("KLB", "K" ~ last) }}
+{{ inv("KLB", "K" ~ last, "weak") }}
+{{ fet("K1_D_N1", "K1_D", "K0_N", "K1_D_S1", "logic_n") }}
+{{ fet("K1_D_N2", "K1_D_S1", "K1_N", "VSS", "logic_n") }}
+{{ fet("K1_D_N3", "K1_D_S1", "K" ~ last, "VSS", "logic_n") }}
+{{ fet("K1_D_P1", "K1_D", "K0_N", "VDD", "logic_p") }}
+{{ fet("K1_D_P2", "K1_D", "K1_N", "K1_D_S2", "logic_p") }}
+{{ fet("K1_D_P3", "K1_D_S2", "K" ~ last, "VDD", "logic_p") }}
 
 * SEL toggles as the incoming element joins the TIA (swap step 3); its slave holds for a whole period, so it
 * has a weak keeper

@@ -1,11 +1,13 @@
-* lock_ring: sr_tia locked from 10 % off with the period ring preset outside its cycle (the state from the row's
-* at), each element read in every span that starts after the ring has reached its cycle (benches/lock_ring.py)
+* lock_ring: sr_tia locked from 10 % off with the period ring and SEL preset from the row's at, each element read in
+* every span that starts after the ring has reached its cycle (benches/lock_ring.py)
 .param f_c = 50e6
 .csparam f_c = f_c
 .param period = {1 / f_c}
 .csparam period = period
 .param edge = 100p
+* the ring's state, K4 to K0 as a binary number, and SEL (1 puts B in the TIA first)
 .param state = {ring}
+.param first = {sel}
 .param start_above = 1.9
 .param start_below = 1.95
 .param level = 0.85
@@ -13,9 +15,10 @@
 .param max_step = 0.2n
 .csparam max_step = max_step
 .param fit = 1
-* cycle k starts at (k + 0.5) periods. From 01010 the ring reaches its cycle in three frames, and the element that
-* joins the TIA at the third swap (cycle 65) is read in cycles 69 to 73
-.param t_stop = {period * 74}
+* cycle k starts at (k + 0.5) periods. From 01010 the ring reaches its cycle in three frames, and B, which joins the
+* TIA at the third swap (cycle 65), is read in cycles 69 to 75. From s1 with SEL = 1, B joins the TIA at cycle 69
+* after a whole window that follows A's, and is read in cycles 72 to 75
+.param t_stop = {period * 77}
 .csparam t_stop = t_stop
 * chgtol 1e-16 brings the lock figures within about 0.1 % of R of a tight reference (study/convergence), and
 * without it the time step stalled at Q1 in one mismatch sample when B joins the TIA (tt sample 18, step 3)
@@ -62,10 +65,9 @@ CLOAD out 0 100f
 IIN 0 iin pulse({-step / 2} {step / 2} {2 * period} 1n 1n {3 * period - 1n} {6 * period})
 VIIN iin in 0
 
-* Z1 with CLK low: the frame slaves hold Z1, SEL = 0, and the ring masters hold the preset, K4 to K0 as a binary
-* number
+* Z1 with CLK low: the frame slaves hold Z1, SEL's slave its preset, and the ring masters the preset state
 .ic v(xdut.xclk.j1_n)=0 v(xdut.xclk.j0_n)=0
-.ic v(xdut.xclk.sel_n)={vdd}
+.ic v(xdut.xclk.sel_n)={vdd * (1 - first)}
 .ic v(xdut.xclk.k0_m)={vdd * (state - 2 * floor(state / 2))}
 .ic v(xdut.xclk.k1_m)={vdd * (floor(state / 2) - 2 * floor(state / 4))}
 .ic v(xdut.xclk.k2_m)={vdd * (floor(state / 4) - 2 * floor(state / 8))}

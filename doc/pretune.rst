@@ -170,7 +170,42 @@ on LO and X
 C_u switches at W 40 um                                       not read          +3.89, +3.24 %    -2.94, -3.05 %
 ============================================================= ================= ================= =================
 
-The last two were taken back. The slow corner stays 3 to 6 % high in every version on real clocks, while tt and fast move together. The prediction carries only about 2.4 % at slow (mostly the timing term), so a mechanism of about 3 % that grows at slow is not modelled. The candidates are the C_u switches' settling at 2.375 V and 85 C (about 1.7 ns against an 8 ns window), the charge of the floating drive node after TEST falls (about 2 ns at slow), and the V_REF node's impedance. The row stays unmet at slow with its figure (niltra:design:pretune_slow).
+The last two were taken back. The slow corner stays 3 to 6 % high in every version on real clocks, while tt and fast move together. The prediction carries only about 2.4 % at slow (mostly the timing term), so a mechanism of about 3 % that grows at slow is not modelled. The candidates are the C_u switches' settling at 2.375 V and 85 C (about 1.7 ns against an 8 ns window), the charge of the floating drive node after TEST falls (about 2 ns at slow), and the V_REF node's impedance. The row stays unmet at slow with its figure (niltra:design:lock_corners). In the block both elements miss at slow. The lock bench reads A at +3.73 % there (8-core signoff run of 2026-12-24, extracted sr_cell), and B, read in steady state after a window that follows a whole window of A's (lock_steady_error_b), at +3.02 % against +1.39 % at tt and +1.23 % at fast (``signoff sim`` with ``--schematic``, 2026-12-24).
+
+Element B at slow in the block
+------------------------------
+
+Read in steady state, B misses +-2 % at slow (lock_steady_error_b, doc/sr_tia.rst). Four sizing changes were run on 2026-12-24 with ``signoff sim signoff/sr_tia.toml lock`` and ``lock_ring --at ring=1 --at sel=1``, ``--schematic``, each on a copy of the sizing point with the change named. Each cell gives tt, slow and fast in %. The lock bench's B is read after its first seven strobes from the bench's start, and steady B after a window that follows a whole window of A's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - lock bench, A
+     - lock bench, B
+     - steady B
+   * - sizing point (cu_switch W 20 ng 4, drive_switch W 40 ng 8, rail_switch W 20 ng 4)
+     - +0.97, +3.66, +1.41
+     - -0.26, -2.15, +0.82
+     - +1.39, +3.02, +1.23
+   * - cu_switch W 40 ng 8
+     - -0.59, +1.24, -0.87
+     - -2.30, -4.12, -0.89
+     - -0.81, +0.62, -0.41
+   * - drive_switch W 20 ng 4
+     - -0.23, +1.16, +0.29
+     - -1.81, -3.66, +0.58
+     - -0.10, +0.36, +0.51
+   * - both of the above
+     - not run
+     - not run
+     - -1.61, -2.09, -1.14
+   * - drive_switch W 20 ng 4 and rail_switch W 10 ng 2
+     - not run
+     - not run
+     - +1.85, +2.99, +2.07
+
+At slow the lock bench reads B 4.0 to 5.2 % below steady B in each sizing where both were run, and the row is 4 % wide. A change that moves the lock at every corner, such as the two that bring A and steady B within +-2 % at slow, therefore pushes the lock bench's B out at slow, where it now holds with the extracted sr_cell (-1.82 %). The gap is B's recovery from the bench's start, in which the servo's nulling gate and hold node are preset to the settled offset of tt, not the steady loop. The last row shows that the narrower drive switch moves the lock through its larger drop (term (b) of ``tests/cases/lock_hand_tt.yaml``, which grows from -0.30 % to about -2.3 % at tt) and not through its smaller turn-off charge on PTO, since scaling the rail switch with it takes the shift back. The sizing point is kept, and steady B at slow is listed as unmet at +3.02 % beside A.
 
 Slow corner and fixed charges
 -----------------------------

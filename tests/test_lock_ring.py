@@ -70,7 +70,7 @@ def test_rows_of_the_figures():
         row = ROWS[f"lock_ring_error_{element}"]
         assert row["figure"] == f"lock_ring.err_{element}_pct"
         assert (row["min"], row["max"]) == (-2, 2)
-        assert row["at"] == {"ring": 10}
+        assert row["at"] == {"ring": 10, "sel": 0}
 
 
 def test_known_resistance_is_read(tmp_path, capsys):

@@ -2,7 +2,7 @@
 
 Niltra sizes and builds a wideband transimpedance amplifier on IHP SG13G2 whose feedback resistor is a switched resistor. Two sg13_hv_nmos triode elements take turns in the feedback path while the idle one is retuned by a switched-capacitor pretune loop until C_u R_FET = 1/f_c, so the transimpedance follows a capacitor and a clock instead of a sheet resistance. The repository holds the sizing tool (`niltra`, Python) and the block (`sr_tia`), from the sizing point in `design/sr_tia.yaml` to netlists, layout and sign-off.
 
-`sr_cell`, one switched-resistor element, is built to layout and signed off as a cell. `tia_core`, the amplifier around it, and `cap_array`, C_u and C_F as equal units, are built as schematics and held by the core bench (`benches/core_ac.sp`) at the specification's corners. `clockgen`, the phase generator, frame and period rings and swap decoder, is built as a schematic and held by its own benches (`benches/clockgen.sp`, and `benches/ring.sp` from two power-up states of the period ring outside its cycle, described in `doc/clockgen.rst`). `pretune`, the loop that tunes an element, is built as a schematic (`doc/pretune.rst`). The block `sr_tia` joins them on its six ports and is held as a schematic by the ac and lock benches (`benches/ac.sp`, `benches/lock.sp`, described in `doc/sr_tia.rst`) at the corners and, for the lock rows, over 40 mismatch samples, and by `benches/lock_ring.sp`, the lock bench from a ring state outside the cycle, at tt. What is not built or not met yet is listed in `signoff/pending`.
+`sr_cell`, one switched-resistor element, is built to layout and signed off as a cell. `tia_core`, the amplifier around it, and `cap_array`, C_u and C_F as equal units, are built as schematics and held by the core bench (`benches/core_ac.sp`) at the specification's corners. `clockgen`, the phase generator, frame and period rings and swap decoder, is built as a schematic and held by its own benches (`benches/clockgen.sp`, and `benches/ring.sp` from two power-up states of the period ring outside its cycle, described in `doc/clockgen.rst`). `pretune`, the loop that tunes an element, is built as a schematic (`doc/pretune.rst`). The block `sr_tia` joins them on its six ports and is held as a schematic by the ac and lock benches (`benches/ac.sp`, `benches/lock.sp`, described in `doc/sr_tia.rst`) at the corners and, for the lock rows, over 40 mismatch samples, and by `benches/lock_ring.sp`, the lock bench with the period ring and SEL preset, once from a ring state outside the cycle at tt and once with B in the TIA first, which reads B in steady state at the three corners. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Setting up and running
 

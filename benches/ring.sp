@@ -66,7 +66,9 @@ XLAZ2 level az level 0 sg13_hv_nmos w=4u l=0.45u ng=1
 set noaskquit
 set num_threads=1
 let stop = (cycles + 0.5) * period
-tran 200p $&stop 0 100p
+* no largest step: the figures are logic levels and swap times, which a largest step of 100 ps left unchanged to
+* 0.001 cycles at tt, slow and fast from both presets (doc/clockgen.rst, Period ring bench)
+tran 200p $&stop
 if $sim_status <> 0
   echo "ring: the transient stopped"
   quit 2

@@ -366,7 +366,7 @@ The runs below were made on 2026-12-23 with ``signoff sim signoff/sr_tia.toml cl
      -
      -
 
-The TEST/GSx high gap, which is not counted, was at least 0.47 ns at tt, 0.68 ns at slow and 0.29 ns at fast, so every dummy had turned on before TEST rose. The TEST window stays within 0.066 ns of two cycles, so the row has 0.014 ns left at fast and 0.022 ns at slow. TRK_N rose at least 1.85 ns (tt), 2.59 ns (slow) and 1.23 ns (fast) before AZ in every Z2. The same bench on the earlier cell of 184 devices, run on 2026-12-23 with ``--out /tmp/cgcut/base/CORNER``, gave a gap of 0.576, 0.799 and 0.404 ns and TEST windows of 40.001, 39.939 and 40.067 ns at tt, slow and fast.
+The signoff run of 2026-12-24 on the cell of 181 devices (``signoff run signoff/sr_tia.toml``, eight cores) gave the same gap_min_ns and TEST windows at each corner to the digits printed above, and idd_ua of 41.7, 37.0 and 47.2. The TEST/GSx high gap, which is not counted, was at least 0.47 ns at tt, 0.68 ns at slow and 0.29 ns at fast, so every dummy had turned on before TEST rose. The TEST window stays within 0.066 ns of two cycles, so the row has 0.014 ns left at fast and 0.022 ns at slow. TRK_N rose at least 1.85 ns (tt), 2.59 ns (slow) and 1.23 ns (fast) before AZ in every Z2. The same bench on the earlier cell of 184 devices, run on 2026-12-23 with ``--out /tmp/cgcut/base/CORNER``, gave a gap of 0.576, 0.799 and 0.404 ns and TEST windows of 40.001, 39.939 and 40.067 ns at tt, slow and fast.
 
 The windows of the first frame after the preset were as follows, in ns after the rising CLK edge that starts the cycle named in the heading. An end past 20 ns lies in the next cycle. CU1 closes slightly before TEST rises, which is harmless because C_u is charged from its own rail. TRK_N falls with CLK at 10 ns.
 
@@ -451,7 +451,7 @@ The swap edges came at the following times after the start of their cycle, in ns
 Period ring bench
 -----------------
 
-``benches/ring.sp`` holds clockgen with the loads of ``benches/clockgen.sp`` and presets Z1 with CLK low as that bench does, except that the masters K0_M to K4_M take the bits of the parameter ``ring``, K4 to K0 read as a binary number, which each row sets through its ``at``. It runs 124 cycles (31 frames) with a 200 ps step, a largest step of 100 ps and KLU, and writes CLK, J1, K0 to K4 and SEL to ``ring.txt``. ``benches/ring.py`` reads the ring at every fall of J1, the start of TP, where the ring has held its state for a cycle. Frames that start after ten frames (800 ns), the most the ring takes into its cycle, are judged. A bit between 10 % and 90 % of VDD counts as off the rails.
+``benches/ring.sp`` holds clockgen with the loads of ``benches/clockgen.sp`` and presets Z1 with CLK low as that bench does, except that the masters K0_M to K4_M take the bits of the parameter ``ring``, K4 to K0 read as a binary number, which each row sets through its ``at``. It runs 124 cycles (31 frames) with a 200 ps step, no largest step and KLU, and writes CLK, J1, K0 to K4 and SEL to ``ring.txt``. ``benches/ring.py`` reads the ring at every fall of J1, the start of TP, where the ring has held its state for a cycle. Frames that start after ten frames (800 ns), the most the ring takes into its cycle, are judged. A bit between 10 % and 90 % of VDD counts as off the rails.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +465,7 @@ Period ring bench
 
 The rows clockgen_ring_stray (at most 0), clockgen_ring_swap_min (at least 39.5 cycles) and clockgen_ring_swap_max (at most 40.5 cycles) hold these figures at 01010 (``ring = 10``) and 01001 (``ring = 9``), two states that lay on other cycles of a plain five-stage Johnson counter. The script fails on a missing, garbled or ragged file, on columns other than K0 to K4, with fewer than ten judged frames, or with fewer than two swaps after the bound, and signoff then has no value for the rows. ``tests/test_ring.py`` runs it on waveforms rebuilt from the crossing times of a tt run from 01010 (``tests/cases/ring_mend_tt_10.yaml``) and on built ones with single frames and swaps moved.
 
-The runs of 2026-12-24 were made with ``signoff sim signoff/sr_tia.toml ring --corner CORNER --schematic --samples 0 --at ring=STATE -j 1 --out /tmp/ring/mend/rSTATE_CORNER``, ten simulations sharing eight cores. The run time is ngspice's elapsed time.
+The runs of 2026-12-24 were made with ``signoff sim signoff/sr_tia.toml ring --corner tt,slow,fast --schematic --samples 0 -j 6 --out /tmp/r25/mend_nomax``, six simulations on six cores beside a CI run on the other two. The run time is ngspice's elapsed time. The same runs with a largest step of 100 ps (``--out /tmp/ring/mend/rSTATE_CORNER``, 2026-12-24) gave the same figures and took 116 to 129 s.
 
 .. list-table::
    :header-rows: 1
@@ -481,37 +481,37 @@ The runs of 2026-12-24 were made with ``signoff sim signoff/sr_tia.toml ring --c
      - 3 (to s5)
      - 0
      - 40.007, 40.007
-     - 120
+     - 70
    * - slow
      - 01010
      - 3 (to s5)
      - 0
      - 40.009, 40.009
-     - 116
+     - 71
    * - fast
      - 01010
      - 3 (to s5)
      - 0
      - 40.006, 40.006
-     - 129
+     - 78
    * - tt
      - 01001
      - 3 (to s4)
      - 0
      - 40.007, 40.007
-     - 127
+     - 69
    * - slow
      - 01001
      - 3 (to s4)
      - 0
      - 40.009, 40.009
-     - 124
+     - 69
    * - fast
      - 01001
      - 3 (to s4)
      - 0
      - 40.006, 40.006
-     - 120
+     - 70
    * - limit
      -
      -

@@ -205,7 +205,7 @@ Read in steady state, B misses +-2 % at slow (lock_steady_error_b, doc/sr_tia.rs
      - not run
      - +1.85, +2.99, +2.07
 
-At slow the lock bench reads B 4.0 to 5.2 % below steady B in each sizing where both were run, and the row is 4 % wide. A change that moves the lock at every corner, such as the two that bring A and steady B within +-2 % at slow, therefore pushes the lock bench's B out at slow, where it now holds with the extracted sr_cell (-1.82 %). The gap is B's recovery from the bench's start, in which the servo's nulling gate and hold node are preset to the settled offset of tt, not the steady loop. The last row shows that the narrower drive switch moves the lock through its larger drop (term (b) of ``tests/cases/lock_hand_tt.yaml``, which grows from -0.30 % to about -2.3 % at tt) and not through its smaller turn-off charge on PTO, since scaling the rail switch with it takes the shift back. The sizing point is kept, and steady B at slow is listed as unmet at +3.02 % beside A.
+At slow the lock bench reads B 4.0 to 5.2 % below steady B in each sizing where both were run, and the row is 4 % wide. A change that moves the lock at every corner, such as the two that bring A and steady B within +-2 % at slow, therefore pushes the lock bench's B out at slow, where it now holds with the extracted sr_cell (-1.82 %). The gap is B's recovery from the bench's start, in which the servo's nulling gate and hold node are preset to the settled offset of tt, not the steady loop. The last row shows that the narrower drive switch moves the lock through its larger drop (term (b) of ``tests/cases/lock_hand_tt.yaml``, which grows from -0.30 % to about -2.3 % at tt) and not through its smaller turn-off charge on PTO, since scaling the rail switch with it takes the shift back. The sizing point is kept, and steady B at slow is listed as unmet beside A, at +3.02 % on the schematic sr_cell and +3.11 % with the extracted one (2-core CI run of 58f0a85).
 
 Slow corner and fixed charges
 -----------------------------

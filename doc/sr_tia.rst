@@ -179,7 +179,7 @@ The figures below are from the fresh-clone CI run of commit 08974b8 on 2026-12-2
 
 The offset servo of the pretune cell came after that run. ``signoff sim signoff/sr_tia.toml ac`` and ``lock`` with ``--schematic`` on its netlist (2026-12-23, schematic sr_cell) gave the transimpedance within 72.02 to 72.18 dBohm at tt, 71.34 to 71.67 dBohm at slow and 71.21 to 73.07 dBohm at fast, the bandwidth at least 399 MHz and the noise at most 3.06 pA/rtHz. The lock errors of A and B were +1.03 and -0.37 % at tt, +3.60 and -2.12 % at slow and +1.23 and +1.32 % at fast, with g_b of 0.47, 0.85 and 0.87. Over the 40 samples at tt, A ran from -3.30 to +5.56 % and B from -18.73 to +25.34 %, and samples 13 and 30 stopped in the operating point, which the nodeset described above removed. The fresh-clone CI run of 69da557, held to 2 cores with the extracted sr_cell, gave A and B +1.07 and -0.24 % at tt, +3.88 and -1.73 % at slow and +2.36 and +1.79 % at fast, g_b of 0.48, 0.86 and 0.86, and over the 40 samples A from -4.85 to +6.19 % and B from -19.81 to +28.18 %, with every sample run. The tables below are those of 08974b8.
 
-``signoff sim signoff/sr_tia.toml lock_ring --corner tt --schematic --samples 0 --at ring=10 -j 1`` on 2026-12-24, on the netlist with the ring's feedback gate (schematic sr_cell), found the ring in its cycle from 270.8 ns, the third frame. A read -1.44 % over 11 input steps in its span from the swap at 512.5 ns and B +0.84 % over one step from the swap at 1312.4 ns, against +-2 %. The same bench from s1 (``--at ring=1``), the start of the lock bench, read B at -0.38 % over 11 steps, where the lock bench on the same netlist (``signoff sim ... lock --corner tt --schematic``) gave err_b_pct -0.26 %. That run has no span of A after a swap, so its post fails by design. On the netlist with SEL's preset (2026-12-24, ``--at ring=1 --at sel=1``, schematic sr_cell), lock_steady_error_b read +1.39 % at tt, +3.02 % at slow and +1.23 % at fast, so B misses +-2 % at slow in steady state, as A does in the lock bench. The same runs read A after its first seven strobes at -0.32, -1.13 and +1.01 %. From 01010 with SEL = 0 and the run ending at 77 periods, A read -1.44 % and B +0.85 % at tt.
+``signoff sim signoff/sr_tia.toml lock_ring --corner tt --schematic --samples 0 --at ring=10 -j 1`` on 2026-12-24, on the netlist with the ring's feedback gate (schematic sr_cell), found the ring in its cycle from 270.8 ns, the third frame. A read -1.44 % over 11 input steps in its span from the swap at 512.5 ns and B +0.84 % over one step from the swap at 1312.4 ns, against +-2 %. The same bench from s1 (``--at ring=1``), the start of the lock bench, read B at -0.38 % over 11 steps, where the lock bench on the same netlist (``signoff sim ... lock --corner tt --schematic``) gave err_b_pct -0.26 %. That run has no span of A after a swap, so its post fails by design. On the netlist with SEL's preset (2026-12-24, ``--at ring=1 --at sel=1``, schematic sr_cell), lock_steady_error_b read +1.39 % at tt, +3.02 % at slow and +1.23 % at fast, so B misses +-2 % at slow in steady state, as A does in the lock bench. The same runs read A after its first seven strobes at -0.32, -1.13 and +1.01 %. From 01010 with SEL = 0 and the run ending at 77 periods, A read -1.44 % and B +0.85 % at tt. With the extracted sr_cell, the 2-core CI run of 58f0a85 read steady B at +1.54 % (tt), +3.11 % (slow) and +1.92 % (fast), and A and B from 01010 at -1.10 and +0.96 %.
 
 .. list-table:: ac bench, without / with 50 uA of photocurrent
    :header-rows: 1

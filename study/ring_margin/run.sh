@@ -13,7 +13,7 @@ for corner in tt slow fast; do
     cp "$out"/signoff/spec/ring/"${corner}"_ring_10.0/{run.sp,cells.spice} "$run/"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
     sed -i -e 's/^\.param cycles = 124$/.param cycles = 50/' \
-        -e 's/^tran 200p \$&stop 0 100p$/tran 10p $\&stop 0 10p/' \
+        -e 's/^tran 200p \$&stop$/tran 10p $\&stop 0 10p/' \
         -e 's/^wrdata ring\.txt .*/wrdata margin.txt v(xclk.j1) v(xclk.j1b) v(xclk.k4) v(xclk.klb) v(xclk.k0_m) v(xclk.k0)/' \
         "$run/run.sp"
     for edit in "cycles = 50" "tran 10p" "wrdata margin.txt"; do

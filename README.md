@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from the repository root:
 | `make signoff` | installs what is missing, builds every netlist and layout from source into `build/` and runs the sign-off |
 | `make test` | installs what is missing and runs the tests |
 
-Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-block`, which sets the tool's bandwidth, noise, transimpedance and lock-error predictions beside the ac and lock figures of the block. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-23 a whole `.ci/run` on a clean clone of commit 48863eb held to 2 cores (`taskset -c 0,1`) took 1653 s, one of commit 59b95b1 took 2237 s, one of commit 08974b8 took 2186 s and one of commit 69da557, the first with the offset servo, took 2370 s. A run of the lock bench took 81.7 s (tt), 78.8 s (slow) and 80.8 s (fast) of one core on the netlist of commit 69da557, with the offset servo in pretune and clockgen at 175 devices, each measured once on a pinned core on 2026-12-23, against the budget of 90 s, and its 43 runs are most of the sign-off's time. On the machine of 2026-12-24 (AMD EPYC, 8 cores), measured once each side by side on pinned cores 6 and 7 with farm-bench, the lock bench at tt took 135.5 s and `benches/lock_ring.sp` at tt from 01010, when it still ended at 74 periods, 122.0 s of one core, with 62653 and 61401 Newton iterations; that miss of the budget is listed in `signoff/pending`.
+Both commands create a Python environment in `.venv` from `requirements.txt` and install the Debian packages that `.ci/install` names when they are missing. CI runs both, and also `make tables`, which prints the sizing tool's tables (`niltra triode`, `hbt`, `pretune` with its lock-error prediction, `hold`, `paper`, `predict` and `compare`, described in `doc/niltra.rst` and `doc/pretune.rst`), and after the sign-off `make compare-block`, which sets the tool's bandwidth, noise, transimpedance and lock-error predictions beside the ac and lock figures of the block. At the end CI prints the time of every bench run and its own time with the core count. On 2026-12-23 a whole `.ci/run` on a clean clone of commit 48863eb held to 2 cores (`taskset -c 0,1`) took 1653 s, one of commit 59b95b1 took 2237 s, one of commit 08974b8 took 2186 s and one of commit 69da557, the first with the offset servo, took 2370 s. On the machine of 2026-12-24 (AMD EPYC), one of commit 58f0a85, with the ring and lock_ring benches, took 3511 s. A run of the lock bench took 81.7 s (tt), 78.8 s (slow) and 80.8 s (fast) of one core on the netlist of commit 69da557, with the offset servo in pretune and clockgen at 175 devices, each measured once on a pinned core on 2026-12-23, against the budget of 90 s, and its 43 runs are most of the sign-off's time. On the machine of 2026-12-24 (AMD EPYC, 8 cores), measured once each side by side on pinned cores 6 and 7 with farm-bench, the lock bench at tt took 135.5 s and `benches/lock_ring.sp` at tt from 01010, when it still ended at 74 periods, 122.0 s of one core, with 62653 and 61401 Newton iterations; that miss of the budget is listed in `signoff/pending`.
 
 ## Sign-off
 

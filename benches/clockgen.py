@@ -36,14 +36,16 @@ class BenchError(Exception):
     pass
 
 
-def read(path):
+def read_columns(path, instance, required):
+    """Columns of an ngspice wrdata file by name, with v(INSTANCE.node) read as node; time must increase and every
+    name in required must be there."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise BenchError(f"{path}: cannot be read ({error.strerror})") from None
     if not lines:
         raise BenchError(f"{path}: empty")
-    names = [re.sub(r"^v\((?:xclk\.)?(.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
+    names = [re.sub(rf"^v\((?:{re.escape(instance)}\.)?(.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
     if not names or names[0] != "time":
         raise BenchError(f"{path}: the first line does not name the columns, starting with time")
     columns = {name: [] for name in names}
@@ -64,19 +66,26 @@ def read(path):
     time = columns["time"]
     if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise BenchError(f"{path}: time does not increase")
-    missing = [name for name in ("clk",) + OUTPUTS + STATE if name not in columns]
+    missing = [name for name in required if name not in columns]
     if missing:
         raise BenchError(f"{path}: no column for {', '.join(missing)}")
+    return columns
+
+
+def read(path):
+    columns = read_columns(path, "xclk", ("clk",) + OUTPUTS + STATE)
     ring_stages(columns, path)
     return columns
 
 
-def ring_stages(columns, path="data"):
-    """Stages of the period ring, from the columns k0 to kN, which must all be there."""
+def ring_stages(columns, path="data", expected=None):
+    """Stages of the period ring, from the columns k0 to kN, which must all be there, and number expected if given."""
     stages = sorted(int(name[1:]) for name in columns if re.fullmatch(r"k\d+", name))
     if stages != list(range(len(stages))) or not stages:
         gap = min(set(range(len(stages) + 1)) - set(stages))
         raise BenchError(f"{path}: no column for k{gap}")
+    if expected is not None and len(stages) != expected:
+        raise BenchError(f"{path}: columns k0 to k{len(stages) - 1}, not the {expected} stages of clockgen's ring")
     return len(stages)
 
 

@@ -2,12 +2,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from clockgen import BenchError, clock, crossings, logic, ring_frame, ring_stages, value_at  # noqa: E402
+from clockgen import BenchError, clock, crossings, logic, read_columns, ring_stages, value_at  # noqa: E402
+from ring import STAGES, frames  # noqa: E402
 
 COLUMNS = ("clk", "element", "base", "i(viin)", "target", "j1", "sel")
 # a reading is the mean over one whole cycle that starts this many cycles after a step of the input current
@@ -16,46 +16,13 @@ READ_DELAY = 1.5
 # the outgoing transfer switch opens in the cycle after SEL changes, and the incoming one closes just before it
 SPAN_START = 2.0
 SPAN_END = 1.0
-# stages of clockgen's period ring, K0 to K4
-STAGES = 5
 # SEL = 0 names A as the element in the TIA
 ELEMENT = {0: "a", 1: "b"}
 
 
 def read(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: cannot be read ({error.strerror})") from None
-    if not lines:
-        raise BenchError(f"{path}: empty")
-    names = [re.sub(r"^v\((?:xdut\.xclk\.)?(.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise BenchError(f"{path}: the first line does not name the columns, starting with time")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} values for {len(names)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: a value is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise BenchError(f"{path}: time does not increase")
-    missing = [name for name in COLUMNS if name not in columns]
-    if missing:
-        raise BenchError(f"{path}: no column for {', '.join(missing)}")
-    stages = ring_stages(columns, path)
-    if stages != STAGES:
-        raise BenchError(f"{path}: columns k0 to k{stages - 1}, not the {STAGES} stages of clockgen's ring")
+    columns = read_columns(path, "xdut.xclk", COLUMNS)
+    ring_stages(columns, path, STAGES)
     target = columns["target"][0]
     if not target > 0:
         raise BenchError(f"{path}: the target resistance is {target}, not positive")
@@ -93,14 +60,9 @@ def readings(columns, period):
 
 def entry(columns, vdd):
     """Time of the first frame from which every frame holds a state of the ring's cycle, or None."""
-    time, stages = columns["time"], ring_stages(columns)
     entered = None
-    for moment, rising in crossings(time, columns["j1"], vdd / 2):
-        if rising:
-            continue
-        bits = [logic(value_at(time, columns[f"k{stage}"], moment), vdd) for stage in range(stages)]
-        valid = None not in bits and ring_frame(bits) is not None
-        if not valid:
+    for moment, _, frame in frames(columns, vdd):
+        if frame is None:
             entered = None
         elif entered is None:
             entered = moment

@@ -2,12 +2,11 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from clockgen import BenchError, clock, crossings, logic, ring_frame, ring_stages, value_at  # noqa: E402
+from clockgen import BenchError, clock, crossings, logic, read_columns, ring_frame, ring_stages, value_at  # noqa: E402
 
 # the most frames that the ring takes into its cycle from any of its 32 states (doc/clockgen.rst, Period ring)
 SETTLE_FRAMES = 10
@@ -18,39 +17,8 @@ FRAME_CYCLES = 4
 
 
 def read(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: cannot be read ({error.strerror})") from None
-    if not lines:
-        raise BenchError(f"{path}: empty")
-    names = [re.sub(r"^v\((?:xclk\.)?(.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise BenchError(f"{path}: the first line does not name the columns, starting with time")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} values for {len(names)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: a value is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise BenchError(f"{path}: time does not increase")
-    missing = [name for name in ("clk", "j1", "sel") if name not in columns]
-    if missing:
-        raise BenchError(f"{path}: no column for {', '.join(missing)}")
-    stages = ring_stages(columns, path)
-    if stages != STAGES:
-        raise BenchError(f"{path}: columns k0 to k{stages - 1}, not the {STAGES} stages of clockgen's ring")
+    columns = read_columns(path, "xclk", ("clk", "j1", "sel"))
+    ring_stages(columns, path, STAGES)
     return columns
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Study: when KLB falls against the close of K0's master at each rise of K4, at tt, slow and fast.
 # signoff writes the ring bench's deck from 01010 for each corner; this script shortens it to 50 cycles, sets a
-# largest step of 10 ps, writes J1, J1B, K4, KLB, K0_M and K0, and reruns it by hand.
+# largest step of 10 ps, writes J1, J1B, K4, KLB, K0_M and K0, and reruns it in ngspice.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 out=${1:-build/study/ring_margin}

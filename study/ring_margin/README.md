@@ -2,7 +2,7 @@
 
 When K4 rises at the start of Z1, KLB falls, and K0's master must have closed before that fall reaches it, or the
 ring skips s5. `run.sh` has signoff write the ring bench's deck from 01010 (`benches/ring.sp`, `ring = 10`) at tt,
-slow and fast, reruns each deck by hand for 50 cycles with a largest step of 10 ps, and writes J1, J1B, K4, KLB,
+slow and fast, reruns each deck in ngspice for 50 cycles with a largest step of 10 ps, and writes J1, J1B, K4, KLB,
 K0_M and K0. `margin.py` prints, for each rise of K4, when K4, J1B and KLB crossed VDD/2 after the rise of J1, and
 the least and greatest value of K0_M in the 5 ns after it.
 

@@ -133,6 +133,10 @@ LH_SEL h_sel xdut.xclk.sel_n 1e6
 VH_NA h_na 0 {level + 2.5m}
 LH_NA h_na xdut.xpt.na 1e6
 
+* the core HBTs' thermal nodes start near their rise, as in the lock bench; without this start the operating
+* point at slow with 50 uA of photocurrent does not converge
+.nodeset v(xdut.xcore.xq1.t)=2 v(xdut.xcore.xq2.t)=2 v(xdut.xcore.xq3.t)=2 v(xdut.xcore.xq4.t)=2
+
 .endif
 
 .control

@@ -120,7 +120,7 @@ Testbenches
 
 Both testbenches hold the whole block with 200 fF at IN and 100 fF at OUT, a 50 MHz CLK with 100 ps edges and 50 uA into IBIAS. CLK starts low in the Z1 cycle of count 6 with SEL = 0, set through ``.ic`` on the dynamic nodes of clockgen's registers, so that A is in the TIA and B's gate takes 7 strobes before the swap. Cycle k then starts at (k + 0.5) periods and is count k + 7. Every start value comes from an operating point of the deck itself, never from the sizing tool.
 
-Each deck runs in passes selected by ``.if``. The first holds only the helper copies: two pairs of sr_cell copies at V_DS = +-1 mV with V_GS of 1.0 and 1.2 V on a replica V_REF (an npn13G2 at 250 uA), which give R = R_F1/(V_GS - V_T), and, in the lock bench, a drawn cap_array whose C_u is read from an ac point. After ``alterparam`` and ``reset`` the copies leave the deck, so the transient holds the block alone. The transient's operating point is solved with the register nodes, the gates, the integrator and the track-and-hold, C_u's top plate, IN, OUT, both element ends and the two test rails set through ``.ic`` at their levels in lock. With IN and OUT free, the operating point started the self-heating model of the npn13G2 far from its temperature rise and did not converge in some mismatch samples. A ``.nodeset`` on the thermal nodes at their rise in a tt operating point made the slow corner fail on an earlier netlist. With the offset servo, samples 13 and 30 at tt stopped in that operating point, so the lock bench now sets the thermal nodes of Q1 to Q4 near 2 K through ``.nodeset``. Both samples then ran, and the nominal corners moved by at most 0.16 % of R in scratch runs of 2026-12-23. The ac bench has no nodeset. The pretune cell's offset servo starts with its nulling gate CM at V_REF and its hold node NA 2.5 mV above V_REF, the OTA's settled offset at tt, because both float in the operating point. A corner or sample whose offset differs settles from there within the run. In the ac bench's third pass NA is held at that level through 1 MH, and CM is left to the OTA, because holding it as well stopped the operating point at slow with 50 uA of photocurrent. After every operating point and transient the deck stops with a message naming the analysis and exit status 2 when ngspice reports a failure (``sim_status``).
+Each deck runs in passes selected by ``.if``. The first holds only the helper copies: two pairs of sr_cell copies at V_DS = +-1 mV with V_GS of 1.0 and 1.2 V on a replica V_REF (an npn13G2 at 250 uA), which give R = R_F1/(V_GS - V_T), and, in the lock bench, a drawn cap_array whose C_u is read from an ac point. After ``alterparam`` and ``reset`` the copies leave the deck, so the transient holds the block alone. The transient's operating point is solved with the register nodes, the gates, the integrator and the track-and-hold, C_u's top plate, IN, OUT, both element ends and the two test rails set through ``.ic`` at their levels in lock. With IN and OUT free, the operating point started the self-heating model of the npn13G2 far from its temperature rise and did not converge in some mismatch samples. A ``.nodeset`` on the thermal nodes at their rise in a tt operating point made the slow corner fail on an earlier netlist. With the offset servo, samples 13 and 30 at tt stopped in that operating point, so the lock bench now sets the thermal nodes of Q1 to Q4 near 2 K through ``.nodeset``. Both samples then ran, and the nominal corners moved by at most 0.16 % of R in scratch runs of 2026-12-23. The ac bench sets the same nodeset in its third pass, whose operating point at slow with 50 uA of photocurrent does not converge without it. The pretune cell's offset servo starts with its nulling gate CM at V_REF and its hold node NA 2.5 mV above V_REF, the OTA's settled offset at tt, because both float in the operating point. A corner or sample whose offset differs settles from there within the run. In the ac bench's third pass NA is held at that level through 1 MH, and CM is left to the OTA, because holding it as well stopped the operating point at slow with 50 uA of photocurrent. After every operating point and transient the deck stops with a message naming the analysis and exit status 2 when ngspice reports a failure (``sim_status``).
 
 ``benches/lock.sp`` starts A's gates and the integrator at a gate voltage for R 10 % above 1/(f_c C_u) and B's gates 10 % below. The track-and-hold tracks the integrator in the first half cycle, so B's first strobe writes the integrator's start value. B is tuned in the first period, joins the TIA at k = 29 and is alone there from k = 30. A takes the integrator's value in swap step 6 (k = 32), is tuned in the second period with 8 strobes and is alone in the TIA from k = 70. The run ends at 76.5 periods (1.53 us). The input current steps from -5 uA to +5 uA while B is alone in the TIA and back while A is, and each element's resistance is the change of V(OUT) - V(IN), averaged over one cycle before and after the step, over the change of the element current. The element current is the input step less the change of Q1's base current, read from Q1's model. The held V_GS of each element is read after each write of its gate, in the first half of the next Z1.
 

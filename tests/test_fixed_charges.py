@@ -174,7 +174,7 @@ def test_garbled_device_has_no_dummy(device):
 def test_dummies_sit_on_pto_with_the_complement_clock():
     point = sizing.load(DESIGN)
     drive = study.deck(point, TT, variant("dummy_drive", study.CHARGE_VARIANTS), study.CHARGE_DECK)
-    assert "XDD pto test_n pto 0 sg13_hv_nmos w=20u l=0.45u ng=4" in drive and "VTESTN test_n 0 pulse({vdd} 0" in drive
+    assert "XDD pto test_n pto 0 sg13_hv_nmos w=10u l=0.45u ng=2" in drive and "VTESTN test_n 0 pulse({vdd} 0" in drive
     assert "XDZ " not in drive
     zero = study.deck(point, TT, variant("dummy_zero", study.CHARGE_VARIANTS),
                       study.CHARGE_DECK)

@@ -206,3 +206,9 @@ Rows R15 to R19 are those of the third round of the plan's review, made on the s
      - K1 takes K0 or K1 and not K4; weak KLB.
      - ring rows from 01010 and 01001, lock_ring at tt, 32-state netlist test.
      - yes
+   * - I31
+     - Once locked, A and B sat +3.1 to +3.7 % high at slow.
+     - high
+     - Drive switch 20/0.45 um ng 4; lock_error_b reads steady B.
+     - signoff run of 6351813: A +1.44 %, B +0.62 % at slow.
+     - yes

@@ -18,7 +18,8 @@ XPT HI PB VDD VDD {{ d.rail_source.model }} {{ d.rail_source.spice() }}
 XRH HI VREF VSS {{ d.rail_res.model }} {{ d.rail_res.spice() }}
 XRL VREF LOT VSS {{ d.rail_res.model }} {{ d.rail_res.spice() }}
 XNT LOT IBIAS VSS VSS {{ d.rail_sink.model }} {{ d.rail_sink.spice() }}
-* the low rail's charge passes an always-on switch, so its drop tracks that of the drive switch
+* the low rail's charge passes an always-on switch of the drive switch's size; the drive switch's larger drop
+* at the element current lowers the lock, most at slow (doc/pretune.rst)
 XRX LO VDD LOT VSS {{ d.rail_switch.model }} {{ d.rail_switch.spice() }}
 * the gate capacitors are one device each of the unit's fingers times the count, to keep the bench's
 * PSP instances down

@@ -1,6 +1,6 @@
 # Fixed charges and the slow corner of the pretune loop
 
-Rule 2 of the pretune loop (shared/architecture.md) holds each of four fixed charges of a frame under 0.1 % of 2 C_u V_t, and review row R18 set that bar. doc/pretune.rst leaves a slow-corner excess of about 3 % unexplained (pending niltra:design:lock_corners). This study does two things. It switches the non-ideal parts of the loop in and out one at a time and reads the lock. It also measures the charge that each mechanism adds to the summing node X in a frame, and tries remedies for the two largest.
+Rule 2 of the pretune loop (shared/architecture.md) holds each of four fixed charges of a frame under 0.1 % of 2 C_u V_t, and review row R18 set that bar. When it was run, doc/pretune.rst left a slow-corner excess of about 3 % unexplained. This study does two things. It switches the non-ideal parts of the loop in and out one at a time and reads the lock. It also measures the charge that each mechanism adds to the summing node X in a frame, and tries remedies for the two largest.
 
 ## Decks
 

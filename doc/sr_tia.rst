@@ -177,7 +177,7 @@ Results
 
 The figures below are from the 6-core ``signoff run`` of 2026-12-24 on the netlist of commit 6351813, held to cores 2 to 7, with the extracted sr_cell and the schematics of the other cells. Every lock run ran through, the 40 mismatch samples included. In that run the ac bench at slow stopped in its operating point with 50 uA of photocurrent, before the bench set the thermal nodes in its third pass. The ac figures are therefore from ``signoff sim signoff/sr_tia.toml ac`` at tt, slow and fast on the netlist and bench of that commit, and at tt and fast they equal those of the whole run. sr_tia is not laid out, so every row of the block stands in ``signoff/pending``. The rows hold for a DC photocurrent from 0 to 50 uA.
 
-In the same run ``benches/lock_ring.sp`` read B with SEL = 1 at s1 (lock_error_b and lock_steady_error_b) at +0.14 % (tt), +0.62 % (slow) and +1.58 % (fast). From 01010 with SEL = 0 at tt it read A at -1.82 % and B at +0.12 %.
+In the same run ``benches/lock_ring.sp`` read B with SEL = 1 at s1 (lock_error_b and lock_steady_error_b) at +0.14 % (tt), +0.62 % (slow) and +1.58 % (fast). From 01010 with SEL = 0 at tt it read A at -1.82 % and B at +0.12 %. The same lock and lock_ring decks at the reference setting of review row R17 (0.05 ns, reltol 1e-4) read A at +0.09, +1.38 and +1.00 % and B at -0.07, +0.41 and +0.91 %, so the sign-off setting is within 0.1 % of R of the reference only for A at slow, and 0.71 % off for A at fast (``study/convergence/runs_6351813.txt``). Every reference figure meets +-2 %.
 
 .. list-table:: ac bench, without / with 50 uA of photocurrent
    :header-rows: 1

@@ -46,4 +46,21 @@ The netlist of commit 08974b8 (clockgen at 175 devices, integrator pair 40/4 um 
 
 On this netlist the sign-off setting counts at tt, fast and seeds 2 and 3, and misses by 0.031 % of R for B at slow and by 0.064 % for B at seed 1 (A at seed 1 differs by 0.141 %). The misses moved to other cases with the netlist, so they follow the switch events of each run rather than a corner.
 
+### Netlist of 6351813
+
+The netlist with the drive switch at 20/0.45 um ng 4 was run on 2026-12-24, in `runs_6351813.txt`. With the schematic sr_cell, run.py ran slow and fast at the sign-off and reference settings. With the extracted sr_cell, the lock and lock_ring decks of the sign-off run were given the reference setting by run.py's three edits and run alone. The figures in % of R are those of the rows lock_error_a (lock, A) and lock_error_b (lock_ring, B).
+
+| case | sr_cell | signoff | reference | signoff against reference |
+| --- | --- | --- | --- | --- |
+| slow, lock A and B | schematic | +1.164, -3.661 | +1.134, -3.572 | 0.089, counts |
+| fast, lock A and B | schematic | +0.292, +0.579 | +0.749, +0.565 | 0.457, miss |
+| tt, lock A | extracted | +0.377 | +0.093 | 0.284, miss |
+| slow, lock A | extracted | +1.441 | +1.377 | 0.064, counts |
+| fast, lock A | extracted | +1.711 | +0.997 | 0.714, miss |
+| tt, lock_ring B | extracted | +0.140 | -0.067 | 0.206, miss |
+| slow, lock_ring B | extracted | +0.617 | +0.414 | 0.203, miss |
+| fast, lock_ring B | extracted | +1.578 | +0.909 | 0.669, miss |
+
+On this netlist the sign-off setting counts only at slow for A. It misses by up to 0.71 % of R at fast, where the two sr_cell views move it in opposite senses. Every reference figure lies within +-2 %. The tighter setting was not run. At fast the reference run's lock_ring record printed one time twice (1.3401 us, two points closer than its eight digits), and `benches/lock_ring.py` refused the file. The figure above is from the file with the repeated line removed.
+
 A run of the sign-off setting took about 80 s with five others on the machine, a reference run a few minutes and a tighter run about seven.

@@ -252,10 +252,10 @@ In the same run ``benches/lock_ring.sp`` read B with SEL = 1 at s1 (lock_error_b
      - +-2
      - none
      - 0.5 to 1.5
-     - 
-     - 
+     -
+     -
      - at most 4.0
-     - 
+     -
 
 The ac bench meets its rows at every corner. lock_error_a and lock_error_b are met at tt, slow and fast. lock_gain misses at tt (0.47). The lock bench's err_b_pct is B after its first seven strobes from the bench's start, the loop's settling from the bench's preset, and has no limit of its own at the corners (doc/pretune.rst, Element B at slow in the block). The printed base-current step is the share of the input step that Q1's base takes. Without it R would read that much high (review row R5).
 
